@@ -1,0 +1,140 @@
+# ----------------------------------------------------------------------
+# bank.py -- 3-bit binary-weighted PMOS mirror bank
+# ----------------------------------------------------------------------
+"""Unit pfets in one row of slots, each slot one unit of 1 um by 8 um.
+
+The slots run dummy, 4, 2, 4, 1, 4, 2, 4, dummy, so that every bit has its
+centroid on the middle slot. The bank primitive adds its diode-connected
+reference unit after the row, with one more dummy to close it. Each unit
+is turned so that its 8 um length runs up the cell; sources meet the n+
+guard ring above the row and drains and gates drop to met1 buses below it.
+"""
+
+from . import mos
+from .circuit import Circuit
+from .geometry import Rect
+from .guard_ring import ring
+from .wires import join_bus
+
+UNIT = ("pfet_01v8", 1000, 8000)
+ROW = ("dummy", 4, 2, 4, 1, 4, 2, 4, "dummy")
+BITS = {1: "B1", 2: "B2", 4: "B3"}
+
+BUS_WIDTH = 300     # nm, an mcon with its met1 enclosures and some margin
+BUS_SPACE = 200
+CLEARANCE = 400     # from p+ diffusion to the n+ ring, keeping implants apart
+
+
+def slot_nets(role, gate, drains=BITS, supply="VDD"):
+    """(drain, gate) of a slot; every source and body is the supply."""
+    if role == "dummy":
+        return supply, supply
+    if role == "ref":
+        return gate, gate
+    return drains[role], gate
+
+
+def centroid(slots, weight):
+    """Mean slot index of the units of one bit."""
+    places = [index for index, role in enumerate(slots) if role == weight]
+    return sum(places) / len(places)
+
+
+def add_units(description, slots, gate, drains=BITS, supply="VDD"):
+    """One device per slot, named by its place in the row."""
+    kind, w, l = UNIT
+    for index, role in enumerate(slots):
+        drain, gate_net = slot_nets(role, gate, drains, supply)
+        description.mos(f"M{index}", kind, drain, gate_net, supply, supply, w, l)
+
+
+def circuit():
+    description = Circuit("bank", ["VDD", "REF", "B1", "B2", "B3"])
+    add_units(description, (*ROW, "ref", "dummy"), "REF")
+    return description
+
+
+# ---------------------------------------------------------------- row
+
+class Row:
+    """Placed slots with their buses, ready for a ring around them."""
+
+    def __init__(self, cell, devices, origin_x, top, supply="VDD", extra=()):
+        self.cell, self.rules, self.supply = cell, cell.rules, supply
+        self.devices = devices
+        self.unit = mos.draw(cell.drawing, *UNIT)
+        rules = self.rules
+        bar = self.unit.terminal("poly", "poly")[0][1]
+        # turned by 270 degrees, device y becomes cell x and device x runs down
+        self.span = bar.top + rules.endcap
+        self.pitch = self.span + rules.poly_space
+        self.left = origin_x
+        self.top = top
+        self.placed = [cell.place(self.unit, origin_x + index * self.pitch, top, rotation=270)
+                       for index in range(len(devices))]
+        self.diff_bottom = top - self.unit.terminal("diff", "diff")[0][1].width
+
+        buses = []
+        for device in devices:
+            for net in (device.g, device.d):
+                if net != supply and net not in buses:
+                    buses.append(net)
+        buses += list(extra)
+        self.buses = {}
+        y = self.diff_bottom - BUS_SPACE
+        right = origin_x + (len(devices) - 1) * self.pitch + self.span - rules.endcap
+        for net in buses:
+            self.buses[net] = cell.box("met1", Rect(origin_x - rules.endcap, y - BUS_WIDTH, right, y))
+            y -= BUS_WIDTH + BUS_SPACE
+        self.bottom = y + BUS_SPACE
+        self.right = right
+
+    @property
+    def box(self):
+        """Everything but the straps that reach the ring."""
+        return Rect(self.left - self.rules.endcap, self.bottom, self.right, self.top)
+
+    def route(self, ring_top):
+        """Sources and supply gates up to the ring, the rest down to buses."""
+        cell, rules = self.cell, self.rules
+        for device, placed in zip(self.devices, self.placed):
+            source = placed.box("s", "li")
+            drain = placed.box("d", "li")
+            gate = placed.box("g", "li")
+            cell.box("li", source.with_y(source.bottom, ring_top))
+            if device.g == self.supply:
+                cell.box("li", gate.with_y(min(gate.bottom, drain.bottom), ring_top))
+            else:
+                join_bus(cell, gate, self.buses[device.g])
+            if device.d == self.supply:
+                assert device.g == self.supply, "a drain at the supply needs its gate there too"
+                cell.box("li", Rect(drain.right - rules.li_width, drain.bottom, gate.right, drain.top))
+            else:
+                join_bus(cell, drain, self.buses[device.d])
+
+
+def draw_row(cell, devices, ring_net="VDD", extra=(), below=None):
+    """A row of slots with buses inside its n+ ring; returns the Row.
+
+    below, if given, is called with the row before the ring is drawn and
+    returns the lowest y of what it placed under the buses.
+    """
+    rules = cell.rules
+    row = Row(cell, devices, 0, 0, ring_net, extra)
+    bottom = below(row) if below else row.bottom
+    inner = Rect(row.left - CLEARANCE, bottom - CLEARANCE, row.right + CLEARANCE, row.top + CLEARANCE)
+    row.inner, row.outer = inner, ring(cell, inner, "n", ring_net)
+    cell.box("psdm", Rect(row.left - rules.implant_enclosure, row.diff_bottom - rules.implant_enclosure,
+                          row.right - rules.endcap, row.top + rules.implant_enclosure))
+    row.route(inner.top + rules.li_width)
+    return row
+
+
+def layout(drawing, description=None):
+    description = description or circuit()
+    cell = drawing.cell(description.name)
+    row = draw_row(cell, description.devices)
+    for net, bus in row.buses.items():
+        cell.pin("met1", net, bus)
+    cell.pin("met1", "VDD", cell.terminal("VDD", "met1")[0][1])
+    return cell

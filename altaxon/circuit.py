@@ -1,0 +1,116 @@
+# ----------------------------------------------------------------------
+# circuit.py -- circuit descriptions and the SPICE netlister
+# ----------------------------------------------------------------------
+
+import dataclasses
+import re
+
+from . import tech
+from .geometry import um
+
+NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*$")
+
+
+class CircuitError(ValueError):
+    """A device or connection that the kit or the netlist can't take."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Mos:
+    name: str
+    kind: str
+    d: str
+    g: str
+    s: str
+    b: str
+    w: int   # nm
+    l: int   # nm
+
+    @property
+    def nets(self):
+        return (self.d, self.g, self.s, self.b)
+
+
+@dataclasses.dataclass(frozen=True)
+class Instance:
+    name: str
+    circuit: "Circuit"
+    nets: tuple
+
+
+class Circuit:
+    """Ports, kit devices and instances of other circuits; one per cell."""
+
+    def __init__(self, name, ports, kit_name="sky130"):
+        self.kit = tech.kit(kit_name)
+        self.name = self._checked(name)
+        self.ports = [self._checked(port) for port in ports]
+        if len(set(self.ports)) != len(self.ports):
+            raise CircuitError(f"{name}: a port is named twice")
+        self.devices = []
+        self.instances = []
+
+    def _checked(self, name):
+        if not NAME.match(name):
+            raise CircuitError(f"{name!r} is not a SPICE name")
+        return name
+
+    def _unique(self, name):
+        if any(item.name == name for item in [*self.devices, *self.instances]):
+            raise CircuitError(f"{self.name}: {name} is used twice")
+        return self._checked(name)
+
+    def mos(self, name, kind, d, g, s, b, w, l):
+        """Add a kit transistor; w and l in nm."""
+        device, rules = self.kit.device(kind), self.kit.rules
+        if w < rules.gate_width:
+            raise CircuitError(f"{self.name}.{name}: w = {um(w):g} um is below the {um(rules.gate_width):g} um rule (difftap.2)")
+        if l < device.min_length:
+            raise CircuitError(f"{self.name}.{name}: l = {um(l):g} um is below {um(device.min_length):g} um for {kind}")
+        if w % rules.grid or l % rules.grid:
+            raise CircuitError(f"{self.name}.{name}: w and l must lie on the {rules.grid} nm grid")
+        found = Mos(self._unique(name), kind, *(self._checked(net) for net in (d, g, s, b)), w, l)
+        self.devices.append(found)
+        return found
+
+    def instance(self, name, circuit, nets):
+        """Add an instance of another circuit; nets maps its ports to nets here."""
+        if set(nets) != set(circuit.ports):
+            raise CircuitError(f"{self.name}.{name}: ports of {circuit.name} are {circuit.ports}, given {sorted(nets)}")
+        found = Instance(self._unique(name), circuit, tuple(self._checked(nets[port]) for port in circuit.ports))
+        self.instances.append(found)
+        return found
+
+    @property
+    def nets(self):
+        found = set(self.ports)
+        for item in [*self.devices, *self.instances]:
+            found.update(item.nets)
+        return found
+
+    # ------------------------------------------------------------ SPICE
+
+    def subcircuits(self):
+        """This circuit's children first, each once, then itself."""
+        found = []
+        for instance in self.instances:
+            for child in instance.circuit.subcircuits():
+                if child.name not in [known.name for known in found]:
+                    found.append(child)
+        return [*found, self]
+
+    def subckt(self):
+        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
+        for device in self.devices:
+            model = self.kit.device(device.kind).name
+            lines.append(f"X{device.name} {' '.join(device.nets)} {model} w={um(device.w):g} l={um(device.l):g}")
+        for instance in self.instances:
+            lines.append(f"X{instance.name} {' '.join(instance.nets)} {instance.circuit.name}")
+        lines.append(f".ends {self.name}")
+        return "\n".join(lines)
+
+    def spice(self, source=""):
+        """The whole netlist of this cell, children included."""
+        head = f"* {self.name}.spice -- written by the altaxon netlister"
+        head += f" from {source}" if source else ""
+        return "\n\n".join([head, *(circuit.subckt() for circuit in self.subcircuits())]) + "\n"
