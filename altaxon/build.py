@@ -8,7 +8,9 @@ import pathlib
 import sys
 
 from . import bank, guard_ring, synapse
-from .layout import Drawing
+from .circuit import CircuitError
+from .layout import Drawing, LayoutError
+from .tech import KitError
 
 SETS = {
     "primitives": [bank, guard_ring],
@@ -35,7 +37,12 @@ def main(argv=None):
     parser.add_argument("--kit", default="sky130")
     args = parser.parse_args(argv)
     for module in SETS[args.set]:
-        for path in build(module, args.out, args.kit):
+        try:
+            paths = build(module, args.out, args.kit)
+        except (CircuitError, KitError, LayoutError) as error:
+            print(f"altaxon.build: {error}", file=sys.stderr)
+            return 1
+        for path in paths:
             print(f"wrote {path}")
     return 0
 

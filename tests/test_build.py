@@ -1,0 +1,30 @@
+# ----------------------------------------------------------------------
+# test_build.py -- command-line build of the primitives
+# ----------------------------------------------------------------------
+
+import pathlib
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+
+def build(*arguments):
+    return subprocess.run([sys.executable, "-m", "altaxon.build", *arguments],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+def test_primitives(tmp_path):
+    result = build("primitives", "--out", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    for name in ("bank", "guard_ring"):
+        assert (tmp_path / "gds" / f"{name}.gds").stat().st_size > 0
+        assert (tmp_path / "spice" / f"{name}.spice").read_text().startswith(f"* {name}.spice")
+
+
+def test_unknown_kit(tmp_path):
+    result = build("primitives", "--out", str(tmp_path), "--kit", "nokit")
+    assert result.returncode != 0
+    assert "unknown process kit 'nokit'" in result.stderr
+    assert "Traceback" not in result.stderr, "a bad kit should give a message, not a crash"
+    assert list(tmp_path.rglob("*.gds")) == []
