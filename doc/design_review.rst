@@ -149,5 +149,5 @@ project.
        14.5 nA at ff_hot. The regenerated table is never used for this band. The full-scale check of the
        bank bench already uses a fixed value, its own reference current of 7 × 10 nA.
      - Bank bench at every corner. Startup and dnl benches on the extracted column at every corner.
-     - Bank bench in 1. The bias and startup bench are not built yet, so the case is held as the pending row
-       own:fixed_lsb_band until steps 3 and 5.
+     - Bank bench in 1. The bias, the startup bench and the dnl bench are not built yet, so the rule is held
+       in the reasons of the pending rows column:spec:bias_settle and column:spec:dnl until steps 3 and 5.

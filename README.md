@@ -38,9 +38,11 @@ or its tests yet, so they are not installed. klayout is taken from PyPI as the `
 The project needs the `signoff` command. `make signoff` runs it on signoff/primitives.toml,
 signoff/column.toml and signoff/tile.toml. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN
 means that everything that failed is a row of signoff/pending. The locked limits files in signoff/ are
-copies of the project's locked specification, and `signoff run` compares them.
+copies of the project's locked specification, and `signoff run` compares them. Cells that are not drawn
+yet are listed with layout = "" in their configuration, which signoff notes and does not check, and the rows
+of signoff/pending name them.
 
-The synapse bench is run by hand on the extracted synapse at the three corners:
+No row of signoff/column.toml uses the synapse bench yet, so it is run with `signoff sim` on the extracted synapse at the three corners:
 
     make column && signoff sim signoff/column.toml synapse
 
@@ -50,4 +52,6 @@ The synapse bench is run by hand on the extracted synapse at the three corners:
 configuration, and prints signoff/pending, tests/misses.txt and its own wall time. It fails when a
 configuration ends in SIGNOFF FAIL or ERROR.
 
-A full `.ci/run` on a clean clone pinned to two cores (`taskset -c 0,1`) took TIME_PLACEHOLDER.
+A full `.ci/run` on a clean clone of commit 3eb3a52 with an empty HOME, pinned to two cores
+(`taskset -c 0,1`), took 17 s of wall time. Most of it is the three `signoff run` calls, since no bench of
+a row needs more than eight operating points yet.
