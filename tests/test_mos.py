@@ -9,10 +9,10 @@ from altaxon.layout import Drawing, LayoutError
 
 
 @pytest.mark.parametrize("w, l, fingers, message", [
-    (300, 150, 1, "difftap.2"),
+    (415, 150, 1, "difftap.2"),
     (1000, 150, 0, "fingers"),
     (1000, 150, 1.5, "fingers"),
-    (1000, 100, 1, "below 0.15 um"),
+    (1000, 145, 1, "below 0.15 um"),
 ])
 def test_bad_device_refused(w, l, fingers, message):
     drawing = Drawing()
@@ -20,6 +20,11 @@ def test_bad_device_refused(w, l, fingers, message):
         mos.draw(drawing, "nfet_01v8", w, l, fingers)
     assert drawing.cells == {}
     assert drawing.layout.cells() == 0
+
+
+def test_at_the_limits():
+    cell = mos.draw(Drawing(), "nfet_01v8", 420, 150)
+    assert cell.terminal("diff", "diff")[0][1].height == 420
 
 
 def test_two_fingers():

@@ -40,9 +40,9 @@ def test_instance_line():
 # ---------------------------------------------------------------- refusals
 
 @pytest.mark.parametrize("kind, w, l, error, message", [
-    ("nfet_01v8", 410, 150, CircuitError, "difftap.2"),
-    ("nfet_01v8", 1000, 100, CircuitError, "below 0.15 um"),
-    ("pfet_01v8_lvt", 1000, 300, CircuitError, "below 0.35 um"),
+    ("nfet_01v8", 415, 150, CircuitError, "difftap.2"),
+    ("nfet_01v8", 1000, 145, CircuitError, "below 0.15 um"),
+    ("pfet_01v8_lvt", 1000, 345, CircuitError, "below 0.35 um"),
     ("nfet_none", 1000, 500, KitError, "no device"),
 ])
 def test_bad_device_refused(kind, w, l, error, message):
