@@ -1,44 +1,50 @@
 # ----------------------------------------------------------------------
 # build.py -- draw and netlist a set of cells
 # ----------------------------------------------------------------------
-"""python3 -m altaxon.build primitives|column [--out build]"""
+"""python3 -m altaxon.build primitives|column|CELL [--out build]"""
 
 import argparse
+import importlib
 import pathlib
 import sys
 
-from . import bank, guard_ring, synapse
 from .circuit import CircuitError
 from .layout import Drawing, LayoutError
 from .tech import KitError
 
-SETS = {
-    "primitives": [bank, guard_ring],
-    "column": [synapse],
-}
+PRIMITIVES = ["bank", "guard_ring"]
+CELLS = ["synapse"]
+SETS = {"primitives": PRIMITIVES, "column": CELLS}
 
 
-def build(module, out, kit_name="sky130"):
+def module(name):
+    """The drawer of one cell, from altaxon.primitives or altaxon.cells."""
+    package = "primitives" if name in PRIMITIVES else "cells"
+    return importlib.import_module(f"altaxon.{package}.{name}")
+
+
+def build(drawer, out, kit_name="sky130"):
     """GDS and SPICE of one cell, each from the same description."""
-    description = module.circuit()
     drawing = Drawing(kit_name)
-    cell = module.layout(drawing, description)
+    description = drawer.circuit()
+    cell = drawer.layout(drawing, description)
     gds = cell.write(out / "gds" / f"{description.name}.gds")
     spice = out / "spice" / f"{description.name}.spice"
     spice.parent.mkdir(parents=True, exist_ok=True)
-    spice.write_text(description.spice(f"altaxon/{pathlib.Path(module.__file__).name}"))
+    source = pathlib.Path(drawer.__file__).relative_to(pathlib.Path(__file__).parents[1])
+    spice.write_text(description.spice(source.as_posix()))
     return gds, spice
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="altaxon.build", description="Draw and netlist cells.")
-    parser.add_argument("set", choices=sorted(SETS))
+    parser.add_argument("set", choices=[*SETS, *PRIMITIVES, *CELLS], help="a set of cells or one cell")
     parser.add_argument("--out", default="build", type=pathlib.Path)
     parser.add_argument("--kit", default="sky130")
     args = parser.parse_args(argv)
-    for module in SETS[args.set]:
+    for name in SETS.get(args.set, [args.set]):
         try:
-            paths = build(module, args.out, args.kit)
+            paths = build(module(name), args.out, args.kit)
         except (CircuitError, KitError, LayoutError) as error:
             print(f"altaxon.build: {error}", file=sys.stderr)
             return 1

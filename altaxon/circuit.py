@@ -32,6 +32,16 @@ class Mos:
 
 
 @dataclasses.dataclass(frozen=True)
+class Element:
+    """A resistor, capacitor or bipolar transistor of the kit; sizes in nm."""
+
+    name: str
+    kind: str
+    nets: tuple
+    sizes: tuple   # (parameter, nm) pairs, in the kit's order
+
+
+@dataclasses.dataclass(frozen=True)
 class Instance:
     name: str
     circuit: "Circuit"
@@ -73,6 +83,24 @@ class Circuit:
         self.devices.append(found)
         return found
 
+    def element(self, name, kind, nets, **sizes):
+        """Add a kit element; nets in the kit's terminal order, sizes in nm.
+
+        A drawer checks the sizes against the kit's rules before it calls this.
+        """
+        element = self.kit.element(kind)
+        if len(nets) != len(element.terminals):
+            raise CircuitError(f"{self.name}.{name}: {kind} has terminals {', '.join(element.terminals)}, given {len(nets)} nets")
+        if set(sizes) != set(element.sizes):
+            raise CircuitError(f"{self.name}.{name}: {kind} takes sizes {', '.join(element.sizes) or 'none'}, given {', '.join(sorted(sizes)) or 'none'}")
+        for key, value in sizes.items():
+            if not isinstance(value, int) or value <= 0 or value % self.kit.rules.grid:
+                raise CircuitError(f"{self.name}.{name}: {key} = {value!r} nm is not a positive length on the {self.kit.rules.grid} nm grid")
+        found = Element(self._unique(name), kind, tuple(self._checked(net) for net in nets),
+                        tuple((key, sizes[key]) for key in element.sizes))
+        self.devices.append(found)
+        return found
+
     def instance(self, name, circuit, nets):
         """Add an instance of another circuit; nets maps its ports to nets here."""
         if set(nets) != set(circuit.ports):
@@ -102,6 +130,11 @@ class Circuit:
     def subckt(self):
         lines = [f".subckt {self.name} {' '.join(self.ports)}"]
         for device in self.devices:
+            if isinstance(device, Element):
+                model = self.kit.element(device.kind).name
+                sizes = "".join(f" {key}={um(value):g}" for key, value in device.sizes)
+                lines.append(f"X{device.name} {' '.join(device.nets)} {model}{sizes}")
+                continue
             model = self.kit.device(device.kind).name
             lines.append(f"X{device.name} {' '.join(device.nets)} {model} w={um(device.w):g} l={um(device.l):g}")
         for instance in self.instances:

@@ -37,6 +37,12 @@ LAYERS = {
     "met2":     (69, 20),
     "via2":     (69, 44),
     "met3":     (70, 20),
+    "via3":     (70, 44),
+    "met4":     (71, 20),
+    "capm":     (89, 44),
+    "poly_res": (66, 13),
+    "urpm":     (79, 20),
+    "pnpid":    (82, 44),
     "boundary": (235, 4),
 }
 
@@ -45,6 +51,7 @@ LABELS = {
     "met1": (68, 5),
     "met2": (69, 5),
     "met3": (70, 5),
+    "met4": (71, 5),
 }
 
 PINS = {
@@ -52,6 +59,7 @@ PINS = {
     "met1": (68, 16),
     "met2": (69, 16),
     "met3": (70, 16),
+    "met4": (71, 16),
 }
 
 
@@ -120,6 +128,30 @@ class Rules:
     met2_via:          int = 55     # m2.4
     met2_via_end:      int = 85     # m2.5, in one direction
     met2_area:         int = 67600  # m2.6, nm2
+    # via2 and met3
+    via2:              int = 200    # via2.1a
+    via2_space:        int = 200    # via2.2
+    met2_via2:         int = 40     # via2.4
+    met2_via2_end:     int = 85     # via2.5, in one direction
+    met3_via2:         int = 65     # m3.4
+    met3_width:        int = 300    # m3.1
+    met3_space:        int = 300    # m3.2
+    met3_area:         int = 240000 # m3.6, nm2
+    # via3 and met4
+    via3:              int = 200    # via3.1
+    via3_space:        int = 200    # via3.2
+    met3_via3:         int = 60     # via3.4
+    met3_via3_end:     int = 90     # via3.5, in one direction
+    met4_via3:         int = 65     # m4.3
+    met4_width:        int = 300    # m4.1
+    met4_space:        int = 300    # m4.2
+    met4_area:         int = 240000 # m4.4a, nm2
+    # MiM capacitor
+    capm_width:        int = 1000   # capm.1
+    capm_space:        int = 840    # capm.2a
+    plate_space:       int = 1200   # capm.2b, between bottom plates
+    met3_capm:         int = 140    # capm.3
+    capm_via3:         int = 140    # capm.4
 
 
 # ---------------------------------------------------------------- devices
@@ -148,6 +180,7 @@ class Kit:
     labels:  dict
     pins:    dict
     devices: dict
+    elements: dict
     dbu:     float = 0.001   # um per database unit
 
     def layer(self, name):
@@ -160,8 +193,29 @@ class Kit:
             raise KitError(f"kit {self.name} has no device {kind!r}; it has {', '.join(sorted(self.devices))}")
         return self.devices[kind]
 
+    def element(self, kind):
+        if kind not in self.elements:
+            raise KitError(f"kit {self.name} has no element {kind!r}; it has {', '.join(sorted(self.elements))}")
+        return self.elements[kind]
 
-KITS = {"sky130": Kit("sky130", Rules(), LAYERS, LABELS, PINS, DEVICES)}
+
+@dataclasses.dataclass(frozen=True)
+class ElementKind:
+    """A kit device other than a transistor, netlisted as a subcircuit."""
+
+    name:      str     # the kit's model name
+    terminals: tuple   # in the model's order
+    sizes:     tuple   # parameters written on the instance, in um
+
+
+ELEMENTS = {
+    "res_xhigh_po_0p35": ElementKind("sky130_fd_pr__res_xhigh_po_0p35", ("r0", "r1", "sub"), ("l",)),
+    "cap_mim_m3_1":      ElementKind("sky130_fd_pr__cap_mim_m3_1", ("c0", "c1"), ("w", "l")),
+    "pnp_05v5":          ElementKind("sky130_fd_pr__pnp_05v5_W3p40L3p40", ("c", "b", "e"), ()),
+}
+
+
+KITS = {"sky130": Kit("sky130", Rules(), LAYERS, LABELS, PINS, DEVICES, ELEMENTS)}
 
 
 def kit(name="sky130"):

@@ -6,7 +6,8 @@ import collections
 
 import pytest
 
-from altaxon import bank, synapse
+from altaxon.cells import synapse
+from altaxon.primitives import bank
 from altaxon.layout import Drawing
 
 MIDDLE = (len(bank.ROW) - 1) / 2

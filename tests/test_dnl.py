@@ -4,7 +4,7 @@
 
 import pytest
 
-from altaxon import dnl
+from altaxon.measure import dnl
 
 UNIT = 10e-9
 IDEAL = [code * UNIT for code in range(8)]

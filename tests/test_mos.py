@@ -4,7 +4,7 @@
 
 import pytest
 
-from altaxon import mos
+from altaxon.primitives import mos
 from altaxon.layout import Drawing, LayoutError
 
 

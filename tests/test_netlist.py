@@ -73,3 +73,30 @@ def test_unknown_kit():
         tech.kit("nokit")
     with pytest.raises(KitError, match="nokit"):
         Circuit("cell", ["A"], kit_name="nokit")
+
+
+# ---------------------------------------------------------------- kit elements
+
+def test_element_lines():
+    description = Circuit("parts", ["A", "B", "VSS"])
+    description.element("R1", "res_xhigh_po_0p35", ("A", "B", "VSS"), l=11850)
+    description.element("C1", "cap_mim_m3_1", ("A", "VSS"), w=5000, l=5000)
+    description.element("Q1", "pnp_05v5", ("VSS", "VSS", "A"))
+    lines = description.subckt().splitlines()[1:-1]
+    assert lines == ["XR1 A B VSS sky130_fd_pr__res_xhigh_po_0p35 l=11.85",
+                     "XC1 A VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5",
+                     "XQ1 VSS VSS A sky130_fd_pr__pnp_05v5_W3p40L3p40"]
+
+
+@pytest.mark.parametrize("kind, nets, sizes, error, message", [
+    ("res_xhigh_po_0p35", ("A", "B"), {"l": 11850}, CircuitError, "terminals r0, r1, sub"),
+    ("res_xhigh_po_0p35", ("A", "B", "VSS"), {"w": 350}, CircuitError, "takes sizes l"),
+    ("cap_mim_m3_1", ("A", "B"), {"w": 5000, "l": 5003}, CircuitError, "grid"),
+    ("pnp_05v5", ("A", "B", "VSS"), {"l": 3400}, CircuitError, "sizes none"),
+    ("res_none", ("A", "B", "VSS"), {"l": 1000}, KitError, "no element"),
+])
+def test_bad_element_refused(kind, nets, sizes, error, message):
+    description = Circuit("parts", ["A", "B", "VSS"])
+    with pytest.raises(error, match=message):
+        description.element("X1", kind, nets, **sizes)
+    assert description.devices == []

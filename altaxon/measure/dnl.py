@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------
 # dnl.py -- DNL of a 3-bit current DAC from bench currents
 # ----------------------------------------------------------------------
-"""python3 -m altaxon.dnl RUN_LOG --unit AMPS
+"""python3 -m altaxon.measure.dnl RUN_LOG --unit AMPS
 
 Reads the lines i_codeK = VALUE (K = 0 to 7) that a bench echoed and
 prints dnl_max_lsb and the currents behind it.
@@ -71,7 +71,7 @@ def max_dnl(currents, unit):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="altaxon.dnl")
+    parser = argparse.ArgumentParser(prog="altaxon.measure.dnl")
     parser.add_argument("log")
     parser.add_argument("--unit", type=float, required=True, help="expected unit current in A")
     args = parser.parse_args(argv)

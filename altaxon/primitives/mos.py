@@ -11,9 +11,9 @@ s, d and g are li rectangles; a caller extends them to route.
 
 import dataclasses
 
-from .geometry import Rect, snap, um
-from .layout import LayoutError
-from .wires import cuts
+from ..geometry import Rect, snap, um
+from ..layout import LayoutError
+from ..wires import cuts
 
 
 @dataclasses.dataclass(frozen=True)

@@ -10,11 +10,11 @@ The switches and the inverters' pfets sit under the buses inside the n+
 ring; the inverters' nfets sit in a p+ ring below.
 """
 
-from . import bank, mos
-from .circuit import Circuit
-from .geometry import Rect
-from .guard_ring import WIDTH, ring
-from .wires import join_bus, path, stack, via_to_met2
+from ..circuit import Circuit
+from ..geometry import Rect
+from ..primitives import bank, mos
+from ..primitives.guard_ring import WIDTH, ring
+from ..wires import join_bus, path, stack, via_to_met2
 
 SWITCH = ("pfet_01v8", 500, 500)
 PULL_UP = ("pfet_01v8", 500, 500)

@@ -11,10 +11,10 @@ guard ring above the row and drains and gates drop to met1 buses below it.
 """
 
 from . import mos
-from .circuit import Circuit
-from .geometry import Rect
+from ..circuit import Circuit
+from ..geometry import Rect
 from .guard_ring import ring
-from .wires import join_bus
+from ..wires import join_bus
 
 UNIT = ("pfet_01v8", 1000, 8000)
 ROW = ("dummy", 4, 2, 4, 1, 4, 2, 4, "dummy")

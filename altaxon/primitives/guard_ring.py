@@ -3,10 +3,10 @@
 # ----------------------------------------------------------------------
 
 from . import mos
-from .circuit import Circuit
-from .geometry import Rect
-from .layout import LayoutError
-from .wires import cuts, li_to_met1
+from ..circuit import Circuit
+from ..geometry import Rect
+from ..layout import LayoutError
+from ..wires import cuts, li_to_met1
 
 WIDTH = 290   # nm, a licon with its one-direction tap enclosure on each side
 
