@@ -5,8 +5,9 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 BUILD   := build
+BUILT    = $(shell $(PYTHON) -c 'from altaxon.build import PRIMITIVES, CELLS; print(*PRIMITIVES, *CELLS)')
 
-.PHONY: all primitives column build test signoff clean
+.PHONY: all primitives column build check-structure test signoff clean
 
 all: build test signoff
 
@@ -17,6 +18,9 @@ column:
 	$(PYTHON) -m altaxon.build column --out $(BUILD)
 
 build: primitives column
+
+check-structure: build
+	$(PYTHON) -m altaxon.measure.structure $(BUILT:%=$(BUILD)/gds/%.gds)
 
 test:
 	$(PYTHON) -m pytest -q tests
