@@ -28,6 +28,7 @@ test:
 signoff: build
 	$(SIGNOFF) run signoff/primitives.toml
 	$(SIGNOFF) run signoff/column.toml
+	$(SIGNOFF) run signoff/tile.toml
 
 clean:
 	rm -rf $(BUILD)
