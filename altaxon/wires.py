@@ -52,6 +52,15 @@ def met1_to_met2(cell, rect):
     return cuts(cell, "via", _inset(rect, end, side), rules.via, rules.via_space)
 
 
+def met2_to_met3(cell, rect):
+    """met2 and met3 over the same rectangle, joined by via2s."""
+    rules = cell.rules
+    inset = max(rules.met2_via2_end, rules.met3_via2)
+    cell.box("met2", rect)
+    cell.box("met3", rect)
+    return cuts(cell, "via2", rect.grown(-inset), rules.via2, rules.via2_space)
+
+
 def stack(cell, x, y):
     """li up to met2 at one point: mcon and via with their pads, centred."""
     rules = cell.rules
