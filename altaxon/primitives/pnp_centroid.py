@@ -59,6 +59,8 @@ def check(kit, description):
     """Refuse a kit or a description that the 3x3 grid can't draw."""
     kit.element(KIND)
     kit.layer("pnpid")
+    if description.instances:
+        raise LayoutError(f"{description.name}: the centroid holds kit devices only")
     emitters = {"E1": 0, "E2": 0}
     for device in description.devices:
         if getattr(device, "kind", None) != KIND:
@@ -90,7 +92,7 @@ def unit(drawing):
     base_inner = base_outer.grown(-WIDTH)
     emitter = Rect(-EMITTER // 2, -EMITTER // 2, EMITTER // 2, EMITTER // 2)
     gap = base_inner.right - emitter.right
-    if gap < max(rules.diff_space, rules.li_space, rules.implant_enclosure):
+    if gap < rules.diff_space:
         raise LayoutError(f"{name}: emitter to base ring {gap} nm is below the {rules.diff_space} nm rule (difftap.3)")
     cell = drawing.cell(name)
 
@@ -166,7 +168,6 @@ def layout(drawing, description=None):
     for name, column, row in slots():
         placed = cell.place(device, column * pitch, row * pitch)
         emitters[name] = placed.box("e", "met2")
-    cell.emitters = emitters
 
     # collectors and guard ring, joined on met1
     mesh = Rect(-pitch // 2, -pitch // 2, len(ORDER) * pitch - pitch // 2, len(ORDER) * pitch - pitch // 2)

@@ -7,7 +7,7 @@ schematic with the kit's device names.
 
 ## 1. Status
 
-The layout kernel, the netlister, the primitives bank and guard_ring and the cell synapse are built. They
+The layout kernel, the netlister, the primitives bank, pnp_centroid and guard_ring and the cell synapse are built. They
 pass DRC, LVS and extraction in `signoff run`. Everything that is not built or not met yet is a row of
 signoff/pending, and test cases that fail are listed in tests/misses.txt.
 
@@ -16,6 +16,7 @@ signoff/pending, and test cases that fail are listed in tests/misses.txt.
 | MOS drawer | altaxon/mos.py | through bank, guard_ring and synapse |
 | guard_ring | altaxon/guard_ring.py | signoff/primitives.toml |
 | bank | altaxon/bank.py, benches/bank.sp | signoff/primitives.toml, row bank_dnl |
+| pnp_centroid | altaxon/primitives/pnp_centroid.py, benches/pnp.sp | signoff/primitives.toml, row pnp_delta_vbe |
 | synapse | altaxon/synapse.py, benches/synapse.sp | signoff/column.toml, characterised with `signoff sim` (doc/synapse.rst) |
 
 ## 2. Set-up on a fresh machine
