@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# bank.py -- 3-bit binary-weighted PMOS mirror bank
+# bank.py -- 3-bit PMOS mirror bank and the row drawer
 # ----------------------------------------------------------------------
 """Unit pfets in one row of slots, each slot one unit of 1 um by 8 um.
 
@@ -8,11 +8,15 @@ centroid on the middle slot. The bank primitive adds its diode-connected
 reference unit after the row, with one more dummy to close it. Each unit
 is turned so that its 8 um length runs up the cell; sources meet the n+
 guard ring above the row and drains and gates drop to met1 buses below it.
+
+The row drawer takes any one unit size and either polarity, so the mirror
+and the pair are drawn by it as well.
 """
 
 from . import mos
 from ..circuit import Circuit
 from ..geometry import Rect
+from ..layout import LayoutError
 from .guard_ring import ring
 from ..wires import join_bus
 
@@ -23,6 +27,7 @@ BITS = {1: "B1", 2: "B2", 4: "B3"}
 BUS_WIDTH = 300     # nm, an mcon with its met1 enclosures and some margin
 BUS_SPACE = 200
 CLEARANCE = 400     # from p+ diffusion to the n+ ring, keeping implants apart
+RAILS = {"p": "VDD", "n": "VSS"}   # ring net by device polarity
 
 
 def slot_nets(role, gate, drains=BITS, supply="VDD"):
@@ -56,13 +61,35 @@ def circuit():
 
 # ---------------------------------------------------------------- row
 
+def unit_of(devices, supply):
+    """(kind, w, l) shared by every slot of a row; refuses a row it can't draw."""
+    if not devices:
+        raise LayoutError("a row needs at least one device")
+    units = {(device.kind, device.w, device.l) for device in devices}
+    if len(units) != 1:
+        raise LayoutError(f"a row takes one unit size, got {', '.join(sorted(map(str, units)))}")
+    for device in devices:
+        if device.b != supply:
+            raise LayoutError(f"{device.name}: body {device.b} is not the ring net {supply}")
+        if device.d == supply and device.g != supply:
+            raise LayoutError(f"{device.name}: a drain at {supply} needs its gate there too")
+    return units.pop()
+
+
 class Row:
-    """Placed slots with their buses, ready for a ring around them."""
+    """Placed slots with their buses, ready for a ring around them.
+
+    Gates and drains that are not the supply drop to met1 buses below the
+    row. Sources that are not the supply rise to buses above it, since a
+    source strap can't pass its own drain column on the way down.
+    """
 
     def __init__(self, cell, devices, origin_x, top, supply="VDD", extra=()):
         self.cell, self.rules, self.supply = cell, cell.rules, supply
         self.devices = devices
-        self.unit = mos.draw(cell.drawing, *UNIT)
+        kind, w, l = unit_of(devices, supply)
+        self.polarity = cell.kit.device(kind).polarity
+        self.unit = mos.draw(cell.drawing, kind, w, l)
         rules = self.rules
         bar = self.unit.terminal("poly", "poly")[0][1]
         # turned by 270 degrees, device y becomes cell x and device x runs down
@@ -74,58 +101,71 @@ class Row:
                        for index in range(len(devices))]
         self.diff_bottom = top - self.unit.terminal("diff", "diff")[0][1].width
 
-        buses = []
+        below, above = [], []
         for device in devices:
             for net in (device.g, device.d):
-                if net != supply and net not in buses:
-                    buses.append(net)
-        buses += list(extra)
+                if net != supply and net not in below:
+                    below.append(net)
+            if device.s != supply and device.s not in above:
+                above.append(device.s)
+        below += list(extra)
         self.buses = {}
-        y = self.diff_bottom - BUS_SPACE
         right = origin_x + (len(devices) - 1) * self.pitch + self.span - rules.endcap
-        for net in buses:
+        y = self.diff_bottom - BUS_SPACE
+        for net in below:
             self.buses[net] = cell.box("met1", Rect(origin_x - rules.endcap, y - BUS_WIDTH, right, y))
             y -= BUS_WIDTH + BUS_SPACE
         self.bottom = y + BUS_SPACE
+        y = top + BUS_SPACE
+        for net in above:
+            self.buses[net] = cell.box("met1", Rect(origin_x - rules.endcap, y, right, y + BUS_WIDTH))
+            y += BUS_WIDTH + BUS_SPACE
+        self.ceiling = y if above else top
         self.right = right
 
     @property
     def box(self):
         """Everything but the straps that reach the ring."""
-        return Rect(self.left - self.rules.endcap, self.bottom, self.right, self.top)
+        return Rect(self.left - self.rules.endcap, self.bottom, self.right, self.ceiling)
 
     def route(self, ring_top):
-        """Sources and supply gates up to the ring, the rest down to buses."""
+        """Supply sources and gates up to the ring, the rest to their buses."""
         cell, rules = self.cell, self.rules
         for device, placed in zip(self.devices, self.placed):
             source = placed.box("s", "li")
             drain = placed.box("d", "li")
             gate = placed.box("g", "li")
-            cell.box("li", source.with_y(source.bottom, ring_top))
+            if device.s == self.supply:
+                cell.box("li", source.with_y(source.bottom, ring_top))
+            else:
+                join_bus(cell, source, self.buses[device.s])
             if device.g == self.supply:
                 cell.box("li", gate.with_y(min(gate.bottom, drain.bottom), ring_top))
             else:
                 join_bus(cell, gate, self.buses[device.g])
             if device.d == self.supply:
-                assert device.g == self.supply, "a drain at the supply needs its gate there too"
                 cell.box("li", Rect(drain.right - rules.li_width, drain.bottom, gate.right, drain.top))
             else:
                 join_bus(cell, drain, self.buses[device.d])
 
 
 def draw_row(cell, devices, ring_net="VDD", extra=(), below=None):
-    """A row of slots with buses inside its n+ ring; returns the Row.
+    """A row of slots with buses inside its guard ring; returns the Row.
 
-    below, if given, is called with the row before the ring is drawn and
-    returns the lowest y of what it placed under the buses.
+    The ring is n+ around pfets and p+ around nfets, at ring_net. below, if
+    given, is called with the row before the ring is drawn and returns the
+    lowest y of what it placed under the buses.
     """
     rules = cell.rules
     row = Row(cell, devices, 0, 0, ring_net, extra)
     bottom = below(row) if below else row.bottom
-    inner = Rect(row.left - CLEARANCE, bottom - CLEARANCE, row.right + CLEARANCE, row.top + CLEARANCE)
-    row.inner, row.outer = inner, ring(cell, inner, "n", ring_net)
-    cell.box("psdm", Rect(row.left - rules.implant_enclosure, row.diff_bottom - rules.implant_enclosure,
-                          row.right - rules.endcap, row.top + rules.implant_enclosure))
+    # buses above need only metal spacing to the ring, diffusion its implant clearance
+    headroom = BUS_SPACE if row.ceiling > row.top else CLEARANCE
+    inner = Rect(row.left - CLEARANCE, bottom - CLEARANCE, row.right + CLEARANCE, row.ceiling + headroom)
+    row.inner, row.outer = inner, ring(cell, inner, "n" if row.polarity == "p" else "p", ring_net)
+    implant = "psdm" if row.polarity == "p" else "nsdm"
+    cell.box(implant, Rect(row.left - rules.implant_enclosure, row.diff_bottom - rules.implant_enclosure,
+                           row.right - rules.endcap, row.top + rules.implant_enclosure))
     row.route(inner.top + rules.li_width)
     return row
 
