@@ -1,0 +1,49 @@
+# ----------------------------------------------------------------------
+# mirror.py -- two-device current mirror with interleaved fingers
+# ----------------------------------------------------------------------
+"""A diode-connected input A and an output B, their fingers alternating.
+
+The slots run dummy, A, B, A, B, dummy for two fingers each, one unit per
+slot, drawn by the bank's row drawer: an n+ ring at VDD around pfets, a p+
+ring at VSS around nfets, every source on the ring. The defaults are the
+bias mirror M3, M4 of pfet_01v8_lvt, each two fingers of 2 um by 4 um.
+"""
+
+from . import bank
+from .. import tech
+from ..circuit import Circuit, CircuitError
+
+KIND = "pfet_01v8_lvt"
+UNIT_WIDTH = 2000    # nm, one finger
+UNIT_LENGTH = 4000
+FINGERS = 2          # per device
+
+
+def order(fingers):
+    """Slots of the row: A and B alternate between the end dummies."""
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 2:
+        raise CircuitError(f"mirror: fingers per device must be a whole number of 2 or more to interleave, got {fingers!r}")
+    return ("dummy", *("A", "B") * fingers, "dummy")
+
+
+def circuit(kind=KIND, w=UNIT_WIDTH, l=UNIT_LENGTH, fingers=FINGERS, kit_name="sky130"):
+    """One device per slot, named by its place in the row; w and l of one finger in nm."""
+    rail = bank.RAILS[tech.kit(kit_name).device(kind).polarity]
+    slots = order(fingers)
+    description = Circuit("mirror", [rail, "IN", "OUT"], kit_name)
+    nets = {"dummy": (rail, rail), "A": ("IN", "IN"), "B": ("OUT", "IN")}
+    for index, role in enumerate(slots):
+        drain, gate = nets[role]
+        description.mos(f"M{index}", kind, drain, gate, rail, rail, w, l)
+    return description
+
+
+def layout(drawing, description=None):
+    description = description or circuit()
+    cell = drawing.cell(description.name)
+    rail = bank.RAILS[drawing.kit.device(description.devices[0].kind).polarity]
+    row = bank.draw_row(cell, description.devices, rail)
+    for net in ("IN", "OUT"):
+        cell.pin("met1", net, row.buses[net])
+    cell.pin("met1", rail, cell.terminal(rail, "met1")[0][1])
+    return cell
