@@ -146,6 +146,17 @@ class Rules:
     met4_width:        int = 300    # m4.1
     met4_space:        int = 300    # m4.2
     met4_area:         int = 240000 # m4.4a, nm2
+    # precision poly resistor
+    res_width:         int = 350    # rpm.1b, res_xhigh_po_0p35 body
+    res_min_length:    int = 500    # lmin of res_xhigh_po_0p35 in the kit's Magic generator
+    res_space:         int = 480    # poly.9, resistor to poly, diff or tap
+    res_slot_width:    int = 190    # licon.1b
+    res_slot_length:   int = 2000   # licon.1c
+    res_slot_space:    int = 510    # licon.2c, slots side by side
+    urpm_width:        int = 1270   # urpm.1a
+    urpm_enclosure:    int = 200    # rpm.3, of the resistor poly
+    res_psdm:          int = 110    # rpm.4, psdm enclosure of the resistor poly
+    res_npc:           int = 95     # rpm.5, npc enclosure of the resistor poly
     # MiM capacitor
     capm_width:        int = 1000   # capm.1
     capm_space:        int = 840    # capm.2a

@@ -17,7 +17,7 @@ def build(*arguments):
 def test_primitives(tmp_path):
     result = build("primitives", "--out", str(tmp_path))
     assert result.returncode == 0, result.stderr
-    for name in ("bank", "guard_ring"):
+    for name in ("bank", "res_array", "guard_ring"):
         assert (tmp_path / "gds" / f"{name}.gds").stat().st_size > 0
         assert (tmp_path / "spice" / f"{name}.spice").read_text().startswith(f"* {name}.spice")
 
