@@ -152,6 +152,8 @@ class Rules:
     plate_space:       int = 1200   # capm.2b, between bottom plates
     met3_capm:         int = 140    # capm.3
     capm_via3:         int = 140    # capm.4
+    mim_min:           int = 2000   # cap_mim_m3_1 wmin and lmin of the kit's device generator
+    mim_max:           int = 30000  # cap_mim_m3_1 wmax and lmax of the kit's device generator
 
 
 # ---------------------------------------------------------------- devices
@@ -212,6 +214,15 @@ ELEMENTS = {
     "res_xhigh_po_0p35": ElementKind("sky130_fd_pr__res_xhigh_po_0p35", ("r0", "r1", "sub"), ("l",)),
     "cap_mim_m3_1":      ElementKind("sky130_fd_pr__cap_mim_m3_1", ("c0", "c1"), ("w", "l")),
     "pnp_05v5":          ElementKind("sky130_fd_pr__pnp_05v5_W3p40L3p40", ("c", "b", "e"), ()),
+}
+
+
+# ---------------------------------------------------------------- models
+
+# tt values of the kit's combined cap_mim_m3_1 model, C = area * (w + dw) * (l + dw)
+MIM_MODEL = {
+    "area": 2.0e-15,   # F/um2, sw_cap_mim_ca
+    "dw":   0.15,      # um, sw_cap_mim_dw
 }
 
 
