@@ -12,7 +12,7 @@ from .circuit import CircuitError
 from .layout import Drawing, LayoutError
 from .tech import KitError
 
-PRIMITIVES = ["bank", "guard_ring"]
+PRIMITIVES = ["bank", "mim_array", "guard_ring"]
 CELLS = ["synapse"]
 SETS = {"primitives": PRIMITIVES, "column": CELLS}
 
