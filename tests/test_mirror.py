@@ -34,13 +34,23 @@ def test_bias_mirror():
     assert description.ports == ["VDD", "IN", "OUT"]
     assert {device.kind for device in description.devices} == {"pfet_01v8_lvt"}
     assert min(device.l for device in description.devices) >= 4000
-    assert roles(description, "VDD") == ["dummy", "A", "B", "A", "B", "dummy"]
+    assert roles(description, "VDD") == ["dummy", "A", "B", "B", "A", "dummy"]
 
 
 def test_nfet_mirror():
-    description = mirror.circuit(kind="nfet_01v8", l=1000, fingers=3)
+    description = mirror.circuit(kind="nfet_01v8", l=1000, fingers=4)
     assert description.ports == ["VSS", "IN", "OUT"]
-    assert roles(description, "VSS") == ["dummy", *["A", "B"] * 3, "dummy"]
+    assert roles(description, "VSS") == ["dummy", "A", "B", "A", "B", "B", "A", "B", "A", "dummy"]
+
+
+@pytest.mark.parametrize("fingers", [2, 4, 6])
+def test_common_centroid(fingers):
+    slots = mirror.order(fingers)
+    middle = (len(slots) - 1) / 2
+    for role in ("A", "B"):
+        places = [index for index, found in enumerate(slots) if found == role]
+        assert len(places) == fingers
+        assert sum(places) / len(places) == middle
 
 
 # ---------------------------------------------------------------- layout
@@ -61,7 +71,7 @@ def test_lvt_length_limit():
         mirror.circuit(l=345)
 
 
-@pytest.mark.parametrize("fingers", [1, 0, 1.5, "2", True])
+@pytest.mark.parametrize("fingers", [1, 3, 0, 1.5, "2", True])
 def test_fingers_that_cannot_interleave(fingers):
     with pytest.raises(CircuitError, match="interleave"):
         mirror.circuit(fingers=fingers)

@@ -1,10 +1,12 @@
 # ----------------------------------------------------------------------
 # mirror.py -- two-device current mirror with interleaved fingers
 # ----------------------------------------------------------------------
-"""A diode-connected input A and an output B, their fingers alternating.
+"""A diode-connected input A and an output B, their fingers interleaved.
 
-The slots run dummy, A, B, A, B, dummy for two fingers each, one unit per
-slot, drawn by the bank's row drawer: an n+ ring at VDD around pfets, a p+
+The fingers alternate from each end towards the middle, so the row is
+symmetric about its centre and both devices share one centroid: dummy, A,
+B, B, A, dummy for two fingers each, and dummy, A, B, A, B, B, A, B, A,
+dummy for four. One unit per slot, drawn by the bank's row drawer: an n+ ring at VDD around pfets, a p+
 ring at VSS around nfets, every source on the ring. The defaults are the
 bias mirror M3, M4 of pfet_01v8_lvt, each two fingers of 2 um by 4 um.
 """
@@ -20,10 +22,12 @@ FINGERS = 2          # per device
 
 
 def order(fingers):
-    """Slots of the row: A and B alternate between the end dummies."""
-    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 2:
-        raise CircuitError(f"mirror: fingers per device must be a whole number of 2 or more to interleave, got {fingers!r}")
-    return ("dummy", *("A", "B") * fingers, "dummy")
+    """Slots of the row: A and B alternate out from the centre, between the end dummies."""
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 2 or fingers % 2:
+        raise CircuitError(f"mirror: fingers per device must be an even whole number to interleave "
+                           f"about the centre, got {fingers!r}")
+    half = ("A", "B") * (fingers // 2)
+    return ("dummy", *half, *reversed(half), "dummy")
 
 
 def circuit(kind=KIND, w=UNIT_WIDTH, l=UNIT_LENGTH, fingers=FINGERS, kit_name="sky130"):
