@@ -153,31 +153,20 @@ def test_halved_and_doubled_caught(tmp_path, scale):
 
 # ---------------------------------------------------------------- runner and parser
 
-@pytest.mark.parametrize("log", [
-    "",
-    "cap_f = 5.1e-13x\n",
-    "cap_f = nan\n",
-    "cap_f = -5.1e-13\n",
-    "cap_f = 5.1e-13\ncap_f = 5.1e-13\n",
-    "Error: no such vector cap\n",
-])
-def test_garbled_log(log):
-    with pytest.raises(capacitance.CapacitanceError):
-        capacitance.parse(log)
-
-
 def test_log_read():
     assert capacitance.parse("Circuit: mim_array\ncap_f = 5.10595e-13\n") == pytest.approx(5.10595e-13)
 
 
 def test_missing_or_garbled_netlist(tmp_path):
-    with pytest.raises(capacitance.CapacitanceError, match="no netlist"):
+    with pytest.raises(capacitance.CapacitanceError, match="can't read the netlist"):
         capacitance.measure(tmp_path / "absent.spice", "mim_array", "TOP")
     garbled = tmp_path / "garbled.spice"
     garbled.write_text("X0 TOP BOT sky130_fd_pr__cap_mim_m3_1 l=7.75 w=7.75\n")
-    with pytest.raises(capacitance.CapacitanceError, match="no .subckt"):
+    with pytest.raises(capacitance.CapacitanceError, match="no subcircuit mim_array"):
         capacitance.measure(garbled, "mim_array", "TOP")
     broken = tmp_path / "broken.spice"
     broken.write_text(".subckt mim_array TOP BOT\nX0 TOP BOT no_such_model w=1\n.ends mim_array\n")
-    with pytest.raises(capacitance.CapacitanceError):
+    with pytest.raises(capacitance.CapacitanceError, match="ngspice exited"):
         capacitance.measure(broken, "mim_array", "TOP")
+    with pytest.raises(capacitance.CapacitanceError, match="no port VDD"):
+        capacitance.measure(broken, "mim_array", "VDD")

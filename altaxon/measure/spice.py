@@ -1,0 +1,93 @@
+# ----------------------------------------------------------------------
+# spice.py -- ngspice batch runs for the measure helpers
+# ----------------------------------------------------------------------
+
+import math
+import os
+import pathlib
+import re
+import subprocess
+import tempfile
+
+LIBRARY = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+TAIL = 5             # log lines quoted when ngspice fails
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE)
+
+
+class SpiceError(ValueError):
+    """A netlist, kit, run or log that gives no figure."""
+
+
+# ---------------------------------------------------------------- inputs
+
+def read(netlist):
+    """Text of a netlist file."""
+    try:
+        return pathlib.Path(netlist).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise SpiceError(f"can't read the netlist: {error}") from None
+
+
+def ports(text, cell, required=()):
+    """Port names of the cell's .subckt line, in order."""
+    for line in text.splitlines():
+        match = SUBCKT.match(line)
+        if match and match.group(1).lower() == cell.lower():
+            found = match.group(2).split()
+            for port in required:
+                if port not in found:
+                    raise SpiceError(f"subcircuit {cell} has no port {port}; its ports are {', '.join(found)}")
+            return found
+    raise SpiceError(f"the netlist holds no subcircuit {cell}")
+
+
+def library_path(library=LIBRARY):
+    """The kit's combined model library, which must exist."""
+    path = pathlib.Path(os.path.expandvars(library))
+    if "$" in str(path):
+        raise SpiceError(f"{library}: PDK_ROOT is not set")
+    if not path.is_file():
+        raise SpiceError(f"no model library at {path}")
+    return path
+
+
+# ---------------------------------------------------------------- run
+
+def run(deck, timeout):
+    """Log of one batch run of the deck in a scratch folder."""
+    with tempfile.TemporaryDirectory(prefix="spice_") as folder:
+        pathlib.Path(folder, ".spiceinit").write_text("set num_threads=1\n")
+        pathlib.Path(folder, "deck.sp").write_text(deck)
+        try:
+            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                                    text=True, timeout=timeout)
+        except FileNotFoundError:
+            raise SpiceError("ngspice is not on PATH") from None
+        except subprocess.TimeoutExpired:
+            raise SpiceError(f"ngspice took more than {timeout} s") from None
+        except OSError as error:
+            raise SpiceError(f"ngspice did not start: {error}") from None
+    log = result.stdout + result.stderr
+    if result.returncode != 0:
+        tail = "\n".join(log.strip().splitlines()[-TAIL:])
+        raise SpiceError(f"ngspice exited with {result.returncode}:\n{tail}")
+    return log
+
+
+# ---------------------------------------------------------------- output
+
+def value(log, name):
+    """The one positive number that the log prints as NAME = VALUE."""
+    line = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(.*?)\s*$")
+    found = [match.group(1) for match in map(line.match, log.splitlines()) if match]
+    if not found:
+        raise SpiceError(f"ngspice printed no {name}")
+    if len(found) > 1:
+        raise SpiceError(f"ngspice printed {name} {len(found)} times")
+    try:
+        number = float(found[0])
+    except ValueError:
+        raise SpiceError(f"garbled {name} = {found[0]!r}") from None
+    if not math.isfinite(number) or number <= 0:
+        raise SpiceError(f"{name} = {found[0]} is not a positive number")
+    return number
