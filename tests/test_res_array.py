@@ -60,6 +60,18 @@ def test_schematic_against_hand(extracted):
     assert ohms == pytest.approx(hand(res_array.SEGMENTS, res_array.LENGTH), rel=0.02)
 
 
+def test_sign_off_library_segment(tmp_path):
+    # the sign-off models give 87.2 kOhm for one segment of 11.85 um, so
+    # four such segments would be 349 kOhm, 28 % over the bias resistor
+    segment = Circuit("segment", ["A", "B", "VSS"])
+    segment.element("R1", res_array.KIND, ("A", "B", "VSS"), l=11850)
+    netlist = tmp_path / "segment.spice"
+    netlist.write_text(segment.spice())
+    ohms = resistance.run(netlist, "segment", "tt", "nom", 27)
+    assert ohms == pytest.approx(87.2e3, rel=0.01)
+    assert ohms == pytest.approx(hand(1, 11850), rel=0.02)
+
+
 # ---------------------------------------------------------------- netlist
 
 def test_chain_and_dummies():
