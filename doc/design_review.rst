@@ -13,11 +13,12 @@ trip voltage. Sign-off is by ``signoff run`` on the extracted layout at the corn
 
 The design review of the plan raised ten findings before design work began. The plan was changed for each of
 them and no requirement was eased. The last column gives the step of the plan (architecture section 8) that
-holds the test or run. Step 1 is the current step, and no run of a later step exists yet. In step 1 the bank
-and guard_ring primitives and the synapse cell are drawn and netlisted by the library and are taken through
-DRC, LVS and extraction by ``signoff run signoff/primitives.toml`` and ``signoff run signoff/column.toml``.
-The bank bench (benches/bank.sp) prints bank.dnl_max_lsb at tt, ss_cold and ff_hot on the extracted bank,
-and the synapse bench (benches/synapse.sp) is run with ``signoff sim``.
+holds the test or run. Step 2 is the current step. In step 1 the bank and guard_ring primitives and the
+synapse cell were drawn, and in step 2 the primitives mirror, pair, res_array, mim_array and pnp_centroid and
+the structure check were added. ``signoff run signoff/primitives.toml`` takes the seven primitives through
+DRC, LVS and extraction and ends in SIGNOFF PASS, and ``signoff run signoff/column.toml`` does the same for
+the synapse. The runs of step 2 are listed in doc/primitives.rst, section 1, as R1 to R4. No run of step 3 or
+later exists yet.
 
 The ten findings are listed in the table below.
 
@@ -38,9 +39,11 @@ The ten findings are listed in the table below.
      - High
      - M3, M4 and the PSYN copy are pfet_01v8_lvt with L of 4 µm or more. They need 0.62 to 0.69 V, which
        brings branch B to about 1.55 V. Short lvt devices are not used because they leak at ff_hot.
-     - Operating point of the core schematic at ss_cold within 15 % of UT·ln8/R. Startup bench at ss_cold on
-       the extracted column. Crossing of ss with res low at −40 °C.
-     - 3, 5 and 8
+     - The mirror primitive draws M3 and M4 as pfet_01v8_lvt of 4/4 (two fingers of 2/4 each). Its bench
+       gave VSG = 706.4 mV at 200 nA at ss_cold on the extracted mirror (doc/primitives.rst, R2). Operating
+       point of the core schematic at ss_cold within 15 % of UT·ln8/R. Startup bench at ss_cold on the
+       extracted column. Crossing of ss with res low at −40 °C.
+     - 2 (mirror), 3, 5 and 8
    * - 2
      - NBIAS sits about 1.22 V above VSS. An NMOS copy of the core current on NBIAS with its source at VSS
        carries 10 to 25 µA instead of 100 nA, which would make 1 LSB 1 to 2.5 µA.
@@ -125,10 +128,81 @@ The ten findings are listed in the table below.
      - Rate bench prints energy_pj at every corner.
      - 5
 
-2. Cases raised after the review
-================================
+2. Findings of the review of steps 2 to 4
+=========================================
 
-One case has been raised since the design review. It is listed in the table below with the answer of the
+A second review read the requirements, the plan, the locked specification and the built library before steps 2
+to 4 were handed out, and raised the five findings below. The plan was changed for each of them and no
+requirement was eased. Findings 11, 13 and 14 bear on the primitives of step 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Step
+   * - 11
+     - Four resistor segments of 9.25 µm were said to give 214 kΩ, so the core would run at 255 nA and PSYN
+       at 127 nA, outside the 25 % band of the startup bench, and the full scale of the DNL bench would
+       print 99.
+     - High
+     - The plan asks for four segments of 11.85 µm. Under the models that ``signoff`` simulates these give
+       about 349 kΩ, so the project keeps the 273 kΩ and draws four segments of 9.285 µm (section 3,
+       case 2).
+     - test_extracted_at_tt holds the extracted res_array at tt within 5 % of 273 kΩ, and R2 of
+       doc/primitives.rst gave 273.01 kΩ. The bias operating point at tt within 10 % of 100 nA and within
+       15 % of UT·ln 8/(2R) comes with the bias.
+     - 2 (resistor), 3 (bias)
+   * - 12
+     - The rate bench reads I from the same netlist with no guard, so inverted switches (200 nA at codes 2
+       instead of 80 nA) or a reference held up 2x at ff_hot still give a rate that agrees with
+       I/(C_int·V_trip).
+     - Medium
+     - The rate bench prints a failing error_pct when I is not within 25 % of the fixed 80, 56 and 116 nA at
+       tt, ss_cold and ff_hot.
+     - A second named entry of the fault switches_inverted with fails = "spec:spike_rate".
+     - 4
+   * - 13
+     - A structure check over every device of every cell finds the bias's start-up devices and the detector
+       outside any ring, so the clean run fails and both structure faults count as not caught. The mim_array
+       has no ring to find.
+     - Medium
+     - The check judges each primitive instance, found by its cell name, and only that primitive's device
+       diffusions and resistor bodies. mim_array is not judged for a ring.
+     - test_loose_devices_beside_a_primitive_pass and test_mim_array_is_not_judged in
+       tests/test_structure.py. In R1 the faults guard_ring_missing and dummy_missing were caught by
+       ``make check-structure``. That they stay caught is shown again when the bias and the neuron land.
+     - 2 (check), 3 and 4
+   * - 14
+     - The ramp sees the MiM's area and perimeter and 40 to 60 fF of gates, drains and wiring, 16 to 20 %
+       above the area term alone, so a hand check of C_int fails a correct design, while a hand value from
+       the drawn area agrees with a wrong drawer.
+     - Medium
+     - C_int from the ramp is compared with an AC run of VMEM on the same netlist within 5 %, and the
+       extracted MiM with the kit model's area and perimeter terms within 5 %. Under the sign-off models the
+       perimeter term of the 2 × 2 array is 18.6 fF rather than the 38 fF of the finding.
+     - test_extracted_against_hand holds the AC figure of the extracted mim_array (510.6 fF at tt) within 5 %
+       of the hand value (499.3 fF), and test_halved_and_doubled_caught shows half and twice the units fail.
+       The comparison of the corner table's C_int comes with the neuron.
+     - 2 (mim_array), 4
+   * - 15
+     - With I = I_op·(1 + 0.08·e^(−t/100 µs)) the end of the window is 3.3 % above I_op, inside the 25 %
+       guard. Settling against that end value reads a few µs, while settling to 5 % of I_op takes about
+       47 µs.
+     - Medium
+     - The settle time is measured against the operating point of the enabled column, and the whole window is
+       printed when the end-of-window value and that operating point differ by more than 1 %.
+     - A settle-measurement test with exactly this slow tail.
+     - 3
+
+3. Cases raised after the reviews
+=================================
+
+Two cases have been raised since the design review. They are listed in the table below with the answer of the
 project.
 
 .. list-table::
@@ -151,3 +225,13 @@ project.
      - Bank bench at every corner. Startup and dnl benches on the extracted column at every corner.
      - Bank bench in 1. The bias, the startup bench and the dnl bench are not built yet, so the rule is held
        in the reasons of the pending rows column:spec:bias_settle and column:spec:dnl until steps 3 and 5.
+   * - Issue 6, case 2
+     - Finding 11 was simulated on the kit's models under libs.tech/ngspice, where one res_xhigh_po_0p35
+       segment of 11.85 µm is 68.3 kΩ. ``signoff`` simulates with the models under libs.tech/combined, where
+       the same segment is 87.2 kΩ, so the planned resistor of four such segments would be about 349 kΩ, the
+       core current 22 % low and PSYN about 78 nA at tt.
+     - The specification's 273 kΩ is kept and the segments are drawn 9.285 µm long, which gives 273.0 kΩ on
+       the sign-off models. This agrees with the original plan of 9.25 µm segments.
+     - test_sign_off_library_segment (87.2 kΩ within 1 %) and test_extracted_at_tt in
+       tests/test_res_array.py. R2 of doc/primitives.rst at three corners.
+     - 2

@@ -7,17 +7,43 @@ schematic with the kit's device names.
 
 ## 1. Status
 
-The layout kernel, the netlister, the primitives bank, pnp_centroid and guard_ring and the cell synapse are built. They
-pass DRC, LVS and extraction in `signoff run`. Everything that is not built or not met yet is a row of
-signoff/pending, and test cases that fail are listed in tests/misses.txt.
+The layout kernel, the netlister, the seven primitives, the structure check and the cell synapse are built.
+`signoff run signoff/primitives.toml` ends in SIGNOFF PASS: the seven primitives pass DRC, LVS and
+extraction, the rows bank_dnl and pnp_delta_vbe are met at tt, ss_cold and ff_hot, and the three faults of
+the primitives are caught. The synapse passes DRC, LVS and extraction in signoff/column.toml. Everything that
+is not built or not met yet is a row of signoff/pending, and test cases that fail are listed in
+tests/misses.txt.
+
+The library is laid out in folders by layer, as the table below shows.
+
+| Folder | Holds |
+|---|---|
+| altaxon/ | kernel (tech, geometry, layout, circuit, wires) and build |
+| altaxon/primitives/ | mos, guard_ring, mirror, pair, bank, res_array, mim_array, pnp_centroid |
+| altaxon/cells/ | synapse (bias and neuron later) |
+| altaxon/measure/ | bench post-processors, ngspice figures and the structure check |
+| benches/ | ngspice decks that signoff runs |
+| doc/ | datasheet sections and the design review table |
+
+The built parts and where they are signed off are listed below.
 
 | Part | Source | Sign-off configuration |
 |---|---|---|
-| MOS drawer | altaxon/mos.py | through bank, guard_ring and synapse |
-| guard_ring | altaxon/guard_ring.py | signoff/primitives.toml |
-| bank | altaxon/bank.py, benches/bank.sp | signoff/primitives.toml, row bank_dnl |
+| MOS drawer | altaxon/primitives/mos.py | through every primitive and cell that uses it |
+| guard_ring | altaxon/primitives/guard_ring.py | signoff/primitives.toml |
+| mirror | altaxon/primitives/mirror.py, benches/mirror.sp | signoff/primitives.toml, characterised with `signoff sim` |
+| pair | altaxon/primitives/pair.py, benches/pair.sp | signoff/primitives.toml, characterised with `signoff sim` |
+| bank | altaxon/primitives/bank.py, benches/bank.sp | signoff/primitives.toml, row bank_dnl |
+| res_array | altaxon/primitives/res_array.py, benches/res_array.sp | signoff/primitives.toml, value held by tests/test_res_array.py |
+| mim_array | altaxon/primitives/mim_array.py, benches/mim_array.sp | signoff/primitives.toml, value held by tests/test_mim_array.py |
 | pnp_centroid | altaxon/primitives/pnp_centroid.py, benches/pnp.sp | signoff/primitives.toml, row pnp_delta_vbe |
-| synapse | altaxon/synapse.py, benches/synapse.sp | signoff/column.toml, characterised with `signoff sim` (doc/synapse.rst) |
+| structure check | altaxon/measure/structure.py | `make check-structure`, faults guard_ring_missing and dummy_missing |
+| synapse | altaxon/cells/synapse.py, benches/synapse.sp | signoff/column.toml, characterised with `signoff sim` (doc/synapse.rst) |
+
+Every device, the pnp_05v5 included, is drawn by the library in Python on klayout.db. No kit cell is
+instanced or copied, and no Magic script is needed. The bias resistor is drawn as four segments of 9.285 µm
+rather than the planned 11.85 µm, because the models that `signoff` simulates give 273 kΩ at that length
+(doc/design_review.rst, section 3).
 
 ## 2. Set-up on a fresh machine
 
@@ -32,20 +58,24 @@ Pass the tests:
     pip install ".[test]" && make test
 
 The plan names numpy, scipy, gdstk and jinja2 for CI as well. None of them is imported by the library
-or its tests yet, so they are not installed. klayout is taken from PyPI as the `klayout` package.
+or its tests yet, so they are not installed. klayout is taken from PyPI as the `klayout` package. The tests
+build the primitives and call `signoff extract` and ngspice, so the tools of section 3 must be on PATH.
+
+`make check-structure` rebuilds every cell and runs the structure check on each GDS.
 
 ## 3. Sign-off
 
-The project needs the `signoff` command. `make signoff` runs it on signoff/primitives.toml,
-signoff/column.toml and signoff/tile.toml. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN
+The project needs the `signoff` command, which is installed on the machine and not by this project.
+`make signoff` runs it on signoff/primitives.toml, signoff/column.toml and signoff/tile.toml. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN
 means that everything that failed is a row of signoff/pending. The locked limits files in signoff/ are
 copies of the project's locked specification, and `signoff run` compares them. Cells that are not drawn
-yet are listed with layout = "" in their configuration, which signoff notes and does not check, and the rows
-of signoff/pending name them.
+yet are listed with layout = "" in their configuration, which signoff notes and does not check, and each has
+its own row own:cell_NAME in signoff/pending.
 
-No row of signoff/column.toml uses the synapse bench yet, so it is run with `signoff sim` on the extracted synapse at the three corners:
+Benches that feed no binding row are run with `signoff sim` on the extracted cell at the three corners:
 
-    make column && signoff sim signoff/column.toml synapse
+    make build && signoff sim signoff/column.toml synapse
+    signoff sim signoff/primitives.toml mirror
 
 ## 4. CI
 
