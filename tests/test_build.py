@@ -6,6 +6,10 @@ import pathlib
 import subprocess
 import sys
 
+import pytest
+
+from altaxon.build import CELLS, PRIMITIVES
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
@@ -22,8 +26,9 @@ def test_primitives(tmp_path):
         assert (tmp_path / "spice" / f"{name}.spice").read_text().startswith(f"* {name}.spice")
 
 
-def test_unknown_kit(tmp_path):
-    result = build("primitives", "--out", str(tmp_path), "--kit", "nokit")
+@pytest.mark.parametrize("target", ["primitives", *PRIMITIVES, *CELLS])
+def test_unknown_kit(tmp_path, target):
+    result = build(target, "--out", str(tmp_path), "--kit", "nokit")
     assert result.returncode != 0
     assert "unknown process kit 'nokit'" in result.stderr
     assert "Traceback" not in result.stderr, "a bad kit should give a message, not a crash"

@@ -3,9 +3,6 @@
 # ----------------------------------------------------------------------
 
 import dataclasses
-import pathlib
-import subprocess
-import sys
 
 import pytest
 
@@ -13,8 +10,6 @@ from altaxon.circuit import CircuitError
 from altaxon.layout import Drawing, LayoutError
 from altaxon.primitives import mirror
 from altaxon.tech import KitError
-
-ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
 def roles(description, rail):
@@ -89,12 +84,3 @@ def test_mixed_units_refused():
     with pytest.raises(LayoutError, match="one unit size"):
         mirror.layout(drawing, description)
     assert all(drawing.layout.cell(index).is_empty() for index in range(drawing.layout.cells()))
-
-
-def test_unknown_kit(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "altaxon.build", "mirror", "--kit", "nokit", "--out", str(tmp_path)],
-                            cwd=ROOT, capture_output=True, text=True, timeout=60)
-    assert result.returncode != 0
-    assert "unknown process kit 'nokit'" in result.stderr
-    assert "Traceback" not in result.stderr
-    assert list(tmp_path.rglob("*.gds")) == []

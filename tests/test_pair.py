@@ -3,9 +3,6 @@
 # ----------------------------------------------------------------------
 
 import dataclasses
-import pathlib
-import subprocess
-import sys
 
 import pytest
 
@@ -14,7 +11,6 @@ from altaxon.layout import Drawing, LayoutError
 from altaxon.primitives import bank, pair
 from altaxon.tech import KitError
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
 ROLES = {("VSS",) * 4: "dummy", ("DA", "G", "SA", "VSS"): "A", ("DB", "G", "SB", "VSS"): "B"}
 
 
@@ -85,12 +81,3 @@ def test_row_refuses_nets(change, message):
     with pytest.raises(LayoutError, match=message):
         pair.layout(drawing, description)
     assert all(drawing.layout.cell(index).is_empty() for index in range(drawing.layout.cells()))
-
-
-def test_unknown_kit(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "altaxon.build", "pair", "--kit", "nokit", "--out", str(tmp_path)],
-                            cwd=ROOT, capture_output=True, text=True, timeout=60)
-    assert result.returncode != 0
-    assert "unknown process kit 'nokit'" in result.stderr
-    assert "Traceback" not in result.stderr
-    assert list(tmp_path.rglob("*.gds")) == []

@@ -6,7 +6,6 @@ import math
 import pathlib
 import re
 import subprocess
-import sys
 
 import pytest
 
@@ -102,15 +101,6 @@ def test_count_refused_before_drawing(count):
 def test_unknown_kit_in_circuit():
     with pytest.raises(KitError, match="nokit"):
         pnp_centroid.circuit(kit_name="nokit")
-
-
-def test_unknown_kit_writes_nothing(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "altaxon.build", "pnp_centroid", "--kit", "nokit",
-                             "--out", str(tmp_path)], cwd=ROOT, capture_output=True, text=True, timeout=60)
-    assert result.returncode != 0
-    assert "unknown process kit 'nokit'" in result.stderr
-    assert "Traceback" not in result.stderr
-    assert list(tmp_path.rglob("*.gds")) == []
 
 
 # ---------------------------------------------------------------- bench

@@ -4,7 +4,6 @@
 
 import pathlib
 import subprocess
-import sys
 
 import pytest
 
@@ -111,12 +110,6 @@ def test_layout_refuses_a_short_segment():
     assert drawing.layout.cells() == 0
 
 
-def test_unknown_kit(tmp_path):
+def test_unknown_kit():
     with pytest.raises(KitError, match="nokit"):
         res_array.circuit(kit_name="nokit")
-    result = subprocess.run([sys.executable, "-m", "altaxon.build", "res_array", "--kit", "nokit",
-                             "--out", str(tmp_path)], cwd=ROOT, capture_output=True, text=True, timeout=60)
-    assert result.returncode != 0
-    assert "unknown process kit 'nokit'" in result.stderr
-    assert "Traceback" not in result.stderr
-    assert list(tmp_path.rglob("*.gds")) == []

@@ -178,3 +178,14 @@ def layout(drawing, description=None):
         cell.pin("met1", net, bus)
     cell.pin("met1", "VDD", cell.terminal("VDD", "met1")[0][1])
     return cell
+
+
+def row_cell(drawing, description, pins):
+    """A cell of one row in its ring, pinned on the given buses and the ring."""
+    cell = drawing.cell(description.name)
+    rail = RAILS[drawing.kit.device(description.devices[0].kind).polarity]
+    row = draw_row(cell, description.devices, rail)
+    for net in pins:
+        cell.pin("met1", net, row.buses[net])
+    cell.pin("met1", rail, cell.terminal(rail, "met1")[0][1])
+    return cell

@@ -40,11 +40,4 @@ def circuit(kind=KIND, w=UNIT_WIDTH, l=UNIT_LENGTH, fingers=FINGERS, kit_name="s
 
 
 def layout(drawing, description=None):
-    description = description or circuit()
-    cell = drawing.cell(description.name)
-    rail = bank.RAILS[drawing.kit.device(description.devices[0].kind).polarity]
-    row = bank.draw_row(cell, description.devices, rail)
-    for net in ("G", "DA", "DB", "SA", "SB"):
-        cell.pin("met1", net, row.buses[net])
-    cell.pin("met1", rail, cell.terminal(rail, "met1")[0][1])
-    return cell
+    return bank.row_cell(drawing, description or circuit(), ("G", "DA", "DB", "SA", "SB"))
