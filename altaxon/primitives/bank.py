@@ -14,7 +14,8 @@ and the pair are drawn by it as well.
 """
 
 from . import mos
-from ..circuit import Circuit
+from .. import tech
+from ..circuit import Circuit, CircuitError
 from ..geometry import Rect
 from ..layout import LayoutError
 from .guard_ring import ring
@@ -189,3 +190,21 @@ def row_cell(drawing, description, pins):
         cell.pin("met1", net, row.buses[net])
     cell.pin("met1", rail, cell.terminal(rail, "met1")[0][1])
     return cell
+
+
+# ---------------------------------------------------------------- two-device rows
+
+def finger_pairs(primitive, fingers, purpose):
+    """Half the fingers per device, which must be a whole even number."""
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 2 or fingers % 2:
+        raise CircuitError(f"{primitive}: fingers per device must be an even whole number {purpose}, got {fingers!r}")
+    return fingers // 2
+
+
+def row_circuit(name, ports, slots, roles, kind, w, l, kit_name="sky130"):
+    """One device per slot, named by its place in the row; roles give (drain, gate, source)."""
+    rail = RAILS[tech.kit(kit_name).device(kind).polarity]
+    description = Circuit(name, ports, kit_name)
+    for index, role in enumerate(slots):
+        description.mos(f"M{index}", kind, *roles[role], rail, w, l)
+    return description

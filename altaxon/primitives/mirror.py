@@ -13,7 +13,6 @@ bias mirror M3, M4 of pfet_01v8_lvt, each two fingers of 2 um by 4 um.
 
 from . import bank
 from .. import tech
-from ..circuit import Circuit, CircuitError
 
 KIND = "pfet_01v8_lvt"
 UNIT_WIDTH = 2000    # nm, one finger
@@ -23,23 +22,15 @@ FINGERS = 2          # per device
 
 def order(fingers):
     """Slots of the row: A and B alternate out from the centre, between the end dummies."""
-    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 2 or fingers % 2:
-        raise CircuitError(f"mirror: fingers per device must be an even whole number to interleave "
-                           f"about the centre, got {fingers!r}")
-    half = ("A", "B") * (fingers // 2)
+    half = ("A", "B") * bank.finger_pairs("mirror", fingers, "to interleave about the centre")
     return ("dummy", *half, *reversed(half), "dummy")
 
 
 def circuit(kind=KIND, w=UNIT_WIDTH, l=UNIT_LENGTH, fingers=FINGERS, kit_name="sky130"):
-    """One device per slot, named by its place in the row; w and l of one finger in nm."""
+    """The row's devices; w and l of one finger in nm."""
     rail = bank.RAILS[tech.kit(kit_name).device(kind).polarity]
-    slots = order(fingers)
-    description = Circuit("mirror", [rail, "IN", "OUT"], kit_name)
-    nets = {"dummy": (rail, rail), "A": ("IN", "IN"), "B": ("OUT", "IN")}
-    for index, role in enumerate(slots):
-        drain, gate = nets[role]
-        description.mos(f"M{index}", kind, drain, gate, rail, rail, w, l)
-    return description
+    roles = {"dummy": (rail, rail, rail), "A": ("IN", "IN", rail), "B": ("OUT", "IN", rail)}
+    return bank.row_circuit("mirror", [rail, "IN", "OUT"], order(fingers), roles, kind, w, l, kit_name)
 
 
 def layout(drawing, description=None):
