@@ -83,8 +83,8 @@ Benches that feed no binding row are run with `signoff sim` on the extracted cel
 configuration, and prints signoff/pending, tests/misses.txt and its own wall time. It fails when a
 configuration ends in SIGNOFF FAIL or ERROR.
 
-A full `.ci/run` on a clean clone of commit 5e69300 with an empty HOME, pinned to two cores
-(`taskset -c 0,1`), took 61 s of wall time and ended with exit 0. The tests took 38 s of it, most of that in
+A full `.ci/run` on a clean clone of commit df19df1 with an empty HOME, pinned to two cores
+(`taskset -c 0,1`), took 71 s of wall time and ended with exit 0. The tests took 45 s of it, most of that in
 the tests that build the primitives, extract res_array and mim_array with `signoff extract` and simulate them
 with ngspice. `signoff run signoff/primitives.toml` ended in SIGNOFF PASS, and the column and tile
 configurations in SIGNOFF OPEN with only rows of signoff/pending open.
