@@ -83,6 +83,12 @@ class Circuit:
         self.devices.append(found)
         return found
 
+    def transistors(self, table):
+        """Kit transistors from rows of (name, kind, d, g, s, w, l), each body on its kind's rail."""
+        for name, kind, drain, gate, source, w, l in table:
+            body = "VDD" if self.kit.device(kind).polarity == "p" else "VSS"
+            self.mos(name, kind, drain, gate, source, body, w, l)
+
     def element(self, name, kind, nets, **sizes):
         """Add a kit element; nets in the kit's terminal order, sizes in nm.
 

@@ -1,0 +1,30 @@
+# ----------------------------------------------------------------------
+# bias.py -- delta VBE over R bias with start-up and enable
+# ----------------------------------------------------------------------
+"""The shared bias: Q1 and Q2 in the pnp centroid, R, the pair M1 and M2,
+the lvt mirror M3 and M4, and the control cell.
+
+M4, the mirror's diode-connected input on PBIAS, carries branch B
+through M2 and R into the eight Q2 emitters; M3 copies it into M1,
+diode-connected on NBIAS, over Q1. The control cell holds the NREF copy,
+the enable switches and the start-up path (bias_control.py).
+"""
+
+from ..circuit import Circuit
+from ..primitives import mirror, pair, pnp_centroid, res_array
+from . import bias_control
+
+PORTS = ["VDD", "VSS", "EN", "NREF"]
+
+
+def circuit(kit_name="sky130"):
+    description = Circuit("bias", PORTS, kit_name)
+    description.instance("mirror", mirror.circuit(kit_name=kit_name),
+                         {"VDD": "VDD", "IN": "PBIAS", "OUT": "NBIAS"})
+    description.instance("pair", pair.circuit(kit_name=kit_name),
+                         {"G": "NBIAS", "DA": "NBIAS", "DB": "PBIAS", "SA": "E1", "SB": "RT", "VSS": "VSS"})
+    description.instance("res", res_array.circuit(kit_name=kit_name), {"A": "RT", "B": "E2", "VSS": "VSS"})
+    description.instance("pnp", pnp_centroid.circuit(kit_name=kit_name), {"E1": "E1", "E2": "E2", "VSS": "VSS"})
+    description.instance("control", bias_control.circuit(kit_name),
+                         {port: port for port in bias_control.PORTS})
+    return description
