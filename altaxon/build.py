@@ -15,12 +15,13 @@ from .tech import KitError
 PRIMITIVES = ["mirror", "pair", "bank", "res_array", "mim_array", "pnp_centroid", "guard_ring"]
 CELLS = ["synapse"]
 SETS = {"primitives": PRIMITIVES, "column": CELLS}
+MODULES = {"column_1x4": "column"}    # cells whose drawer has another name
 
 
 def module(name):
     """The drawer of one cell, from altaxon.primitives or altaxon.cells."""
     package = "primitives" if name in PRIMITIVES else "cells"
-    return importlib.import_module(f"altaxon.{package}.{name}")
+    return importlib.import_module(f"altaxon.{package}.{MODULES.get(name, name)}")
 
 
 def build(drawer, out, kit_name="sky130"):

@@ -125,6 +125,7 @@ class Rules:
     met1_via_end:      int = 85     # via.5a, in one direction
     met2_width:        int = 140    # m2.1
     met2_space:        int = 140    # m2.2
+    met2_space_wide:   int = 280    # m2.3b, to met2 wider than 3 um
     met2_via:          int = 55     # m2.4
     met2_via_end:      int = 85     # m2.5, in one direction
     met2_area:         int = 67600  # m2.6, nm2

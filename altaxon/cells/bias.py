@@ -10,11 +10,15 @@ diode-connected on NBIAS, over Q1. The control cell holds the NREF copy,
 the enable switches and the start-up path (bias_control.py).
 """
 
+from .. import tiler
 from ..circuit import Circuit
 from ..primitives import mirror, pair, pnp_centroid, res_array
 from . import bias_control
 
 PORTS = ["VDD", "VSS", "EN", "NREF"]
+DRAWERS = {"mirror": mirror, "pair": pair, "res_array": res_array, "pnp_centroid": pnp_centroid,
+           "bias_control": bias_control}
+ROWS = (("pnp", "res", "control"), ("pair", "mirror"))    # bottom row first
 
 
 def circuit(kit_name="sky130"):
@@ -28,3 +32,8 @@ def circuit(kit_name="sky130"):
     description.instance("control", bias_control.circuit(kit_name),
                          {port: port for port in bias_control.PORTS})
     return description
+
+
+def layout(drawing, description=None):
+    description = description or circuit(drawing.kit.name)
+    return tiler.tile(drawing, description, ROWS, tiler.children(drawing, description, DRAWERS))

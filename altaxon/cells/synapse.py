@@ -22,10 +22,12 @@ PULL_DOWN = ("nfet_01v8", 500, 500)
 DRAINS = {1: "N1", 2: "N2", 4: "N3"}
 WIRE = 150          # nm, met2 routing width
 PAD_GAP = 200       # nm, from a gate pad to the nearest bus
+CODE_JOG = 700      # nm, from a pull-down's gate to its code pin
+PIN_WIDTH = 300     # nm, code pins on met2
 
 
-def circuit():
-    description = Circuit("synapse", ["VDD", "VSS", "PSYN", "D1", "D2", "D3", "OUT"])
+def circuit(kit_name="sky130"):
+    description = Circuit("synapse", ["VDD", "VSS", "PSYN", "D1", "D2", "D3", "OUT"], kit_name)
     bank.add_units(description, bank.ROW, "PSYN", DRAINS)
     for bit in (1, 2, 3):
         description.mos(f"MS{bit}", SWITCH[0], "OUT", f"XB{bit}", f"N{bit}", "VDD", *SWITCH[1:])
@@ -102,11 +104,12 @@ def layout(drawing, description=None):
         cell.box("li", source.with_y(inner.bottom - rules.li_width, source.top))
 
     # code inputs and switch gates on met2
+    codes = {}
     for bit in (1, 2, 3):
         up, down, switch = placed[f"MP{bit}"], placed[f"MN{bit}"], placed[f"MS{bit}"]
         code = [stack(cell, *one.box("g", "li").centre) for one in (up, down)]
         path(cell, "met2", [code[0].centre, code[1].centre], WIRE)
-        cell.pin("met2", f"D{bit}", code[1])
+        codes[bit] = code[1]
 
         drain_x = up.box("d", "li").centre[0]
         top = stack(cell, drain_x, up.box("d", "li").centre[1])
@@ -114,6 +117,14 @@ def layout(drawing, description=None):
         gate_pad = stack(cell, *switch.box("g", "li").centre)
         path(cell, "met2", [top.centre, bottom.centre], WIRE)
         path(cell, "met2", [gate_pad.centre, (drain_x, gate_pad.centre[1])], WIRE)
+
+    # code pins: left of the pull-down, clear of its drain, down to the bottom edge
+    bottom = cell.bbox.bottom
+    for bit, pad in codes.items():
+        x, y = pad.centre
+        lane = int(x) - CODE_JOG
+        path(cell, "met2", [(x, y), (lane, y)], WIRE)
+        cell.pin("met2", f"D{bit}", Rect(lane - PIN_WIDTH // 2, bottom, lane + PIN_WIDTH // 2, int(y) + WIRE // 2))
 
     for net in ("PSYN", "OUT"):
         cell.pin("met1", net, row.buses[net])

@@ -1,0 +1,374 @@
+# ----------------------------------------------------------------------
+# tiler.py -- rows of cell instances joined in routing channels
+# ----------------------------------------------------------------------
+"""Instances of drawn cells in rows, their nets joined on met1 and met2.
+
+The rows are placed bottom first, each left to right with a fixed gap,
+every cell on the row's bottom line. A routing channel lies below each
+row and above the top one. Each pin of an instance leaves its cell by one
+straight vertical met2 stub, up or down, found clear of the cell's own
+met2, and runs to its net's met1 track in the next channel, where a via
+joins them. A net with tracks in more than one channel is joined by a
+vertical met2 spine to the right of the rows. The tile's ports are
+pinned on their tracks. Nothing here knows what a cell holds: it reads
+only the cell's bounding box, terminals and met2.
+"""
+
+import dataclasses
+
+from .geometry import Rect, bounding
+from .layout import LayoutError
+from .wires import cuts
+
+GAP = 1500          # nm, between cells of a row, over nwell.2a
+WIRE = 260          # nm, stubs, tracks and spines: a via with its enclosures across
+PITCH = 500         # nm, track to track and spine to spine
+MARGIN = 500        # nm, from a row to the nearest track
+STEP = 50           # nm, between x positions tried along a pin
+PIN_LAYERS = ("met1", "met2", "met3")
+
+
+@dataclasses.dataclass(frozen=True)
+class Access:
+    """Where a pin leaves its cell, in the cell's own frame."""
+
+    net: str
+    layer: str
+    x: int
+    y: int          # where the stub starts: the via's centre, or inside a met2 pin
+    up: bool
+    wide: bool = False
+
+
+@dataclasses.dataclass
+class Stub:
+    net: str
+    x: int
+    y: int          # start, in the tile
+    channel: int
+    up: bool
+
+
+# ---------------------------------------------------------------- pin access
+
+def _connected(shapes, seed):
+    """Shapes that touch the seed, directly or through each other."""
+    found, todo = [], [seed]
+    rest = list(shapes)
+    while todo:
+        current = todo.pop()
+        touching = [shape for shape in rest if _touch(shape, current)]
+        for shape in touching:
+            rest.remove(shape)
+        found.extend(touching)
+        todo.extend(touching)
+    return found
+
+
+def _touch(first, second):
+    return (first.left <= second.right and second.left <= first.right
+            and first.bottom <= second.top and second.bottom <= first.top)
+
+
+def _via_pad(rules, layer, x, y, wide=False):
+    """(cut layer, cut, pad on the pin's layer, pad on met2) of a via from met1 or met3 to met2.
+
+    The met1 pad takes its longer enclosure along x on a wide pin, along y
+    on a tall one; the met2 pad takes it along the stub.
+    """
+    if layer == "met1":
+        cut = Rect.centred(x, y, rules.via, rules.via, rules.grid)
+        on_pin = cut.grown(rules.met1_via_end, rules.met1_via) if wide else cut.grown(rules.met1_via, rules.met1_via_end)
+        return "via", cut, on_pin, cut.grown(rules.met2_via, rules.met2_via_end)
+    cut = Rect.centred(x, y, rules.via2, rules.via2, rules.grid)
+    return "via2", cut, cut.grown(rules.met3_via2), cut.grown(rules.met2_via2, rules.met2_via2_end)
+
+
+def _candidates(rect, half):
+    """x positions along a pin, its centre first, then outward."""
+    grid = STEP
+    centre = (rect.left + rect.right) // 2 // 5 * 5
+    low, high = rect.left + half, rect.right - half
+    found = [centre] if low <= centre <= high else []
+    offset = grid
+    while centre - offset >= low or centre + offset <= high:
+        for x in (centre - offset, centre + offset):
+            if low <= x <= high:
+                found.append(x)
+        offset += grid
+    return found
+
+
+def _stub_rect(x, start, end):
+    return Rect(x - WIRE // 2, min(start, end), x + WIRE // 2, max(start, end))
+
+
+def access(cell, net, taken=()):
+    """The first clear way out of the cell for one of the net's pins.
+
+    taken holds the stubs of other nets already leaving this cell. A met2
+    pin extends itself; a met1 or met3 pin gets a via to met2 first.
+    """
+    rules = cell.rules
+    try:
+        pins = [(layer, rect) for layer, rect in cell.terminal(net) if layer in PIN_LAYERS]
+    except LayoutError:
+        raise LayoutError(f"{cell.name} has no pin {net}") from None
+    if not pins:
+        raise LayoutError(f"{cell.name}: pin {net} is on no layer of {', '.join(PIN_LAYERS)}")
+    box = cell.bbox
+    met2 = cell.shapes("met2")
+    space = rules.met2_space_wide
+    # met2 pins first, as they need no via, then the shortest way to an edge
+    ways = [(layer, rect, up) for layer, rect in pins for up in (True, False)]
+    ways.sort(key=lambda way: (way[0] != "met2", box.top - way[1].top if way[2] else way[1].bottom - box.bottom))
+    for layer, rect, up in ways:
+        own = _connected(met2, rect) if layer == "met2" else []
+        others = [shape for shape in met2 if shape not in own] + list(taken)
+        edge = box.top if up else box.bottom
+        y = (rect.bottom + rect.top) // 2 // 5 * 5
+        for x in _candidates(rect, WIRE // 2 if layer == "met2" else _half_pad(rules, layer)):
+            wire = [_stub_rect(x, y, edge)]
+            if layer != "met2":
+                _, _, on_pin, on_met2 = _via_pad(rules, layer, x, y, rect.width > rect.height)
+                if not rect.encloses(on_pin):
+                    continue
+                wire.append(on_met2)
+            if all(not _touch(part.grown(space - 1), other) for part in wire for other in others):
+                return Access(net, layer, x, y, up, rect.width > rect.height)
+    raise LayoutError(f"{cell.name}: no clear vertical met2 way out of pin {net}")
+
+
+def _half_pad(rules, layer):
+    """Half the widest pad of a via from this layer to met2."""
+    if layer == "met1":
+        return rules.via // 2 + max(rules.met1_via_end, rules.met2_via_end)
+    return rules.via2 // 2 + max(rules.met3_via2, rules.met2_via2_end)
+
+
+def _draw_via(cell, layer, x, y, wide):
+    rules = cell.rules
+    kind, cut, on_pin, on_met2 = _via_pad(rules, layer, x, y, wide)
+    cell.box(kind, cut)
+    cell.box(layer, on_pin)
+    cell.box("met2", on_met2)
+
+
+# ---------------------------------------------------------------- tile
+
+class Tile:
+    """A description's instances in rows, with channels and spines."""
+
+    def __init__(self, drawing, description, rows, cells, gap=GAP):
+        self.drawing, self.description = drawing, description
+        self.rules = drawing.kit.rules
+        if description.devices:
+            raise LayoutError(f"{description.name}: the tiler places instances only, "
+                              f"not the loose devices {', '.join(device.name for device in description.devices)}")
+        instances = {instance.name: instance for instance in description.instances}
+        listed = [name for row in rows for name in row]
+        for name in listed:
+            if name not in instances:
+                raise LayoutError(f"{description.name}: no instance {name} to place")
+        if sorted(listed) != sorted(instances):
+            missing = sorted(set(instances) - set(listed))
+            raise LayoutError(f"{description.name}: every instance is placed once; "
+                              f"{', '.join(missing) or 'one is placed twice'}")
+        for instance in instances.values():
+            if instance.circuit.name not in cells:
+                raise LayoutError(f"{description.name}: cell {instance.circuit.name} is not drawn")
+        self.rows = [[instances[name] for name in row] for row in rows]
+        self.cells, self.gap = cells, gap
+
+    # ------------------------------------------------------------ pins
+
+    def _accesses(self, cell, ports):
+        """One way out per port of a cell, each clear of the others."""
+        found, taken = {}, []
+        for port in ports:
+            way = access(cell, port, taken)
+            found[port] = way
+            start = way.y
+            end = cell.bbox.top if way.up else cell.bbox.bottom
+            taken.append(_stub_rect(way.x, start, end).grown(WIRE // 2))
+        return found
+
+    def _pins(self):
+        """Stubs of every instance pin whose net reaches another pin or a port."""
+        count = {}
+        for row in self.rows:
+            for instance in row:
+                for net in instance.nets:
+                    count[net] = count.get(net, 0) + 1
+        wanted = {net for net, number in count.items() if number > 1 or net in self.description.ports}
+        for port in self.description.ports:
+            if port not in count:
+                raise LayoutError(f"{self.description.name}: port {port} reaches no instance")
+        ways = {}
+        for row in self.rows:
+            for instance in row:
+                cell = self.cells[instance.circuit.name]
+                if cell.name not in ways:
+                    ways[cell.name] = self._accesses(cell, instance.circuit.ports)
+        return wanted, ways
+
+    # ------------------------------------------------------------ draw
+
+    def draw(self, name=None):
+        rules = self.rules
+        cell = self.drawing.cell(name or self.description.name)
+        wanted, ways = self._pins()
+
+        # channels: which nets need a track where
+        channels = [dict() for _ in range(len(self.rows) + 1)]
+        plan = []
+        for index, row in enumerate(self.rows):
+            for instance in row:
+                child = self.cells[instance.circuit.name]
+                for port, net in zip(instance.circuit.ports, instance.nets):
+                    if net not in wanted:
+                        continue
+                    way = ways[child.name][port]
+                    channel = index + 1 if way.up else index
+                    channels[channel].setdefault(net, [])
+                    plan.append((index, instance, child, port, net, way, channel))
+
+        # rows and channels upward
+        heights = [max(self.cells[instance.circuit.name].bbox.height for instance in row) for row in self.rows]
+        y = 0
+        bottoms, channel_boxes = [], []
+        for index in range(len(self.rows) + 1):
+            outer = index in (0, len(self.rows))
+            depth = 2 * MARGIN + (len(channels[index]) - 1) * PITCH + WIRE if channels[index] else (0 if outer else self.gap)
+            channel_boxes.append((y, y + depth))
+            y += depth
+            if index < len(self.rows):
+                bottoms.append(y)
+                y += heights[index]
+
+        # place rows
+        placed = {}
+        right = 0
+        for index, row in enumerate(self.rows):
+            x = 0
+            for instance in row:
+                child = self.cells[instance.circuit.name]
+                box = child.bbox
+                left, bottom = x - box.left, bottoms[index] - box.bottom
+                placed[instance.name] = (cell.place(child, left, bottom), left, bottom)
+                x += box.width + self.gap
+            right = max(right, x - self.gap)
+
+        # stubs to the channels
+        stubs = []
+        for index, instance, child, port, net, way, channel in plan:
+            _, dx, dy = placed[instance.name]
+            stubs.append(Stub(net, way.x + dx, way.y + dy, channel, way.up))
+            if way.layer != "met2":
+                _draw_via(cell, way.layer, way.x + dx, way.y + dy, way.wide)
+
+        # tracks: order within each channel so that crossing stubs don't meet
+        spines = self._spine_nets(channels)
+        tracks = {}
+        for index, nets in enumerate(channels):
+            if not nets:
+                continue
+            order = self._order(index, [stub for stub in stubs if stub.channel == index], list(nets))
+            low, _ = channel_boxes[index]
+            for place, net in enumerate(order):
+                centre = low + MARGIN + WIRE // 2 + place * PITCH
+                tracks[index, net] = centre
+
+        spine_x = {net: right + self.gap + WIRE // 2 + place * PITCH for place, net in enumerate(spines)}
+        track_rects = {}
+        for (index, net), centre in tracks.items():
+            xs = [stub.x for stub in stubs if stub.channel == index and stub.net == net]
+            if net in spine_x:
+                xs.append(spine_x[net])
+            end = WIRE // 2 + rules.met1_via_end
+            rect = Rect(min(xs) - end, centre - WIRE // 2, max(xs) + end, centre + WIRE // 2)
+            track_rects[index, net] = cell.box("met1", rect)
+
+        for stub in stubs:
+            centre = tracks[stub.channel, stub.net]
+            end = centre + (rules.via // 2 + rules.met2_via_end) * (1 if stub.up else -1)
+            cell.box("met2", _stub_rect(stub.x, stub.y, end))
+            self._via(cell, stub.x, centre)
+
+        for net, x in spine_x.items():
+            centres = [centre for (index, found), centre in tracks.items() if found == net]
+            end = rules.via // 2 + rules.met2_via_end
+            cell.box("met2", Rect(x - WIRE // 2, min(centres) - end, x + WIRE // 2, max(centres) + end))
+            for centre in centres:
+                self._via(cell, x, centre)
+
+        # ports on their lowest track
+        for port in self.description.ports:
+            found = sorted(index for index, net in track_rects if net == port)
+            if not found:
+                raise LayoutError(f"{self.description.name}: port {port} has no track")
+            cell.pin("met1", port, track_rects[found[0], port])
+        return cell
+
+    def _via(self, cell, x, y):
+        rules = cell.rules
+        cuts(cell, "via", Rect.centred(x, y, rules.via, rules.via, rules.grid), rules.via, rules.via_space)
+
+    def _spine_nets(self, channels):
+        seen = {}
+        for nets in channels:
+            for net in nets:
+                seen[net] = seen.get(net, 0) + 1
+        ordered = []
+        for nets in channels:
+            for net in nets:
+                if seen[net] > 1 and net not in ordered:
+                    ordered.append(net)
+        return ordered
+
+    def _order(self, index, stubs, nets):
+        """Tracks bottom to top: a stub from above must end above a crossing stub from below."""
+        reach = WIRE + self.rules.met2_space
+        above = {net: set() for net in nets}     # net -> nets whose tracks must lie below it
+        for upper in stubs:
+            if upper.up:
+                continue
+            for lower in stubs:
+                if not lower.up or lower.net == upper.net:
+                    continue
+                if abs(upper.x - lower.x) < reach:
+                    above[upper.net].add(lower.net)
+        for first in stubs:
+            for second in stubs:
+                if first is not second and first.up == second.up and first.net != second.net \
+                        and abs(first.x - second.x) < reach:
+                    raise LayoutError(f"{self.description.name}: stubs of {first.net} and {second.net} "
+                                      f"meet in channel {index} at x = {first.x}")
+        order, done = [], set()
+        while len(order) < len(nets):
+            ready = [net for net in nets if net not in done and above[net] <= done]
+            if not ready:
+                knot = sorted(net for net in nets if net not in done)
+                raise LayoutError(f"{self.description.name}: stubs of {', '.join(knot)} cross each other "
+                                  f"in channel {index}")
+            order.append(ready[0])
+            done.add(ready[0])
+        return order
+
+
+def tile(drawing, description, rows, cells, gap=GAP):
+    """Draw the description's instances in rows and join their nets; returns the cell."""
+    return Tile(drawing, description, rows, cells, gap).draw()
+
+
+def children(drawing, description, drawers):
+    """Draw each cell that the description instances, once; drawers maps cell names to modules."""
+    cells = {}
+    for instance in description.instances:
+        name = instance.circuit.name
+        if name in cells:
+            continue
+        if name not in drawers:
+            raise LayoutError(f"{description.name}: no drawer for cell {name}")
+        cells[name] = drawers[name].layout(drawing, instance.circuit)
+    return cells

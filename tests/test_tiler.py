@@ -1,0 +1,167 @@
+# ----------------------------------------------------------------------
+# test_tiler.py -- placement, pin access and channel tracks
+# ----------------------------------------------------------------------
+
+import pytest
+
+from altaxon import tiler
+from altaxon.circuit import Circuit
+from altaxon.geometry import Rect
+from altaxon.layout import Drawing, LayoutError
+
+# ---------------------------------------------------------------- cases
+
+# a 4 um square cell with met2 pins A and B reaching its top or bottom
+SIZE = 4000
+
+
+def pad_cell(drawing, name, pins):
+    """pins: (net, x, up) of vertical met2 pins from the middle to an edge."""
+    cell = drawing.cell(name)
+    cell.box("met1", Rect(0, 0, SIZE, SIZE))
+    for net, x, up in pins:
+        low, high = (SIZE // 2, SIZE) if up else (0, SIZE // 2)
+        cell.pin("met2", net, Rect(x - 150, low, x + 150, high))
+    return cell
+
+
+def two(drawing, left_pins, right_pins, ports=("A",)):
+    """Instances L and R of two cells, joined on A and B."""
+    circuits = []
+    for name, pins in (("left", left_pins), ("right", right_pins)):
+        nets = [net for net, _, _ in pins]
+        circuits.append((Circuit(name, nets), pad_cell(drawing, name, pins)))
+    description = Circuit("top", list(ports))
+    for label, (circuit, _) in zip("LR", circuits):
+        description.instance(label, circuit, {net: net for net in circuit.ports})
+    return description, {circuit.name: cell for circuit, cell in circuits}
+
+
+def texts(cell, layer=(68, 5)):
+    shapes = cell.cell.shapes(cell.drawing.index(layer))
+    return sorted(shape.text_string for shape in shapes.each())
+
+
+# ---------------------------------------------------------------- refusals
+
+def test_loose_device_refused():
+    drawing = Drawing()
+    description = Circuit("top", ["A"])
+    description.mos("M1", "nfet_01v8", "A", "A", "A", "A", 500, 500)
+    with pytest.raises(LayoutError, match="instances only"):
+        tiler.Tile(drawing, description, [[]], {})
+
+
+def test_unplaced_instance_refused():
+    drawing = Drawing()
+    description, cells = two(drawing, [("A", 1000, True)], [("A", 1000, True)])
+    with pytest.raises(LayoutError, match="every instance is placed once; R"):
+        tiler.Tile(drawing, description, [["L"]], cells)
+
+
+def test_unknown_instance_refused():
+    drawing = Drawing()
+    description, cells = two(drawing, [("A", 1000, True)], [("A", 1000, True)])
+    with pytest.raises(LayoutError, match="no instance Q"):
+        tiler.Tile(drawing, description, [["L", "R", "Q"]], cells)
+
+
+def test_undrawn_cell_refused():
+    drawing = Drawing()
+    description, cells = two(drawing, [("A", 1000, True)], [("A", 1000, True)])
+    del cells["right"]
+    with pytest.raises(LayoutError, match="cell right is not drawn"):
+        tiler.Tile(drawing, description, [["L", "R"]], cells)
+
+
+def test_port_without_instance_refused():
+    drawing = Drawing()
+    description, cells = two(drawing, [("A", 1000, True)], [("A", 1000, True)], ports=("A", "Z"))
+    with pytest.raises(LayoutError, match="port Z reaches no instance"):
+        tiler.tile(drawing, description, [["L", "R"]], cells)
+
+
+def test_blocked_pin_refused():
+    drawing = Drawing()
+    cell = drawing.cell("walled")
+    cell.box("met1", Rect(0, 0, SIZE, SIZE))
+    cell.pin("met1", "A", Rect(1000, 1800, 3000, 2200))
+    cell.box("met2", Rect(0, 2600, SIZE, 3000))        # over the pin, edge to edge
+    cell.box("met2", Rect(0, 1000, SIZE, 1400))        # under it
+    with pytest.raises(LayoutError, match="walled: no clear vertical met2 way out of pin A"):
+        tiler.access(cell, "A")
+
+
+# ---------------------------------------------------------------- access
+
+def test_met2_pin_leaves_by_its_own_edge():
+    drawing = Drawing()
+    up = tiler.access(pad_cell(drawing, "up", [("A", 1000, True)]), "A")
+    down = tiler.access(pad_cell(drawing, "down", [("A", 1000, False)]), "A")
+    assert (up.up, down.up) == (True, False)
+    assert up.x == down.x == 1000
+
+
+def test_met1_pin_gets_a_via_clear_of_other_met2():
+    drawing = Drawing()
+    cell = drawing.cell("bus")
+    cell.pin("met1", "A", Rect(0, 1800, SIZE, 2100))
+    cell.box("met2", Rect(0, 2400, 2500, 2800))        # covers the left part above the bus
+    way = tiler.access(cell, "A")
+    assert way.layer == "met1"
+    if way.up:
+        assert way.x - tiler.WIRE // 2 >= 2500 + cell.rules.met2_space_wide
+
+
+def test_second_stub_keeps_clear_of_the_first():
+    drawing = Drawing()
+    cell = pad_cell(drawing, "pair", [("A", 2000, True)])
+    cell.pin("met1", "B", Rect(0, 3300, SIZE, 3600))
+    first = tiler.access(cell, "A")
+    taken = [tiler._stub_rect(first.x, first.y, cell.bbox.top).grown(tiler.WIRE // 2)]
+    second = tiler.access(cell, "B", taken)
+    assert abs(second.x - first.x) >= tiler.WIRE + tiler.WIRE // 2 + cell.rules.met2_space_wide
+
+
+# ---------------------------------------------------------------- tracks
+
+def test_two_cells_share_one_track_and_the_port_label():
+    drawing = Drawing()
+    description, cells = two(drawing, [("A", 1000, True)], [("A", 3000, True)])
+    cell = tiler.tile(drawing, description, [["L", "R"]], cells)
+    assert texts(cell) == ["A"]
+    tracks = [rect for rect in cell.shapes("met1") if rect.height == tiler.WIRE]
+    assert len({(rect.bottom, rect.top) for rect in tracks}) == 1
+
+
+@pytest.mark.parametrize("left_first", [True, False])
+def test_crossing_stubs_ordered(left_first):
+    """A stub from the row above ends above the track of a stub below it, whichever comes first."""
+    drawing = Drawing()
+    lower = pad_cell(drawing, "lower", [("A", 1000, True), ("B", 3000, True)])
+    upper = pad_cell(drawing, "upper", [("B", 1000, False), ("A", 3000, False)])
+    description = Circuit("top", [])
+    parts = [("D", Circuit("lower", ["A", "B"])), ("U", Circuit("upper", ["B", "A"]))]
+    for name, circuit in (parts if left_first else parts[::-1]):
+        description.instance(name, circuit, {"A": "A", "B": "B"})
+    cells = {"lower": lower, "upper": upper}
+    with pytest.raises(LayoutError, match="cross each other in channel 1"):
+        tiler.tile(drawing, description, [["D"], ["U"]], cells)
+
+
+def test_one_crossing_is_ordered():
+    drawing = Drawing()
+    lower = pad_cell(drawing, "lower", [("A", 1000, True), ("B", 3000, True)])
+    upper = pad_cell(drawing, "upper", [("B", 1000, False)])
+    description = Circuit("top", [])
+    description.instance("D", Circuit("lower", ["A", "B"]), {"A": "A", "B": "B"})
+    description.instance("E", Circuit("lower2", ["A"]), {"A": "A"})
+    description.instance("U", Circuit("upper", ["B"]), {"B": "B"})
+    cells = {"lower": lower, "upper": upper, "lower2": pad_cell(drawing, "lower2", [("A", 2000, True)])}
+    cell = tiler.tile(drawing, description, [["D", "E"], ["U"]], cells)
+    tracks = sorted({(rect.bottom, rect.right) for rect in cell.shapes("met1") if rect.height == tiler.WIRE})
+    # B comes down from the upper cell at x = 1000 over A's stub from below, so B's track,
+    # which ends at D's pin B, lies above A's, which runs on to E
+    assert len(tracks) == 2
+    (_, lower_right), (_, upper_right) = tracks
+    assert upper_right < lower_right
