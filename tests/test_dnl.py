@@ -148,3 +148,138 @@ def test_command_line(tmp_path, capsys):
 def test_command_line_missing_log(tmp_path, capsys):
     assert dnl.main([str(tmp_path / "none.log"), "--unit", "10e-9"]) == 1
     assert "Error" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------- column of four synapses
+
+def column_log(synapses):
+    return "".join(f"i_syn{synapse}_code{code} = {value:.6e}\n"
+                   for synapse, currents in enumerate(synapses) for code, value in enumerate(currents))
+
+
+def column(worst_at=None, extra=0.3, unit=UNIT):
+    """Four ideal synapses, with one step of one synapse larger by extra LSB."""
+    synapses = [[code * unit for code in range(8)] for _ in range(4)]
+    if worst_at is not None:
+        synapses[worst_at] = [value * unit / UNIT for value in with_step(3, extra)]
+    return synapses
+
+
+@pytest.mark.parametrize("worst_at", [0, 3])
+def test_worst_synapse_first_or_last(worst_at):
+    synapses = column(worst_at)
+    for other in {0, 3} - {worst_at}:
+        synapses[other] = with_step(1, 0.1)
+    worst, passed = dnl.column_dnl(synapses, UNIT)
+    assert worst == pytest.approx(0.3)
+    assert passed == 1
+
+
+@pytest.mark.parametrize("extra, passed", [(0.499, 1), (0.501, 0)])
+def test_column_pass_at_half_lsb(extra, passed):
+    worst, found = dnl.column_dnl(column(2, extra), UNIT)
+    assert worst == pytest.approx(extra)
+    assert found == passed
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+@pytest.mark.parametrize("scale, passes", [(1.249, True), (1.251, False), (0.751, True), (0.749, False)])
+def test_column_full_scale_band(corner, scale, passes):
+    unit = dnl.unit_of(corner)
+    synapses = column(unit=unit)
+    synapses[1] = [value * scale for value in synapses[1]]
+    worst, passed = dnl.column_dnl(synapses, unit)
+    if passes:
+        assert worst == pytest.approx(0, abs=1e-9) and passed == 1
+    else:
+        assert (worst, passed) == (dnl.FAILED, 0)
+
+
+def test_column_inverted_switches_fail():
+    synapses = column()
+    synapses[3] = [(7 - code) * UNIT for code in range(8)]
+    assert dnl.column_dnl(synapses, UNIT) == (dnl.FAILED, 0)
+
+
+def test_column_dead_synapse_fails():
+    synapses = column()
+    synapses[0] = [0.0] * 8
+    assert dnl.column_dnl(synapses, UNIT) == (dnl.FAILED, 0)
+
+
+def test_column_read_in_any_order():
+    text = "".join(reversed(column_log(column(1)).splitlines(keepends=True)))
+    found = dnl.read_synapses("ngspice noise\ni_code3 = 1\n" + text, 4)
+    assert len(found) == 4
+    for currents, wanted in zip(found, column(1)):
+        assert currents == pytest.approx(wanted)
+
+
+@pytest.mark.parametrize("text, message", [
+    (column_log(column()).replace("i_syn2_code5 = 5.000000e-08\n", ""), "synapse 2 has no current for code 5"),
+    (column_log(column()[:3]), "synapse 3 has no current for code 0, 1"),
+    (column_log(column()) + "i_syn1_code3 = 3e-8\n", "printed twice"),
+    (column_log(column()).replace("i_syn0_code4 = ", "i_syn0_code4 = x"), "garbled"),
+    (column_log(column()) + "i_syn4_code0 = 0\n", "no such synapse"),
+    (column_log(column()) + "i_synA_code0 = 0\n", "no such synapse"),
+    (column_log(column()) + "i_syn0_code8 = 0\n", "no such code"),
+    ("", "synapse 0 has no current"),
+])
+def test_column_bad_log_fails(text, message):
+    with pytest.raises(dnl.DnlError, match=message):
+        dnl.read_synapses(text, 4)
+
+
+def test_column_nan_fails():
+    synapses = column()
+    synapses[2][4] = float("nan")
+    with pytest.raises(dnl.DnlError, match="synapse 2 is not a finite"):
+        dnl.column_dnl(synapses, UNIT)
+
+
+@pytest.mark.parametrize("corner, message", [(None, "not set"), ("typical", "no fixed unit current")])
+def test_column_unknown_corner_fails(corner, message):
+    with pytest.raises(dnl.DnlError, match=message):
+        dnl.unit_of(corner)
+
+
+def test_column_command_line(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    path = tmp_path / "run.log"
+    path.write_text(column_log(column(3, 0.2, unit=7e-9)))
+    assert dnl.main([str(path), "--synapses", "4"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed == {"max_lsb": "0.2000", "pass": "1"}
+
+
+def test_column_command_line_names_the_full_scale(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff_hot")
+    path = tmp_path / "run.log"
+    path.write_text(column_log(column()))
+    assert dnl.main([str(path), "--synapses", "4"]) == 0
+    output = capsys.readouterr()
+    assert output.out == "max_lsb = 99.0000\npass = 0\n"
+    assert "synapse 0 full scale 70 nA is not within 25% of 101.5 nA at ff_hot" in output.err
+
+
+@pytest.mark.parametrize("broken", ["code", "log", "corner"])
+def test_column_command_line_fails(tmp_path, capsys, monkeypatch, broken):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    path = tmp_path / "run.log"
+    text = column_log(column())
+    if broken == "code":
+        text = text.replace("i_syn1_code7", "i_syn1_code 7")
+    if broken == "corner":
+        monkeypatch.delenv("SIGNOFF_CORNER")
+    if broken != "log":
+        path.write_text(text)
+    assert dnl.main([str(path), "--synapses", "4"]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert output.err.startswith("Error: ")
+
+
+@pytest.mark.parametrize("arguments", [[], ["--unit", "1e-8", "--synapses", "4"], ["--synapses", "0"]])
+def test_one_mode_needed(tmp_path, arguments):
+    with pytest.raises(SystemExit):
+        dnl.main([str(tmp_path / "run.log"), *arguments])

@@ -2,20 +2,34 @@
 # dnl.py -- DNL of a 3-bit current DAC from bench currents
 # ----------------------------------------------------------------------
 """python3 -m altaxon.measure.dnl RUN_LOG --unit AMPS
+python3 -m altaxon.measure.dnl RUN_LOG --synapses N
 
-Reads the lines i_codeK = VALUE (K = 0 to 7) that a bench echoed and
-prints dnl_max_lsb and the currents behind it.
+With --unit, reads the lines i_codeK = VALUE (K = 0 to 7) that a bank or
+synapse bench echoed and prints dnl_max_lsb and the currents behind it.
+With --synapses, reads i_synS_codeK = VALUE for synapses 0 to N-1 of a
+column, takes the unit of the corner in SIGNOFF_CORNER and prints max_lsb
+and pass.
 """
 
 import argparse
 import math
+import os
 import re
 import sys
 
 CODES = 8
 FAILED = 99.0        # printed in place of a DNL when the full scale is wrong
 FULL_SCALE_BAND = 0.25
+LIMIT = 0.5          # LSB, largest |DNL| of a passing column
 LINE = re.compile(r"^\s*i_code(\S*)\s*=\s*(.*?)\s*$")
+SYNAPSE_LINE = re.compile(r"^\s*i_syn(\S*?)_code(\S*)\s*=\s*(.*?)\s*$")
+
+# unit current per corner, A
+UNITS = {
+    "tt":      10e-9,
+    "ss_cold":  7e-9,
+    "ff_hot":  14.5e-9,
+}
 
 
 class DnlError(ValueError):
@@ -70,23 +84,98 @@ def max_dnl(currents, unit):
     return max(abs(value) for value in found)
 
 
+# ---------------------------------------------------------------- column
+
+def read_synapses(text, count):
+    """The eight code currents of each of the count synapses."""
+    found = [{} for _ in range(count)]
+    for line in text.splitlines():
+        match = SYNAPSE_LINE.match(line)
+        if not match:
+            continue
+        synapse, code, value = match.groups()
+        if not synapse.isdigit() or int(synapse) >= count:
+            raise DnlError(f"no such synapse in {line.strip()!r}")
+        if not code.isdigit() or int(code) >= CODES:
+            raise DnlError(f"no such code in {line.strip()!r}")
+        currents = found[int(synapse)]
+        if int(code) in currents:
+            raise DnlError(f"synapse {synapse} code {code} is printed twice")
+        try:
+            currents[int(code)] = float(value)
+        except ValueError:
+            raise DnlError(f"garbled current in {line.strip()!r}") from None
+    for synapse, currents in enumerate(found):
+        missing = [code for code in range(CODES) if code not in currents]
+        if missing:
+            raise DnlError(f"synapse {synapse} has no current for code {', '.join(map(str, missing))}")
+    return [[currents[code] for code in range(CODES)] for currents in found]
+
+
+def unit_of(corner):
+    """The corner's fixed unit current in A; an unknown corner is an error."""
+    if not corner:
+        raise DnlError("SIGNOFF_CORNER is not set")
+    if corner not in UNITS:
+        raise DnlError(f"no fixed unit current for corner {corner!r}; known corners are {', '.join(UNITS)}")
+    return UNITS[corner]
+
+
+def column_dnl(synapses, unit):
+    """(largest |DNL| of every synapse, 1 if it passes else 0); FAILED when a full scale is off."""
+    for synapse, currents in enumerate(synapses):
+        if not all(math.isfinite(value) for value in currents):
+            raise DnlError(f"a current of synapse {synapse} is not a finite number")
+    if not all(full_scale_ok(currents, unit) for currents in synapses):
+        return FAILED, 0
+    worst = max(abs(value) for currents in synapses for value in steps(currents))
+    return worst, int(worst <= LIMIT)
+
+
+# ---------------------------------------------------------------- command
+
+def bank_figures(text, unit):
+    currents = read_codes(text)
+    return {"dnl_max_lsb":   f"{max_dnl(currents, unit):.4f}",
+            "full_scale_na": f"{(currents[-1] - currents[0]) * 1e9:.4f}",
+            "zero_code_na":  f"{currents[0] * 1e9:.4f}"}
+
+
+def column_figures(text, count, corner):
+    unit = unit_of(corner)
+    synapses = read_synapses(text, count)
+    worst, passed = column_dnl(synapses, unit)
+    wanted = (CODES - 1) * unit
+    for synapse, currents in enumerate(synapses):
+        if not full_scale_ok(currents, unit):
+            print(f"dnl: synapse {synapse} full scale {(currents[-1] - currents[0]) * 1e9:.4g} nA is not within "
+                  f"{FULL_SCALE_BAND:.0%} of {wanted * 1e9:.4g} nA at {corner}", file=sys.stderr)
+    return {"max_lsb": f"{worst:.4f}", "pass": f"{passed}"}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="altaxon.measure.dnl")
     parser.add_argument("log")
-    parser.add_argument("--unit", type=float, required=True, help="expected unit current in A")
+    mode = parser.add_mutually_exclusive_group(required=True)
+    mode.add_argument("--unit", type=float, help="expected unit current in A, for one bank")
+    mode.add_argument("--synapses", type=int, help="synapses of a column, unit from SIGNOFF_CORNER")
     args = parser.parse_args(argv)
-    if not args.unit > 0:
+    if args.unit is not None and not args.unit > 0:
         parser.error("--unit must be positive")
+    if args.synapses is not None and args.synapses < 1:
+        parser.error("--synapses must be 1 or more")
     try:
         with open(args.log) as handle:
-            currents = read_codes(handle.read())
-        worst = max_dnl(currents, args.unit)
-    except (OSError, DnlError) as error:
+            text = handle.read()
+        if args.synapses is None:
+            figures = bank_figures(text, args.unit)
+        else:
+            figures = column_figures(text, args.synapses, os.environ.get("SIGNOFF_CORNER"))
+    except (OSError, UnicodeDecodeError, DnlError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
-    print(f"dnl_max_lsb = {worst:.4f}")
-    print(f"full_scale_na = {(currents[-1] - currents[0]) * 1e9:.4f}")
-    print(f"zero_code_na = {currents[0] * 1e9:.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
     return 0
 
 
