@@ -55,8 +55,10 @@ def draw(drawing, kind, w, l, fingers=1):
     diff = cell.box("diff", Rect(0, 0, length, w))
     gates = [end + finger * (l + inner) for finger in range(fingers)]
 
-    # source and drain columns
-    rows = (w - 2 * rules.diff_licon + rules.licon_space) // (rules.licon + rules.licon_space)
+    # source and drain columns, their li clear of the gate contacts' li
+    to_diff = rules.poly_licon_pdiff if device.polarity == "p" else rules.poly_licon_diff
+    room = min(w - 2 * rules.diff_licon, w - 2 * max(0, rules.li_licon_end + rules.li_space - to_diff))
+    rows = (room + rules.licon_space) // (rules.licon + rules.licon_space)
     span = rows * rules.licon + (rows - 1) * rules.licon_space
     bottom = (w - span) // 2 // rules.grid * rules.grid
     columns = [rules.diff_licon_end] + [x + l + rules.licon_gate for x in gates]
@@ -66,7 +68,6 @@ def draw(drawing, kind, w, l, fingers=1):
         cell.add_terminal("s" if index % 2 == 0 else "d", "li", strap)
 
     # poly fingers and gate bar
-    to_diff = rules.poly_licon_pdiff if device.polarity == "p" else rules.poly_licon_diff
     contact_bottom = w + to_diff
     bar_bottom = contact_bottom - rules.poly_licon_end
     bar_top = contact_bottom + rules.licon + rules.poly_licon_end
