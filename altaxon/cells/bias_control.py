@@ -14,6 +14,10 @@ zero-current state is no DC solution.
 """
 
 from ..circuit import Circuit
+from ..geometry import Rect
+from ..primitives.bank import BUS_SPACE, CLEARANCE
+from ..primitives.guard_ring import WIDTH, ring
+from .loose import Strip, check_pins, drop, named, supply_side
 
 PORTS = ["VDD", "VSS", "EN", "PBIAS", "NBIAS", "NREF"]
 
@@ -37,3 +41,67 @@ def circuit(kit_name="sky130"):
     description = Circuit("bias_control", PORTS, kit_name)
     description.transistors(DEVICES)
     return description
+
+
+# ---------------------------------------------------------------- layout
+
+LOWER = ("MR", "MNR", "MIN", "MNB", "MDT", "MSE", "MSU")   # nfets, left to right
+UPPER = {"MC": "NREF", "MIP": "ENB", "MPY": "Y", "MPB": "PBIAS"}   # pfets over their drains' drops
+SUPPLY_PINS = {"VSS": 1500, "VDD": 13500}                 # nm, from the nfets' left end
+
+
+def layout(drawing, description=None):
+    description = description or circuit()
+    devices = named(description, [*LOWER, *UPPER])
+    cell, rules = drawing.cell(description.name), drawing.kit.rules
+
+    # nfets at the bottom, pfets with their drains on the drops
+    lower = Strip(cell, [devices[name] for name in LOWER], 0)
+    places = _places(lower)
+    upper = Strip.aligned(cell, [devices[name] for name in UPPER], [places[net][0] for net in UPPER.values()],
+                          supply="VDD")
+    lower.plan(places)
+    upper.plan(places)
+    left = min(lower.extent[0], upper.extent[0]) - CLEARANCE
+    right = max(lower.extent[1], upper.extent[1]) + CLEARANCE
+
+    # p+ ring around the nfets
+    lower.place(0)
+    p_inner = Rect(left, lower.bottom - BUS_SPACE, right, lower.top + BUS_SPACE)
+    p_outer = ring(cell, p_inner, "p", "VSS")
+    lower.route(p_inner.bottom - rules.li_width)
+
+    # n+ ring around the pfets
+    n_inner_bottom = p_outer.top + rules.implant_enclosure + rules.nwell_ptap + rules.nwell_ntap + WIDTH
+    y = n_inner_bottom + BUS_SPACE + upper.depth
+    upper.place(y + (-y) % rules.grid)
+    n_inner = Rect(left, n_inner_bottom, right, upper.top + BUS_SPACE)
+    ring(cell, n_inner, "n", "VDD")
+    upper.route(n_inner.bottom - rules.li_width)
+
+    # drops between the rings
+    for net in ("ENB", "Y"):
+        x = places[net][0]
+        drop(cell, x, [*upper.landings(net, x), *lower.landings(net, x)])
+
+    # pins up to the top edge
+    top = cell.bbox.top
+    for net in ("NREF", "PBIAS", "EN", "NBIAS"):
+        x = places[net][0]
+        drop(cell, x, [*upper.landings(net, x), *lower.landings(net, x)], top, net)
+    for net, offset in SUPPLY_PINS.items():
+        drop(cell, lower.left + offset, [supply_side(cell, net)], top, net)
+    check_pins(cell, description.ports)
+    return cell
+
+
+def _places(lower):
+    """x of the drops of each net, pins among them."""
+    return {
+        "NREF":  [lower.x("MR", "d")],
+        "NBIAS": [(lower.x("MNB", "d") + lower.x("MDT", "g")) // 2],
+        "EN":    [lower.x("MSE", "g")],
+        "PBIAS": [lower.x("MSU", "d")],
+        "ENB":   [lower.x("MIN", "d")],
+        "Y":     [lower.x("MDT", "d")],
+    }

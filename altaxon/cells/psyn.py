@@ -11,7 +11,13 @@ twentieth of the sink, that is while PSYN is still well above its
 operating point; then X rises and MAW lets go.
 """
 
+import re
+
+from ..geometry import Rect
 from ..primitives import bank
+from ..primitives.bank import BUS_SPACE, CLEARANCE
+from ..primitives.guard_ring import WIDTH, ring
+from .loose import LANDING, Strip, check_pins, drop, named, supply_side
 
 UNIT = bank.UNIT
 DIODE_UNITS = 10
@@ -42,3 +48,79 @@ def circuit(kit_name="sky130"):
     description = bank.row_circuit("psyn", PORTS, ROW, ROLES, kind, w, l, kit_name)
     description.transistors(DEVICES)
     return description
+
+
+# ---------------------------------------------------------------- layout
+
+LOWER = ("MAN", "MSK", "MAS", "MAW", "MXN", "MEN", "MXR")   # nfets, left to right
+FLIPPED = ("MAS", "MAW", "MXN")                            # source on the right
+UPPER = {"MPU": "PSYN", "MXP": "XB", "MEP": "ENB"}          # pfets under the row, by drain
+SUPPLY_PINS = {"VDD": 2000, "VSS": 5000}                   # nm, from the row's left end
+
+
+def layout(drawing, description=None):
+    description = description or circuit()
+    units = sorted((device for device in description.devices if re.fullmatch(r"M\d+", device.name)),
+                   key=lambda device: int(device.name[1:]))
+    devices = named(description, [*LOWER, *UPPER, *(unit.name for unit in units)])
+    nfets = [devices[name] for name in LOWER]
+    pfets = [devices[name] for name in UPPER]
+    cell, rules = drawing.cell(description.name), drawing.kit.rules
+    found = {}
+
+    # pfets under the row's buses, each drain on its net's drop
+    def below(row):
+        width = Strip(cell, nfets, 0, FLIPPED).right
+        lower = Strip(cell, nfets, (row.left + row.right - width) // 2 // rules.grid * rules.grid, FLIPPED)
+        places = _places(lower, row)
+        upper = Strip.aligned(cell, pfets, [places[net][0] for net in UPPER.values()], supply="VDD")
+        upper.plan(places, {net: row.buses[net] for net in ("EN", "X")})
+        y = row.bottom - BUS_SPACE - upper.gate_top
+        upper.place(y - y % rules.grid)
+        found.update(lower=lower, upper=upper, places=places)
+        return upper.bottom
+
+    row = bank.draw_row(cell, units, extra=["EN"], below=below)
+    lower, upper, places = found["lower"], found["upper"], found["places"]
+    upper.route(row.inner.bottom - rules.li_width)
+
+    # nfets in a p+ ring under the n+ ring
+    lower.plan(places)
+    p_outer_top = row.outer.bottom - rules.nwell_ntap - rules.nwell_ptap - rules.implant_enclosure
+    p_inner_top = p_outer_top - WIDTH
+    y = p_inner_top - BUS_SPACE - lower.height
+    lower.place(y - y % rules.grid)
+    left, right = lower.extent
+    inner = Rect(left - CLEARANCE, lower.bottom - BUS_SPACE, right + CLEARANCE, p_inner_top)
+    ring(cell, inner, "p", "VSS")
+    lower.route(inner.bottom - rules.li_width)
+
+    # drops between the rings
+    for x in places["X"]:
+        drop(cell, x, [row.buses["X"], *lower.landings("X", x)])
+    for net in ("XB", "ENB"):
+        x = places[net][0]
+        drop(cell, x, [*upper.landings(net, x), *lower.landings(net, x)])
+
+    # pins up to the top edge
+    top = cell.bbox.top
+    for net in ("PSYN", "NREF", "EN"):
+        x = places[net][0]
+        buses = [row.buses[net]] if net in row.buses else []
+        drop(cell, x, [*buses, *upper.landings(net, x), *lower.landings(net, x)], top, net)
+    for net, offset in SUPPLY_PINS.items():
+        drop(cell, row.left + offset, [supply_side(cell, net)], top, net)
+    check_pins(cell, description.ports)
+    return cell
+
+
+def _places(lower, row):
+    """x of the drops of each net, pins among them; X has three, joined by its bus."""
+    return {
+        "PSYN": [(lower.x("MSK", "d") + lower.x("MAS", "d")) // 2],
+        "NREF": [lower.x("MSK", "g")],
+        "EN":   [lower.x("MEN", "g")],
+        "X":    [lower.x("MAN", "d"), lower.x("MXN", "g"), min(lower.x("MXR", "d"), row.right - LANDING)],
+        "XB":   [(lower.x("MAW", "g") + lower.x("MXN", "d")) // 2],
+        "ENB":  [(lower.x("MEN", "d") + lower.x("MXR", "g")) // 2],
+    }
