@@ -13,7 +13,7 @@ from .layout import Drawing, LayoutError
 from .tech import KitError
 
 PRIMITIVES = ["mirror", "pair", "bank", "res_array", "mim_array", "pnp_centroid", "guard_ring"]
-CELLS = ["synapse"]
+CELLS = ["synapse", "bias_control", "psyn"]
 SETS = {"primitives": PRIMITIVES, "column": CELLS}
 
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_build.py -- command-line build of the primitives
+# test_build.py -- command-line build of the primitives and cells
 # ----------------------------------------------------------------------
 
 import pathlib
@@ -24,6 +24,14 @@ def test_primitives(tmp_path):
     for name in ("mirror", "pair", "bank", "res_array", "mim_array", "pnp_centroid", "guard_ring"):
         assert (tmp_path / "gds" / f"{name}.gds").stat().st_size > 0
         assert (tmp_path / "spice" / f"{name}.spice").read_text().startswith(f"* {name}.spice")
+
+
+def test_column(tmp_path):
+    result = build("column", "--out", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    for name in CELLS:
+        assert (tmp_path / "gds" / f"{name}.gds").stat().st_size > 0
+        assert f".subckt {name} " in (tmp_path / "spice" / f"{name}.spice").read_text()
 
 
 @pytest.mark.parametrize("target", ["primitives", *PRIMITIVES, *CELLS])

@@ -10,7 +10,8 @@ schematic with the kit's device names.
 The layout kernel, the netlister, the seven primitives, the structure check and the cell synapse are built.
 `signoff run signoff/primitives.toml` ends in SIGNOFF PASS: the seven primitives pass DRC, LVS and
 extraction, the rows bank_dnl and pnp_delta_vbe are met at tt, ss_cold and ff_hot, and the three faults of
-the primitives are caught. The synapse passes DRC, LVS and extraction in signoff/column.toml. Everything that
+the primitives are caught. The synapse, the bias's control cell bias_control and the column's PSYN cell
+pass DRC, LVS and extraction in signoff/column.toml. Everything that
 is not built or not met yet is a row of signoff/pending, and test cases that fail are listed in
 tests/misses.txt.
 
@@ -20,7 +21,7 @@ The library is laid out in folders by layer, as the table below shows.
 |---|---|
 | altaxon/ | kernel (tech, geometry, layout, circuit, wires) and build |
 | altaxon/primitives/ | mos, guard_ring, mirror, pair, bank, res_array, mim_array, pnp_centroid |
-| altaxon/cells/ | synapse (bias and neuron later) |
+| altaxon/cells/ | synapse, bias_control, psyn and the strip drawer of their loose devices (bias and neuron later) |
 | altaxon/measure/ | bench post-processors, ngspice figures and the structure check |
 | benches/ | ngspice decks that signoff runs |
 | doc/ | datasheet sections and the design review table |
@@ -39,6 +40,8 @@ The built parts and where they are signed off are listed below.
 | pnp_centroid | altaxon/primitives/pnp_centroid.py, benches/pnp.sp | signoff/primitives.toml, row pnp_delta_vbe |
 | structure check | altaxon/measure/structure.py | `make check-structure`, faults guard_ring_missing and dummy_missing |
 | synapse | altaxon/cells/synapse.py, benches/synapse.sp | signoff/column.toml, characterised with `signoff sim` (doc/synapse.rst) |
+| bias_control | altaxon/cells/bias_control.py, altaxon/cells/loose.py | signoff/column.toml, pins held by tests/test_cells.py |
+| psyn | altaxon/cells/psyn.py, altaxon/cells/loose.py | signoff/column.toml, pins held by tests/test_cells.py |
 
 Every device, the pnp_05v5 included, is drawn by the library in Python on klayout.db. No kit cell is
 instanced or copied, and no Magic script is needed. The bias resistor is drawn as four segments of 9.285 µm
