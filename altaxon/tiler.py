@@ -25,6 +25,7 @@ WIRE = 260          # nm, stubs, tracks and spines: a via with its enclosures ac
 PITCH = 500         # nm, track to track and spine to spine
 MARGIN = 500        # nm, from a row to the nearest track
 STEP = 50           # nm, between x positions tried along a pin
+PORT_LENGTH = 3000  # nm, shortest track of a port, so the level above finds room on it
 PIN_LAYERS = ("met1", "met2", "met3")
 
 
@@ -122,8 +123,13 @@ def access(cell, net, taken=()):
     # met2 pins first, as they need no via, then the shortest way to an edge
     ways = [(layer, rect, up) for layer, rect in pins for up in (True, False)]
     ways.sort(key=lambda way: (way[0] != "met2", box.top - way[1].top if way[2] else way[1].bottom - box.bottom))
+    cuts_of = {"met1": cell.shapes("via"), "met3": cell.shapes("via2")}
     for layer, rect, up in ways:
-        own = _connected(met2, rect) if layer == "met2" else []
+        if layer == "met2":
+            own = _connected(met2, rect)
+        else:
+            landed = [cut for cut in cuts_of[layer] if rect.encloses(cut)]
+            own = [shape for cut in landed for shape in _connected(met2, cut)]
         others = [shape for shape in met2 if shape not in own] + list(taken)
         edge = box.top if up else box.bottom
         y = (rect.bottom + rect.top) // 2 // 5 * 5
@@ -286,7 +292,11 @@ class Tile:
             if net in spine_x:
                 xs.append(spine_x[net])
             end = WIRE // 2 + rules.met1_via_end
-            rect = Rect(min(xs) - end, centre - WIRE // 2, max(xs) + end, centre + WIRE // 2)
+            left, right = min(xs) - end, max(xs) + end
+            if net in self.description.ports and right - left < PORT_LENGTH:
+                room = (PORT_LENGTH - (right - left)) // 2 // rules.grid * rules.grid
+                left, right = left - room, right + room
+            rect = Rect(left, centre - WIRE // 2, right, centre + WIRE // 2)
             track_rects[index, net] = cell.box("met1", rect)
 
         for stub in stubs:

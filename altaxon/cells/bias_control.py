@@ -23,7 +23,7 @@ PORTS = ["VDD", "VSS", "EN", "PBIAS", "NBIAS", "NREF"]
 
 # name, kind, drain, gate, source, w, l (nm)
 DEVICES = (
-    ("MC",  "pfet_01v8_lvt", "NREF",  "PBIAS", "VDD", 2000, 4000),   # half-size copy of M4
+    ("MC",  "pfet_01v8_lvt", "NREF",  "PBIAS", "VDD", 1000, 8000),   # half-size copy of M4
     ("MR",  "nfet_01v8",     "NREF",  "NREF",  "VSS", 4000, 4000),   # NMOS diode of NREF
     ("MIP", "pfet_01v8",     "ENB",   "EN",    "VDD",  500,  500),   # EN inverter
     ("MIN", "nfet_01v8",     "ENB",   "EN",    "VSS",  500,  500),

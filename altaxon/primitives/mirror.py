@@ -8,15 +8,15 @@ symmetric about its centre and both devices share one centroid: dummy, A,
 B, B, A, dummy for two fingers each, and dummy, A, B, A, B, B, A, B, A,
 dummy for four. One unit per slot, drawn by the bank's row drawer: an n+ ring at VDD around pfets, a p+
 ring at VSS around nfets, every source on the ring. The defaults are the
-bias mirror M3, M4 of pfet_01v8_lvt, each two fingers of 2 um by 4 um.
+bias mirror M3, M4 of pfet_01v8_lvt, each two fingers of 1 um by 8 um.
 """
 
 from . import bank
 from .. import tech
 
 KIND = "pfet_01v8_lvt"
-UNIT_WIDTH = 2000    # nm, one finger
-UNIT_LENGTH = 4000
+UNIT_WIDTH = 1000    # nm, one finger
+UNIT_LENGTH = 8000
 FINGERS = 2          # per device
 
 
