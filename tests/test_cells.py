@@ -88,3 +88,13 @@ def test_psyn_row_needs_one_unit():
                            for device in description.devices]
     with pytest.raises(LayoutError, match="one unit size"):
         psyn.layout(Drawing(), description)
+
+
+def test_psyn_without_assist_keeps_the_diode():
+    """The start-up study's variant: ten diode units and the sink, no assist."""
+    description = psyn.circuit(assist=False)
+    names = {device.name for device in description.devices}
+    assert not names & set(psyn.ASSIST)
+    diodes = [device for device in description.devices if device.d == device.g == "PSYN"]
+    assert len(diodes) == psyn.DIODE_UNITS
+    assert "X" not in description.nets

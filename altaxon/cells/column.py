@@ -21,10 +21,11 @@ def code_ports():
     return [f"S{index}_D{bit}" for index in range(SYNAPSES) for bit in range(1, BITS + 1)]
 
 
-def circuit(kit_name="sky130"):
+def circuit(kit_name="sky130", assist=True):
+    """The column; assist=False leaves out the PSYN slew assist (start-up study only)."""
     description = Circuit("column_1x4", ["VDD", "VSS", "EN", "VMEM", *code_ports()], kit_name)
     description.instance("bias", bias.circuit(kit_name), {"VDD": "VDD", "VSS": "VSS", "EN": "EN", "NREF": "NREF"})
-    description.instance("psyn", psyn.circuit(kit_name), {port: port for port in psyn.PORTS})
+    description.instance("psyn", psyn.circuit(kit_name, assist), {port: port for port in psyn.PORTS})
     cell = synapse.circuit(kit_name)
     for index in range(SYNAPSES):
         nets = {"VDD": "VDD", "VSS": "VSS", "PSYN": "PSYN", "OUT": "VMEM"}

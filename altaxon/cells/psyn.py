@@ -43,10 +43,16 @@ DEVICES = (
 )
 
 
-def circuit(kit_name="sky130"):
+ASSIST = ("MAN", "MXR", "MXP", "MXN", "MEP", "MEN", "MAS", "MAW")
+
+
+def circuit(kit_name="sky130", assist=True):
+    """The cell; without the assist (a schematic for the start-up study only),
+    the detector's slot is a dummy and the assist's devices are left out."""
     kind, w, l = UNIT
-    description = bank.row_circuit("psyn", PORTS, ROW, ROLES, kind, w, l, kit_name)
-    description.transistors(DEVICES)
+    row = ROW if assist else tuple("dummy" if role == "detector" else role for role in ROW)
+    description = bank.row_circuit("psyn", PORTS, row, ROLES, kind, w, l, kit_name)
+    description.transistors(device for device in DEVICES if assist or device[0] not in ASSIST)
     return description
 
 
