@@ -13,12 +13,15 @@ trip voltage. Sign-off is by ``signoff run`` on the extracted layout at the corn
 
 The design review of the plan raised ten findings before design work began. The plan was changed for each of
 them and no requirement was eased. The last column gives the step of the plan (architecture section 8) that
-holds the test or run. Step 2 is the current step. In step 1 the bank and guard_ring primitives and the
-synapse cell were drawn, and in step 2 the primitives mirror, pair, res_array, mim_array and pnp_centroid and
-the structure check were added. ``signoff run signoff/primitives.toml`` takes the seven primitives through
-DRC, LVS and extraction and ends in SIGNOFF PASS, and ``signoff run signoff/column.toml`` does the same for
-the synapse. The runs of step 2 are listed in doc/primitives.rst, section 1, as R1 to R4. No run of step 3 or
-later exists yet.
+holds the test or run. Step 3 is the current step. In step 1 the bank and guard_ring primitives and the
+synapse cell were drawn, in step 2 the primitives mirror, pair, res_array, mim_array and pnp_centroid and the
+structure check were added, and in step 3 the bias, the column's PSYN cell and the 1x4 column without its
+neuron. ``signoff run signoff/primitives.toml`` takes the seven primitives through DRC, LVS and extraction and
+ends in SIGNOFF PASS. ``signoff run signoff/column.toml`` takes synapse, bias_control, psyn, bias and
+column_1x4 through DRC and LVS, and through extraction all but the bias alone (section 3, Issue 7, case 4),
+and meets the rows bias_settle, disabled_current, dnl, dnl_yield and area on the extracted column. The runs
+of step 2 are listed in doc/primitives.rst, section 1, as R1 to R4, and those of step 3 in doc/column.rst,
+section 2, as R5 to R7. No run of step 4 or later exists yet.
 
 The ten findings are listed in the table below.
 
@@ -40,17 +43,21 @@ The ten findings are listed in the table below.
      - M3, M4 and the PSYN copy are pfet_01v8_lvt with L of 4 µm or more. They need 0.62 to 0.69 V, which
        brings branch B to about 1.55 V. Short lvt devices are not used because they leak at ff_hot.
      - The mirror primitive draws M3 and M4 as pfet_01v8_lvt of 4/4 (two fingers of 2/4 each). Its bench
-       gave VSG = 706.4 mV at 200 nA at ss_cold on the extracted mirror (doc/primitives.rst, R2). Operating
-       point of the core schematic at ss_cold within 15 % of UT·ln8/R. Startup bench at ss_cold on the
-       extracted column. Crossing of ss with res low at −40 °C.
-     - 2 (mirror), 3, 5 and 8
+       gave VSG = 706.4 mV at 200 nA at ss_cold on the extracted mirror (doc/primitives.rst, R2), and the
+       mirror of step 3 (two fingers of 1/8) gives 814.8 mV. test_core_current_at_ss_cold in
+       tests/test_bias.py holds the core at ss_cold within 15 % of UT·ln 8/R (122.75 against 133.08 nA,
+       doc/bias.rst). The startup bench at ss_cold on the extracted column settled in 9.19 µs at 62.83 nA
+       (doc/column.rst, R5). The crossing of ss with res low at −40 °C is not run yet.
+     - 2 (mirror), 3 (test and startup), 7 (crossing)
    * - 2
      - NBIAS sits about 1.22 V above VSS. An NMOS copy of the core current on NBIAS with its source at VSS
        carries 10 to 25 µA instead of 100 nA, which would make 1 LSB 1 to 2.5 µA.
      - High
      - The synapse reference is taken from PBIAS. A half-size lvt PMOS copy feeds an NMOS diode at VSS (line
        NREF), and each column has an NMOS sink on NREF that draws 100 nA from its own PSYN diode.
-     - Operating point of the bias schematic at tt, with the PSYN diode current within 10 % of 100 nA.
+     - test_psyn_current_at_tt in tests/test_bias.py holds the PSYN current of the column schematic at tt
+       within 10 % of 100 nA (102.36 nA, doc/bias.rst). The bias control cell draws the copy MC and the NMOS
+       diode MR, and each column's PSYN cell the sink MSK.
      - 3
    * - 3
      - A pfet_01v8 of 1/0.15 that is off still passes 39.8 nA at ff_hot. Used as a series switch it makes
@@ -61,8 +68,11 @@ The ten findings are listed in the table below.
        pfet_01v8_hvt, and the disabled column is budgeted at 20 nA at ff_hot. The series switches of the
        synapse are pfet_01v8 with L = 0.5 µm. Each bit has one inverter (pfet and nfet, W = L = 0.5 µm) on
        the switch gate, so a high code bit turns its switch on.
-     - dnl bench at ff_hot and disabled bench at −40, 27 and 85 °C, both on the extracted column.
-     - 5 (the switch sizes are drawn in the synapse cell of step 1)
+     - dnl bench at ff_hot (max_lsb 0.0019, code 0 at 20 pA) and disabled bench at −40, 27 and 85 °C at
+       every corner (0.62 nA at most, at ff_hot and 85 °C), both on the extracted column in R5
+       (doc/column.rst). Every PMOS of the bias and the PSYN cell that is off while disabled has L of
+       0.5 µm or more.
+     - 3 (the switch sizes are drawn in the synapse cell of step 1)
    * - 4
      - Seven faults that each rebuild everything take about 35 min. With about 110 ngspice runs and a 5 ms
        frame of 47 s on the schematic, CI needs at least 65 min on two cores against a limit of 60 min.
@@ -80,9 +90,10 @@ The ten findings are listed in the table below.
      - Every column has its own PSYN diode and sink, and the tile bias drives only NREF. The locked row
        tile_bias_settle holds every column of a tile to 20 µs. A slew assist on PSYN is the first remedy if
        extraction erodes the margin.
-     - Startup bench at ss_cold on the extracted column. tile_startup on tile_4x4 in CI and on tile_8x8 by
-       make.
-     - 5 and 7
+     - Startup bench at ss_cold on the extracted column: 9.19 µs in R5. The slew assist was built in step 3,
+       as the schematic without it settles in 13.38 µs at ss_cold (R7, ``make assist-study``) and with it in
+       8.10 µs (R6), as doc/bias.rst, section 2.2 gives. tile_startup on tile_4x4 in CI and on tile_8x8 by make.
+     - 3 and 6
    * - 6
      - Extraction renumbers the devices, so a startup bench that probes a device current cannot run and
        bias_settle fails at every corner. Under pnp_ratio_1to1 the bench would crash instead of failing the
@@ -90,8 +101,9 @@ The ten findings are listed in the table below.
      - Medium
      - VMEM is labelled in the top cell. The startup bench holds VMEM at V_trip/2 with a source, sets every
        code to 7 and takes the bias current as the source current divided by 2.8.
-     - Startup bench on the extracted column. The fault pnp_ratio_1to1 must fail spec:bias_settle.
-     - 3 and 5
+     - Startup bench on the extracted column, reading only the VMEM source (R5). The fault pnp_ratio_1to1
+       was caught by spec:bias_settle in R5.
+     - 3
    * - 7
      - The locked trip_spread row names column_1x4, but the plan ran the trip bench on the neuron alone, so
        the row would never be measured.
@@ -107,17 +119,21 @@ The ten findings are listed in the table below.
      - The dnl and rate benches print a failing figure when the full scale is not within 25 % of 7 LSB (dnl)
        or 8 LSB (rate). Section 2 sets the reference value. The bank bench prints 99 when I(7) − I(0) is not
        within 25 % of 7 × 10 nA.
-     - Bank bench at tt, ss_cold and ff_hot on the extracted bank. The project fault switches_inverted must
-       fail spec:dnl.
-     - Bank bench in 1, switches_inverted in 5
+     - Bank bench at tt, ss_cold and ff_hot on the extracted bank. The column's dnl bench prints 99 when a
+       synapse's full scale leaves the band (tests/test_dnl.py, with inverted switches among the cases), and
+       the project fault switches_inverted was caught by spec:dnl in R5. Its second entry, for spike_rate,
+       comes with the rate bench.
+     - Bank bench in 1, switches_inverted in 3, its spike_rate entry in 4
    * - 9
      - With trapezoidal integration (``tran 20n 80u``) the PSYN diode current drifts from 127 to 121 nA
        while PSYN stays flat within 1 µV, and settle reads 47.7 µs. Gear gives 5.5 µs, in line with the
        operating point.
      - Medium
      - Every transient bench sets method=gear and a maximum time step.
-     - A test that compares final_na of the startup bench with the operating point of the enabled column.
-     - Gear in every bench from 1, the test in 5
+     - The startup bench prints the whole window as settle_us when final_na and the operating point of the
+       enabled column differ by more than 1 % (altaxon/measure/settle.py and tests/test_settle.py). In R5
+       they agreed at every corner.
+     - Gear in every bench from 1, the test in 3
    * - 10
      - The core, PSYN and synapses draw about 580 nA at tt, so a spike at 178 kHz costs about 5.9 pJ before
        the detector against the 2 pJ stretch target.
@@ -154,8 +170,8 @@ requirement was eased. Findings 11, 13 and 14 bear on the primitives of step 2.
        about 349 kΩ, so the project keeps the 273 kΩ and draws four segments of 9.285 µm (section 3,
        case 2).
      - test_extracted_at_tt holds the extracted res_array at tt within 5 % of 273 kΩ, and R2 of
-       doc/primitives.rst gave 273.01 kΩ. The bias operating point at tt within 10 % of 100 nA and within
-       15 % of UT·ln 8/(2R) comes with the bias.
+       doc/primitives.rst gave 273.01 kΩ. test_psyn_current_at_tt holds the PSYN current at tt within 10 %
+       of 100 nA and within 15 % of UT·ln 8/(2R) (102.36 nA against 98.47 nA, doc/bias.rst).
      - 2 (resistor), 3 (bias)
    * - 12
      - The rate bench reads I from the same netlist with no guard, so inverted switches (200 nA at codes 2
@@ -175,7 +191,9 @@ requirement was eased. Findings 11, 13 and 14 bear on the primitives of step 2.
        diffusions and resistor bodies. mim_array is not judged for a ring.
      - test_loose_devices_beside_a_primitive_pass and test_mim_array_is_not_judged in
        tests/test_structure.py. In R1 the faults guard_ring_missing and dummy_missing were caught by
-       ``make check-structure``. That they stay caught is shown again when the bias and the neuron land.
+       ``make check-structure``. With the bias built, ``make check-structure`` judges its four primitives in
+       bias.gds and column_1x4.gds and passes the loose devices of bias_control and psyn. The structure faults
+       stay caught in the CI run of commit e12b7af. The neuron is not built yet.
      - 2 (check), 3 and 4
    * - 14
      - The ramp sees the MiM's area and perimeter and 40 to 60 fF of gates, drains and wiring, 16 to 20 %
@@ -196,13 +214,13 @@ requirement was eased. Findings 11, 13 and 14 bear on the primitives of step 2.
      - Medium
      - The settle time is measured against the operating point of the enabled column, and the whole window is
        printed when the end-of-window value and that operating point differ by more than 1 %.
-     - A settle-measurement test with exactly this slow tail.
+     - test_slow_tail_reads_the_window in tests/test_settle.py, with exactly this tail.
      - 3
 
 3. Cases raised after the reviews
 =================================
 
-Two cases have been raised since the design review. They are listed in the table below with the answer of the
+Four cases have been raised since the design review. They are listed in the table below with the answer of the
 project.
 
 .. list-table::
@@ -223,8 +241,8 @@ project.
        14.5 nA at ff_hot. The regenerated table is never used for this band. The full-scale check of the
        bank bench already uses a fixed value, its own reference current of 7 × 10 nA.
      - Bank bench at every corner. Startup and dnl benches on the extracted column at every corner.
-     - Bank bench in 1. The bias, the startup bench and the dnl bench are not built yet, so the rule is held
-       in the reasons of the pending rows column:spec:bias_settle and column:spec:dnl until steps 3 and 5.
+     - Bank bench in 1, startup and dnl benches in 3, with tests of the band just past 25 % on either side
+       in tests/test_settle.py and tests/test_dnl.py.
    * - Issue 6, case 2
      - Finding 11 was simulated on the kit's models under libs.tech/ngspice, where one res_xhigh_po_0p35
        segment of 11.85 µm is 68.3 kΩ. ``signoff`` simulates with the models under libs.tech/combined, where
@@ -235,3 +253,20 @@ project.
      - test_sign_off_library_segment (87.2 kΩ within 1 %) and test_extracted_at_tt in
        tests/test_res_array.py. R2 of doc/primitives.rst at three corners.
      - 2
+   * - Issue 7, case 3
+     - With the mirror of step 2 (two fingers of 2/4) the dnl bench on the column schematic passed 38 of 40
+       mismatch samples at tt, exactly the 0.95 of dnl_yield. Both failing samples left the full-scale band,
+       because the lvt mirror and its copy in weak inversion spread the PSYN current by 11.8 % (sigma).
+     - M3, M4 and the copy MC are drawn as fingers of 1/8, the same area, which cuts the sigma to 8.2 % on the
+       schematic (doc/bias.rst, section 2.1).
+     - In R5 all 40 samples passed on the extracted column, with a full scale of 70.99 nA and a sigma of
+       4.92 nA.
+     - 3
+   * - Issue 7, case 4
+     - Magic's resistance extraction of the bias alone leaves the collector of one Q2 on a node that no
+       resistor reaches, so signoff counts three pnp groups against two and the pex item of bias fails.
+     - Held as the row column:pex:bias of signoff/pending, whose reason starts with 'tool:'. The same bias
+       extracts with "rc" inside column_1x4, whose netlist carries every bench. pnp_centroid alone passed pex
+       with "rc" in a scratch configuration.
+     - R5, where pex of column_1x4 passed and pex of bias stayed open on the tool row.
+     - 3

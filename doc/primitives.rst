@@ -12,6 +12,8 @@ instance that the bias or the neuron will use, and that instance is signed off a
 ``signoff/primitives.toml``. The bank and the guard ring are described with the synapse (doc/synapse.rst).
 
 The figures in this section come from the runs below, all at commit 9ecc1dd unless a section says otherwise.
+The mirror was resized in step 3 (section 2), and its figures come from the runs R1 to R3 repeated at commit
+e12b7af.
 
 .. list-table::
    :header-rows: 1
@@ -52,8 +54,8 @@ The seven primitives are summarised in the table below. Every one passed drc, lv
      - Stretch target (µm²)
    * - mirror
      - bias mirror M3, M4
-     - 18.35 × 7.31
-     - 134.14
+     - 12.35 × 11.31
+     - 139.68
      - 150
    * - pair
      - bias pair M1, M2
@@ -95,9 +97,12 @@ both devices share one centroid. With two fingers each the slots run dummy, A, B
 drawn by the bank's row drawer, the sources meet the ring and the gates and drains drop to met1 buses below
 the row. A pfet mirror sits in an n+ ring at VDD and an nfet mirror in a p+ ring at VSS.
 
-The signed-off instance is the bias mirror M3, M4. It uses pfet_01v8_lvt, two fingers of W = 2 µm and
-L = 4 µm per device (4/4 per device), which keeps L at 4 µm as design review finding 1 requires and gives the
-half-size copy of M4 as one finger. Its ports are listed in the table below.
+The signed-off instance is the bias mirror M3, M4. It uses pfet_01v8_lvt, two fingers of W = 1 µm and
+L = 8 µm per device (2/8 per device), which keeps L at 4 µm or more as design review finding 1 requires and
+gives the half-size copy of M4 as one finger. Step 2 drew two fingers of 2/4. In step 3 a mismatch study of
+the column schematic showed that this mirror and its copy set most of the spread of the column's full scale
+(section 2 of doc/bias.rst), and the narrower, longer finger of the same area moves them further from weak
+inversion and cuts that spread. Its ports are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -128,19 +133,21 @@ extracted mirror in R2.
      - VSG (mV)
      - Copy error (%)
    * - tt
-     - 502.3
-     - +1.64
+     - 625.7
+     - +0.23
    * - ss_cold
-     - 706.4
-     - +0.59
+     - 814.8
+     - −0.02
    * - ff_hot
-     - 317.9
-     - +3.05
+     - 451.7
+     - +0.56
 
-The VSG at ss_cold agrees with the 0.69 V of architecture section 3.1 for an lvt device of 4/4 at 140 nA,
-here at the higher current of 200 nA. In R3 the copy error spread over −7.8 to +11.0 % with a sigma of
-4.06 %, and VSG over 499.0 to 506.9 mV with a sigma of 1.94 mV. The mirror's mismatch sets the ratio of the
-two bias branches, so it is the largest single spread of the bias current among the primitives.
+In R3 the copy error spread over −5.35 to +7.95 % with a sigma of 2.71 %, and VSG over 621.2 to 630.6 mV with
+a sigma of 2.3 mV. The two-finger mirror of 2/4 of step 2 gave a sigma of 4.06 % in R3 at commit 9ecc1dd. The
+mirror's mismatch sets the ratio of the two bias branches, so it is the largest single spread of the bias
+current among the primitives. At ss_cold VSG is 0.81 V at 200 nA, above the 0.69 V that architecture section
+3.1 gives for 4/4 at 140 nA. The bias still holds its current there: the PSYN current of the extracted
+column is 62.8 nA at ss_cold in the startup bench (doc/column.rst), 10 % under the fixed 70 nA.
 
 3. pair
 =======

@@ -7,21 +7,25 @@ schematic with the kit's device names.
 
 ## 1. Status
 
-The layout kernel, the netlister, the seven primitives, the structure check and the cell synapse are built.
-`signoff run signoff/primitives.toml` ends in SIGNOFF PASS: the seven primitives pass DRC, LVS and
-extraction, the rows bank_dnl and pnp_delta_vbe are met at tt, ss_cold and ff_hot, and the three faults of
-the primitives are caught. The synapse, the bias's control cell bias_control and the column's PSYN cell
-pass DRC, LVS and extraction in signoff/column.toml. Everything that
-is not built or not met yet is a row of signoff/pending, and test cases that fail are listed in
+The layout kernel, the netlister, the tiler, the seven primitives, the structure check, the synapse, the
+bias and the 1x4 column without its neuron are built. `signoff run signoff/primitives.toml` ends in SIGNOFF
+PASS: the seven primitives pass DRC, LVS and extraction, the rows bank_dnl and pnp_delta_vbe are met at tt,
+ss_cold and ff_hot, and the three faults of the primitives are caught. `signoff run signoff/column.toml` ends
+in SIGNOFF OPEN: synapse, bias_control, psyn, bias and column_1x4 pass DRC and LVS, all but the bias alone
+pass extraction with parasitics = "rc" (the bias's item is a 'tool:' row, doc/bias.rst), the rows
+bias_settle, disabled_current, dnl, dnl_yield and area are met on the extracted column (doc/column.rst), and
+the faults pnp_ratio_1to1, msb_as_lsb and switches_inverted are caught. The neuron is not drawn yet, so the
+column has no SPIKE port and its rows spike_rate, frame_current and model_rate are open. Everything that is
+not built or not met yet is a row of signoff/pending, and test cases that fail are listed in
 tests/misses.txt.
 
 The library is laid out in folders by layer, as the table below shows.
 
 | Folder | Holds |
 |---|---|
-| altaxon/ | kernel (tech, geometry, layout, circuit, wires) and build |
+| altaxon/ | kernel (tech, geometry, layout, circuit, wires), the tiler and build |
 | altaxon/primitives/ | mos, guard_ring, mirror, pair, bank, res_array, mim_array, pnp_centroid |
-| altaxon/cells/ | synapse, bias_control, psyn and the strip drawer of their loose devices (bias and neuron later) |
+| altaxon/cells/ | synapse, bias_control, psyn, bias, column (column_1x4) and the strip drawer of loose devices (neuron later) |
 | altaxon/measure/ | bench post-processors, ngspice figures and the structure check |
 | benches/ | ngspice decks that signoff runs |
 | doc/ | datasheet sections and the design review table |
@@ -42,6 +46,10 @@ The built parts and where they are signed off are listed below.
 | synapse | altaxon/cells/synapse.py, benches/synapse.sp | signoff/column.toml, characterised with `signoff sim` (doc/synapse.rst) |
 | bias_control | altaxon/cells/bias_control.py, altaxon/cells/loose.py | signoff/column.toml, pins held by tests/test_cells.py |
 | psyn | altaxon/cells/psyn.py, altaxon/cells/loose.py | signoff/column.toml, pins held by tests/test_cells.py |
+| tiler | altaxon/tiler.py | through bias and column_1x4, refusals and track order held by tests/test_tiler.py |
+| bias | altaxon/cells/bias.py | signoff/column.toml, operating points held by tests/test_bias.py (doc/bias.rst) |
+| column_1x4 | altaxon/cells/column.py, benches/startup.sp, disabled.sp, dnl.sp | signoff/column.toml, rows bias_settle, disabled_current, dnl, dnl_yield, area (doc/column.rst) |
+| fault patches | tests/faults/*.patch | signoff's faults check, marks and patching held by tests/test_faults.py |
 
 Every device, the pnp_05v5 included, is drawn by the library in Python on klayout.db. No kit cell is
 instanced or copied, and no Magic script is needed. The bias resistor is drawn as four segments of 9.285 µm
@@ -64,7 +72,9 @@ The plan names numpy, scipy, gdstk and jinja2 for CI as well. None of them is im
 or its tests yet, so they are not installed. klayout is taken from PyPI as the `klayout` package. The tests
 build the primitives and call `signoff extract` and ngspice, so the tools of section 3 must be on PATH.
 
-`make check-structure` rebuilds every cell and runs the structure check on each GDS.
+`make check-structure` rebuilds every cell and runs the structure check on each GDS. `make assist-study`
+simulates the start-up of the column schematic at ss_cold without the PSYN slew assist (doc/bias.rst,
+section 2.2).
 
 ## 3. Sign-off
 
