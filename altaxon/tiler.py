@@ -16,7 +16,7 @@ only the cell's bounding box, terminals and met2.
 
 import dataclasses
 
-from .geometry import Rect, bounding
+from .geometry import Rect
 from .layout import LayoutError
 from .wires import cuts
 
@@ -85,18 +85,17 @@ def _via_pad(rules, layer, x, y, wide=False):
     return "via2", cut, cut.grown(rules.met3_via2), cut.grown(rules.met2_via2, rules.met2_via2_end)
 
 
-def _candidates(rect, half):
+def _candidates(rect, half, grid):
     """x positions along a pin, its centre first, then outward."""
-    grid = STEP
-    centre = (rect.left + rect.right) // 2 // 5 * 5
+    centre = (rect.left + rect.right) // 2 // grid * grid
     low, high = rect.left + half, rect.right - half
     found = [centre] if low <= centre <= high else []
-    offset = grid
+    offset = STEP
     while centre - offset >= low or centre + offset <= high:
         for x in (centre - offset, centre + offset):
             if low <= x <= high:
                 found.append(x)
-        offset += grid
+        offset += STEP
     return found
 
 
@@ -132,8 +131,8 @@ def access(cell, net, taken=()):
             own = [shape for cut in landed for shape in _connected(met2, cut)]
         others = [shape for shape in met2 if shape not in own] + list(taken)
         edge = box.top if up else box.bottom
-        y = (rect.bottom + rect.top) // 2 // 5 * 5
-        for x in _candidates(rect, WIRE // 2 if layer == "met2" else _half_pad(rules, layer)):
+        y = (rect.bottom + rect.top) // 2 // rules.grid * rules.grid
+        for x in _candidates(rect, WIRE // 2 if layer == "met2" else _half_pad(rules, layer), rules.grid):
             wire = [_stub_rect(x, y, edge)]
             if layer != "met2":
                 _, _, on_pin, on_met2 = _via_pad(rules, layer, x, y, rect.width > rect.height)
