@@ -111,7 +111,7 @@ The ten findings are listed in the table below.
      - The trip bench runs on column_1x4 with codes 0, ramps VMEM slowly from a bench source and reads
        V_trip at the SPIKE edge. The corner table takes V_trip from the same deck.
      - Trip bench with 40 mismatch samples in CI.
-     - 5
+     - 4
    * - 8
      - A synapse with every switch inverted delivers I(k) = 7 − k units. The LSB from I(7) − I(0) is then
        −1 unit and every DNL is 0, so the dnl row passes, and spike_rate passes as well.
@@ -142,7 +142,7 @@ The ten findings are listed in the table below.
        The row stays as an unmet stretch row with its best figure. A low-power rival (core at 2 × 25 nA,
        two-unit PSYN diode with slew assist, about 1.5 pJ) is studied after sign-off.
      - Rate bench prints energy_pj at every corner.
-     - 5
+     - 4
 
 2. Findings of the review of steps 2 to 4
 =========================================
