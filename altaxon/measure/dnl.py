@@ -36,26 +36,29 @@ class DnlError(ValueError):
     """Currents that can't be judged: missing, repeated or garbled."""
 
 
-def read_codes(text):
-    """The eight code currents, in code order."""
+def in_code_order(entries, owner=""):
+    """Eight currents from (code, value, line) entries, in code order; owner names them in errors."""
     found = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if not match:
-            continue
-        code, value = match.groups()
+    for code, value, line in entries:
         if not code.isdigit() or int(code) >= CODES:
             raise DnlError(f"no such code in {line.strip()!r}")
         if int(code) in found:
-            raise DnlError(f"code {code} is printed twice")
+            raise DnlError(f"{owner}code {code} is printed twice")
         try:
             found[int(code)] = float(value)
         except ValueError:
             raise DnlError(f"garbled current in {line.strip()!r}") from None
     missing = [code for code in range(CODES) if code not in found]
     if missing:
-        raise DnlError(f"no current for code {', '.join(map(str, missing))}")
+        subject = f"{owner}has " if owner else ""
+        raise DnlError(f"{subject}no current for code {', '.join(map(str, missing))}")
     return [found[code] for code in range(CODES)]
+
+
+def read_codes(text):
+    """The eight code currents of one bank or synapse, in code order."""
+    matches = [(LINE.match(line), line) for line in text.splitlines()]
+    return in_code_order((match[1], match[2], line) for match, line in matches if match)
 
 
 def steps(currents):
@@ -88,7 +91,7 @@ def max_dnl(currents, unit):
 
 def read_synapses(text, count):
     """The eight code currents of each of the count synapses."""
-    found = [{} for _ in range(count)]
+    entries = [[] for _ in range(count)]
     for line in text.splitlines():
         match = SYNAPSE_LINE.match(line)
         if not match:
@@ -96,20 +99,8 @@ def read_synapses(text, count):
         synapse, code, value = match.groups()
         if not synapse.isdigit() or int(synapse) >= count:
             raise DnlError(f"no such synapse in {line.strip()!r}")
-        if not code.isdigit() or int(code) >= CODES:
-            raise DnlError(f"no such code in {line.strip()!r}")
-        currents = found[int(synapse)]
-        if int(code) in currents:
-            raise DnlError(f"synapse {synapse} code {code} is printed twice")
-        try:
-            currents[int(code)] = float(value)
-        except ValueError:
-            raise DnlError(f"garbled current in {line.strip()!r}") from None
-    for synapse, currents in enumerate(found):
-        missing = [code for code in range(CODES) if code not in currents]
-        if missing:
-            raise DnlError(f"synapse {synapse} has no current for code {', '.join(map(str, missing))}")
-    return [[currents[code] for code in range(CODES)] for currents in found]
+        entries[int(synapse)].append((code, value, line))
+    return [in_code_order(found, f"synapse {synapse} ") for synapse, found in enumerate(entries)]
 
 
 def unit_of(corner):
