@@ -28,10 +28,7 @@ def thermal_voltage(celsius):
 def operating_point(netlist, section, res, temp, probes):
     """The probes of the enabled column, VMEM at 0.45 V and every code 7."""
     library = spice.library_path()
-    lines = [f"* column_1x4 bias at {section}, res {res}, {temp} C",
-             f'.lib "{library}" {section}']
-    if res != "nom":
-        lines.append(f'.include "{library.parent / resistance.RES_PARAMETERS.format(res)}"')
+    lines = [f"* column_1x4 bias at {section}, res {res}, {temp} C", *spice.models(library, section, res)]
     lines += [f'.include "{netlist}"',
               f".temp {temp}",
               "Vdd  vdd  0 1.8",

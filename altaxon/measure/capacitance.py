@@ -24,7 +24,7 @@ def deck(netlist, cell, port, corner="tt", temperature=27):
     nets = " ".join("probe" if name == port else "0" for name in names)
     return "\n".join([
         f"* {cell} capacitance at {port}, AC at {FREQUENCY:g} Hz",
-        f'.lib "{library}" {corner}',
+        *spice.models(library, corner),
         f'.include "{pathlib.Path(netlist).resolve()}"',
         f".temp {temperature}",
         f"Xdut {nets} {cell}",

@@ -13,8 +13,6 @@ import sys
 
 from altaxon.measure import spice
 from altaxon.measure.spice import LIBRARY, library_path
-
-RES_PARAMETERS = "continuous/parameters_res_{}.spice"
 RES_CORNERS = ("nom", "high", "low")
 VOLTS = 1.0
 TIMEOUT = 120        # s, one operating point takes about 5 s
@@ -34,10 +32,7 @@ def deck(netlist_path, cell, port_names, library, section="tt", res="nom", temp=
     if res not in RES_CORNERS:
         raise ResistanceError(f"resistor corner {res!r} is not one of {', '.join(RES_CORNERS)}")
     nets = ["a" if port == "A" else "0" for port in port_names]
-    lines = [f"* {cell} resistance at {section}, res {res}, {temp} C",
-             f'.lib "{library}" {section}']
-    if res != "nom":
-        lines.append(f'.include "{pathlib.Path(library).parent / RES_PARAMETERS.format(res)}"')
+    lines = [f"* {cell} resistance at {section}, res {res}, {temp} C", *spice.models(library, section, res)]
     lines += [f'.include "{netlist_path}"',
               f".temp {temp}",
               f"Vab a 0 {VOLTS}",

@@ -10,6 +10,7 @@ import subprocess
 import tempfile
 
 LIBRARY = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+RES_PARAMETERS = "continuous/parameters_res_{}.spice"
 TAIL = 5             # log lines quoted when ngspice fails
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE)
 
@@ -49,6 +50,14 @@ def library_path(library=LIBRARY):
     if not path.is_file():
         raise SpiceError(f"no model library at {path}")
     return path
+
+
+def models(library, section="tt", res="nom"):
+    """Deck lines that load the kit's section, with resistors moved to a corner other than nom."""
+    lines = [f'.lib "{library}" {section}']
+    if res != "nom":
+        lines.append(f'.include "{pathlib.Path(library).parent / RES_PARAMETERS.format(res)}"')
+    return lines
 
 
 # ---------------------------------------------------------------- run
