@@ -225,18 +225,18 @@ class Tile:
         wanted, ways = self._pins()
 
         # channels: which nets need a track where
-        channels = [dict() for _ in range(len(self.rows) + 1)]
+        channels = [[] for _ in range(len(self.rows) + 1)]
         plan = []
         for index, row in enumerate(self.rows):
             for instance in row:
-                child = self.cells[instance.circuit.name]
                 for port, net in zip(instance.circuit.ports, instance.nets):
                     if net not in wanted:
                         continue
-                    way = ways[child.name][port]
+                    way = ways[instance.circuit.name][port]
                     channel = index + 1 if way.up else index
-                    channels[channel].setdefault(net, [])
-                    plan.append((index, instance, child, port, net, way, channel))
+                    if net not in channels[channel]:
+                        channels[channel].append(net)
+                    plan.append((instance, net, way, channel))
 
         # rows and channels upward
         heights = [max(self.cells[instance.circuit.name].bbox.height for instance in row) for row in self.rows]
@@ -260,14 +260,15 @@ class Tile:
                 child = self.cells[instance.circuit.name]
                 box = child.bbox
                 left, bottom = x - box.left, bottoms[index] - box.bottom
-                placed[instance.name] = (cell.place(child, left, bottom), left, bottom)
+                cell.place(child, left, bottom)
+                placed[instance.name] = (left, bottom)
                 x += box.width + self.gap
             right = max(right, x - self.gap)
 
         # stubs to the channels
         stubs = []
-        for index, instance, child, port, net, way, channel in plan:
-            _, dx, dy = placed[instance.name]
+        for instance, net, way, channel in plan:
+            dx, dy = placed[instance.name]
             stubs.append(Stub(net, way.x + dx, way.y + dy, channel, way.up))
             if way.layer != "met2":
                 _draw_via(cell, way.layer, way.x + dx, way.y + dy, way.wide)
@@ -278,7 +279,7 @@ class Tile:
         for index, nets in enumerate(channels):
             if not nets:
                 continue
-            order = self._order(index, [stub for stub in stubs if stub.channel == index], list(nets))
+            order = self._order(index, [stub for stub in stubs if stub.channel == index], nets)
             low, _ = channel_boxes[index]
             for place, net in enumerate(order):
                 centre = low + MARGIN + WIRE // 2 + place * PITCH
@@ -291,18 +292,28 @@ class Tile:
             if net in spine_x:
                 xs.append(spine_x[net])
             end = WIRE // 2 + rules.met1_via_end
-            left, right = min(xs) - end, max(xs) + end
-            if net in self.description.ports and right - left < PORT_LENGTH:
-                room = (PORT_LENGTH - (right - left)) // 2 // rules.grid * rules.grid
-                left, right = left - room, right + room
-            rect = Rect(left, centre - WIRE // 2, right, centre + WIRE // 2)
+            start, stop = min(xs) - end, max(xs) + end
+            if net in self.description.ports and stop - start < PORT_LENGTH:
+                room = (PORT_LENGTH - (stop - start)) // 2 // rules.grid * rules.grid
+                start, stop = start - room, stop + room
+            rect = Rect(start, centre - WIRE // 2, stop, centre + WIRE // 2)
             track_rects[index, net] = cell.box("met1", rect)
 
+        # a stub whose via would crowd one already on its track joins that via on met2
+        vias = {}
         for stub in stubs:
             centre = tracks[stub.channel, stub.net]
             end = centre + (rules.via // 2 + rules.met2_via_end) * (1 if stub.up else -1)
             cell.box("met2", _stub_rect(stub.x, stub.y, end))
+            placed_vias = vias.setdefault((stub.channel, stub.net), [])
+            near = [x for x in placed_vias if abs(x - stub.x) < rules.via + rules.via_space]
+            if near:
+                if near[0] != stub.x:
+                    cell.box("met2", Rect(min(near[0], stub.x) - WIRE // 2, centre - WIRE // 2,
+                                          max(near[0], stub.x) + WIRE // 2, centre + WIRE // 2))
+                continue
             self._via(cell, stub.x, centre)
+            placed_vias.append(stub.x)
 
         for net, x in spine_x.items():
             centres = [centre for (index, found), centre in tracks.items() if found == net]

@@ -165,3 +165,24 @@ def test_one_crossing_is_ordered():
     assert len(tracks) == 2
     (_, lower_right), (_, upper_right) = tracks
     assert upper_right < lower_right
+
+
+@pytest.mark.parametrize("offset", [0, 280, 320])
+def test_near_stubs_of_one_net_keep_via_spacing(offset):
+    """A stub from above and one from below on one track: vias apart by the rule, or one via."""
+    drawing = Drawing()
+    lower = pad_cell(drawing, "lower", [("A", 1000, True)])
+    upper = pad_cell(drawing, "upper", [("A", 1000 + offset, False)])
+    description = Circuit("top", [])
+    description.instance("D", Circuit("lower", ["A"]), {"A": "A"})
+    description.instance("U", Circuit("upper", ["A"]), {"A": "A"})
+    cell = tiler.tile(drawing, description, [["D"], ["U"]], {"lower": lower, "upper": upper})
+    rules = cell.rules
+    vias = cell.shapes("via")
+    assert len(vias) == (2 if offset >= rules.via + rules.via_space else 1)
+    for first in vias:
+        for second in vias:
+            if first is not second:
+                assert abs(first.left - second.left) >= rules.via + rules.via_space
+    track = [rect for rect in cell.shapes("met2") if rect.height == tiler.WIRE]
+    assert len(track) == (1 if 0 < offset < rules.via + rules.via_space else 0)
