@@ -13,7 +13,7 @@ from .layout import Drawing, LayoutError
 from .tech import KitError
 
 PRIMITIVES = ["mirror", "pair", "bank", "res_array", "mim_array", "pnp_centroid", "guard_ring"]
-CELLS = ["synapse", "bias_control", "psyn", "bias", "column_1x4"]
+CELLS = ["synapse", "bias_control", "psyn", "neuron", "bias", "column_1x4"]
 SETS = {"primitives": PRIMITIVES, "column": CELLS}
 MODULES = {"column_1x4": "column"}    # cells whose drawer has another name
 

@@ -13,7 +13,7 @@ Ven   en   0 0
 Vcode code 0 {vdd}
 Vmem  vmem 0 {vmem}
 
-Xdut  vdd vss en vmem code code code code code code code code code code code code column_1x4
+Xdut  vdd vss en vmem code code code code code code code code code code code code spike column_1x4
 
 .control
 op

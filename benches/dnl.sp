@@ -12,7 +12,7 @@ Vss   vss  0 0
 Ven   en   0 {vdd}
 Vmem  vmem 0 {vmem}
 
-Xdut  vdd vss en vmem s0d1 s0d2 s0d3 s1d1 s1d2 s1d3 s2d1 s2d2 s2d3 s3d1 s3d2 s3d3 column_1x4
+Xdut  vdd vss en vmem s0d1 s0d2 s0d3 s1d1 s1d2 s1d3 s2d1 s2d2 s2d3 s3d1 s3d2 s3d3 spike column_1x4
 
 * code bits at 0 or vdd, set by 0 or 1 on the control sources
 Es0d1 s0d1 0 c0b1 0 {vdd}

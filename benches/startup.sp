@@ -15,7 +15,7 @@ Ven   en   0 dc {vdd} pwl(0 0 10u 0 10.05u {vdd})
 Vcode code 0 {vdd}
 Vmem  vmem 0 {vmem}
 
-Xdut  vdd vss en vmem code code code code code code code code code code code code column_1x4
+Xdut  vdd vss en vmem code code code code code code code code code code code code spike column_1x4
 
 .options method=gear
 

@@ -1,20 +1,21 @@
 # ----------------------------------------------------------------------
-# column.py -- 1x4 readout column without its neuron
+# column.py -- 1x4 spiking readout column
 # ----------------------------------------------------------------------
-"""The shared bias, the column's PSYN cell and four synapses on VMEM.
+"""The shared bias, the column's PSYN cell, four synapses and the neuron.
 
-Synapse k takes its code on Sk_D1 to Sk_D3, bit 1 the LSB. The neuron
-joins VMEM in the next step; until then the benches hold VMEM.
+Synapse k takes its code on Sk_D1 to Sk_D3, bit 1 the LSB. The synapse
+outputs join on VMEM, the neuron's integration node, which is labelled
+in the top cell so that benches can hold or ramp it.
 """
 
 from .. import tiler
 from ..circuit import Circuit
-from . import bias, psyn, synapse
+from . import bias, neuron, psyn, synapse
 
 SYNAPSES = 4
 BITS = 3
-DRAWERS = {"bias": bias, "psyn": psyn, "synapse": synapse}
-ROWS = (("bias", "psyn", *(f"syn{index}" for index in range(SYNAPSES))),)
+DRAWERS = {"bias": bias, "psyn": psyn, "synapse": synapse, "neuron": neuron}
+ROWS = (("bias", "psyn", *(f"syn{index}" for index in range(SYNAPSES)), "neuron"),)
 
 
 def code_ports():
@@ -23,7 +24,7 @@ def code_ports():
 
 def circuit(kit_name="sky130", assist=True):
     """The column; assist=False leaves out the PSYN slew assist (start-up study only)."""
-    description = Circuit("column_1x4", ["VDD", "VSS", "EN", "VMEM", *code_ports()], kit_name)
+    description = Circuit("column_1x4", ["VDD", "VSS", "EN", "VMEM", *code_ports(), "SPIKE"], kit_name)
     description.instance("bias", bias.circuit(kit_name), {"VDD": "VDD", "VSS": "VSS", "EN": "EN", "NREF": "NREF"})
     description.instance("psyn", psyn.circuit(kit_name, assist), {port: port for port in psyn.PORTS})
     cell = synapse.circuit(kit_name)
@@ -31,6 +32,7 @@ def circuit(kit_name="sky130", assist=True):
         nets = {"VDD": "VDD", "VSS": "VSS", "PSYN": "PSYN", "OUT": "VMEM"}
         nets.update({f"D{bit}": f"S{index}_D{bit}" for bit in range(1, BITS + 1)})
         description.instance(f"syn{index}", cell, nets)
+    description.instance("neuron", neuron.circuit(kit_name), {port: port for port in neuron.PORTS})
     return description
 
 

@@ -1,0 +1,97 @@
+# ----------------------------------------------------------------------
+# deck.py -- run a bench deck on signoff's netlist at one corner
+# ----------------------------------------------------------------------
+"""python3 -m altaxon.measure.deck BENCH [--table CSV]
+
+The bench decks in benches/ that need the corner table are run by
+signoff as commands. This writes run.sp in SIGNOFF_DIR: the bench's
+title line, signoff's header and netlist, the corner's parameters and
+the rest of the bench, then runs ngspice on it into run.log.
+
+Parameters given to the bench:
+    vtrip   V_trip of the corner, V
+    cint    C_int of the corner, F
+    ilsb    I_LSB of the corner, A
+"""
+
+import argparse
+import os
+import pathlib
+import subprocess
+import sys
+
+from . import corners
+
+ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
+
+
+class DeckError(ValueError):
+    """A bench, a setting or a run that gives no log."""
+
+
+def parameters(values):
+    """.param line of one corner's table row."""
+    return (f".param vtrip={values['v_trip_mv'] * 1e-3:.6g} cint={values['c_int_ff'] * 1e-15:.6g} "
+            f"ilsb={values['i_lsb_na'] * 1e-9:.6g}")
+
+
+def compose(bench, header, netlist, values):
+    """Text of the deck to run; bench is the bench file's text."""
+    lines = bench.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise DeckError("the bench has no title line")
+    if not any(line.strip().lower() == ".end" for line in lines):
+        raise DeckError("the bench has no .end line")
+    return "\n".join([
+        lines[0],
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        parameters(values),
+        *lines[1:],
+        ""])
+
+
+def run(folder):
+    """ngspice on run.sp in folder, one thread; the log goes to run.log."""
+    folder = pathlib.Path(folder)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise DeckError("ngspice is not on PATH") from None
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0:
+        raise DeckError(f"ngspice exited with {result.returncode}; see {folder / 'run.log'}")
+    for line in log.splitlines():
+        if line.lstrip().lower().startswith(("error", "fatal")):
+            raise DeckError(f"ngspice reported {line.strip()!r}; see {folder / 'run.log'}")
+    return log
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="altaxon.measure.deck", description=__doc__.splitlines()[0])
+    parser.add_argument("bench", type=pathlib.Path)
+    parser.add_argument("--table", type=pathlib.Path, default=corners.TABLE)
+    args = parser.parse_args(argv)
+    try:
+        missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
+        if missing:
+            raise DeckError(f"{', '.join(missing)} not set; signoff runs this as a bench command")
+        try:
+            bench = args.bench.read_text()
+        except (OSError, UnicodeDecodeError) as error:
+            raise DeckError(f"can't read the bench: {error}") from None
+        values = corners.row(os.environ["SIGNOFF_CORNER"], args.table)
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        deck = compose(bench, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], values)
+        (folder / "run.sp").write_text(deck)
+        run(folder)
+    except (DeckError, corners.CornerError) as error:
+        print(f"altaxon.measure.deck: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
