@@ -33,7 +33,7 @@ def operating_point(netlist, section, res, temp, probes):
               f".temp {temp}",
               "Vdd  vdd  0 1.8",
               "Vmem vmem 0 0.45",
-              f"Xdut vdd 0 vdd vmem {' '.join(['vdd'] * len(column.code_ports()))} column_1x4",
+              f"Xdut vdd 0 vdd vmem {' '.join(['vdd'] * len(column.code_ports()))} spike column_1x4",
               ".control",
               "set num_threads=1",
               "op"]
