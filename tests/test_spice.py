@@ -148,3 +148,19 @@ def test_failed_run_quotes_the_log(tmp_path, monkeypatch):
 def test_ngspice_error_fails():
     with pytest.raises(spice.SpiceError, match="ngspice exited"):
         spice.run(".lib /no/such.lib tt\n" + DIVIDER, 60)
+
+
+def test_run_in_keeps_deck_and_log(tmp_path):
+    log = spice.run_in(tmp_path, "divider", DIVIDER, 60)
+    assert (tmp_path / "divider.sp").read_text() == DIVIDER
+    assert (tmp_path / "divider.log").read_text() == log
+    assert (tmp_path / ".spiceinit").read_text() == "set num_threads=1\n"
+
+
+def test_run_in_keeps_log_of_failed_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "echo 'Error: no such model'; exit 1"))
+    folder = tmp_path / "run"
+    folder.mkdir()
+    with pytest.raises(spice.SpiceError, match="exited with 1"):
+        spice.run_in(folder, "trip", DIVIDER, 60)
+    assert (folder / "trip.log").read_text() == "Error: no such model\n"

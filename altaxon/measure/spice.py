@@ -65,18 +65,25 @@ def models(library, section="tt", res="nom"):
 def run(deck, timeout):
     """Log of one batch run of the deck in a scratch folder."""
     with tempfile.TemporaryDirectory(prefix="spice_") as folder:
-        pathlib.Path(folder, ".spiceinit").write_text("set num_threads=1\n")
-        pathlib.Path(folder, "deck.sp").write_text(deck)
-        try:
-            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                                    text=True, timeout=timeout)
-        except FileNotFoundError:
-            raise SpiceError("ngspice is not on PATH") from None
-        except subprocess.TimeoutExpired:
-            raise SpiceError(f"ngspice took more than {timeout} s") from None
-        except OSError as error:
-            raise SpiceError(f"ngspice did not start: {error}") from None
+        return run_in(folder, "deck", deck, timeout)
+
+
+def run_in(folder, name, deck, timeout):
+    """Log of one batch run of NAME.sp written in folder; the log is kept there as NAME.log."""
+    folder = pathlib.Path(folder)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / f"{name}.sp").write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice took more than {timeout} s") from None
+    except OSError as error:
+        raise SpiceError(f"ngspice did not start: {error}") from None
     log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         tail = "\n".join(log.strip().splitlines()[-TAIL:])
         raise SpiceError(f"ngspice exited with {result.returncode}:\n{tail}")
