@@ -1,0 +1,247 @@
+# ----------------------------------------------------------------------
+# characterise.py -- corner table of the column from its netlist
+# ----------------------------------------------------------------------
+"""python3 -m altaxon.measure.characterise NETLIST --out CSV
+
+Runs the trip, ramp and ilsb benches on NETLIST at every corner of the
+column's limits file, each corner in its own folder under --work, and
+writes I_LSB, C_int and V_trip as the corner table.
+"""
+
+import argparse
+import concurrent.futures
+import pathlib
+import shutil
+import sys
+import tomllib
+
+from . import corners, spice
+
+LIMITS = pathlib.Path("signoff/column.limits.toml")
+BENCHES = pathlib.Path("benches")
+WORK = pathlib.Path("build/characterise")
+COMMAND = "make characterise"
+CELL = "column_1x4"
+PORTS = ("VDD", "VSS", "EN", "VMEM", "SPIKE")
+RAMP_CURRENT = 100e-9    # A into VMEM
+TIMEOUT = 1800           # s, one run on the extracted column
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+RESCAP = ("low", "high")
+CORNER_KEYS = {"name", "process", "vdd", "temp", "res", "cap"}
+MODELS = ("global", "fet", "bjt", "diodes", "resistors", "capacitors")
+
+
+class CharacteriseError(ValueError):
+    """A limits file, netlist, run or log that gives no table."""
+
+
+# ---------------------------------------------------------------- corners
+
+def number(corner, key):
+    value = corner.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise CharacteriseError(f"corner {corner.get('name')!r}: {key} = {value!r} is not a number")
+    return float(value)
+
+
+def checked(corner):
+    """One [[corner]] table, refused unless every key is understood."""
+    if not isinstance(corner, dict) or not isinstance(corner.get("name"), str):
+        raise CharacteriseError(f"a corner without a name: {corner!r}")
+    name = corner["name"]
+    unknown = sorted(set(corner) - CORNER_KEYS)
+    if unknown:
+        raise CharacteriseError(f"corner {name}: no header is written for {', '.join(unknown)}")
+    if corner.get("process") not in PROCESSES:
+        raise CharacteriseError(f"corner {name}: process {corner.get('process')!r} is not one of "
+                                f"{', '.join(PROCESSES)}")
+    for key in ("res", "cap"):
+        if key in corner and corner[key] not in RESCAP:
+            raise CharacteriseError(f"corner {name}: {key} {corner[key]!r} is not one of {', '.join(RESCAP)}")
+    vdd = number(corner, "vdd")
+    if vdd <= 0:
+        raise CharacteriseError(f"corner {name}: vdd = {vdd:g} is not positive")
+    return {"name": name, "process": corner["process"], "vdd": vdd, "temp": number(corner, "temp"),
+            "res": corner.get("res"), "cap": corner.get("cap")}
+
+
+def read_corners(path=LIMITS):
+    """The corners of the table, by name, from the limits file."""
+    try:
+        limits = tomllib.loads(pathlib.Path(path).read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise CharacteriseError(f"can't read the corners: {error}") from None
+    listed = limits.get("corner")
+    if not isinstance(listed, list):
+        raise CharacteriseError(f"{path} lists no [[corner]]")
+    found = {}
+    for corner in map(checked, listed):
+        if corner["name"] in found:
+            raise CharacteriseError(f"{path}: corner {corner['name']} is listed twice")
+        found[corner["name"]] = corner
+    missing = [name for name in corners.CORNERS if name not in found]
+    extra = [name for name in found if name not in corners.CORNERS]
+    if missing or extra:
+        raise CharacteriseError(f"{path} lists corners {', '.join(found)}; the table holds exactly "
+                                f"{', '.join(corners.CORNERS)}")
+    return {name: found[name] for name in corners.CORNERS}
+
+
+def header(corner, root):
+    """Model lines of one corner, as signoff's header loads them; root is the kit's combined folder."""
+    process = corner["process"]
+    res = corner["res"] or "nom"
+    cap = corner["cap"] or "nom"
+    rescap = f"res_{corner['res'] or 'typical'}__cap_{corner['cap'] or 'typical'}"
+    files = [f"continuous/parameters_fet_{process}.spice",
+             f"continuous/parameters_res_{res}.spice",
+             f"continuous/parameters_cap_{cap}.spice",
+             *(f"continuous/models_{kind}.spice" for kind in MODELS),
+             f"corners/{process}.spice",
+             f"corners/{process}/specialized_cells.spice",
+             f"rescap/{rescap}.spice",
+             f"rescap/{rescap}__lin.spice"]
+    lines = [f"* {corner['name']}",
+             ".param MC_MM_SWITCH=0",
+             ".param MC_PR_SWITCH=0",
+             ".param corner_factor=1",
+             ".param process_mc_factor=1",
+             ".param mismatch_factor=1",
+             *(f".include {pathlib.Path(root) / name}" for name in files),
+             ".option seed=1",
+             f".temp {corner['temp']:g}",
+             f".param vdd={corner['vdd']:g}"]
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------- decks
+
+def compose(bench, header_path, netlist_path, parameters=None):
+    """Text of the deck to run: the bench's title, the header, the netlist, the parameters, the bench."""
+    lines = bench.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise CharacteriseError("the bench has no title line")
+    if not any(line.strip().lower() == ".end" for line in lines):
+        raise CharacteriseError("the bench has no .end line")
+    values = []
+    if parameters:
+        values.append(".param " + " ".join(f"{name}={value:.6g}" for name, value in parameters.items()))
+    return "\n".join([lines[0],
+                      f'.include "{header_path}"',
+                      f'.include "{netlist_path}"',
+                      *values,
+                      *lines[1:],
+                      ""])
+
+
+def figure(log_path, name):
+    """The one positive NAME = VALUE of a run's log, which must hold no ngspice error."""
+    try:
+        log = pathlib.Path(log_path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CharacteriseError(f"can't read the ngspice log: {error}") from None
+    for line in log.splitlines():
+        if line.strip().lower().startswith(("error", "fatal")):
+            raise CharacteriseError(f"ngspice reported {line.strip()!r} in {log_path}")
+    try:
+        return spice.value(log, name)
+    except spice.SpiceError as error:
+        raise CharacteriseError(f"{error} in {log_path}") from None
+
+
+def simulate(folder, bench, header_path, netlist_path, name, parameters=None):
+    """Figure NAME of one run of benches/BENCH.sp in folder."""
+    try:
+        text = (BENCHES / f"{bench}.sp").read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CharacteriseError(f"can't read the bench: {error}") from None
+    deck = compose(text, header_path, netlist_path, parameters)
+    try:
+        spice.run_in(folder, bench, deck, TIMEOUT)
+    except spice.SpiceError as error:
+        raise CharacteriseError(f"{bench}: {error}; see {pathlib.Path(folder) / bench}.log") from None
+    return figure(pathlib.Path(folder) / f"{bench}.log", name)
+
+
+# ---------------------------------------------------------------- figures
+
+def trip(folder, header_path, netlist_path):
+    """V_trip in V, at the first rising edge of SPIKE."""
+    return simulate(folder, "trip", header_path, netlist_path, "vtrip_mv") * 1e-3
+
+
+def ramp(folder, header_path, netlist_path, vtrip, current=RAMP_CURRENT):
+    """C_int in F, from VMEM charged by current."""
+    parameters = {"vtrip": vtrip, "iramp": current}
+    return simulate(folder, "ramp", header_path, netlist_path, "cint_ff", parameters) * 1e-15
+
+
+def unit_current(folder, header_path, netlist_path, vtrip):
+    """I_LSB in A, with VMEM held at V_trip/2."""
+    return simulate(folder, "ilsb", header_path, netlist_path, "i_lsb_na", {"vtrip": vtrip}) * 1e-9
+
+
+def prepare(netlist, corner, work):
+    """A fresh run folder with the corner's header; the folder and the netlist's absolute path."""
+    netlist_path = pathlib.Path(netlist).resolve()
+    spice.ports(spice.read(netlist_path), CELL, PORTS)
+    folder = pathlib.Path(work).resolve() / corner["name"]
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text(header(corner, spice.library_path().parent))
+    return folder, netlist_path
+
+
+def measure(netlist, corner, work=WORK):
+    """The table row of one corner."""
+    try:
+        folder, netlist_path = prepare(netlist, corner, work)
+        header_path = folder / "header.spice"
+        vtrip = trip(folder, header_path, netlist_path)
+        cint = ramp(folder, header_path, netlist_path, vtrip)
+        ilsb = unit_current(folder, header_path, netlist_path, vtrip)
+    except (spice.SpiceError, CharacteriseError, OSError) as error:
+        raise CharacteriseError(f"{corner['name']}: {error}") from None
+    return {"i_lsb_na": ilsb * 1e9, "c_int_ff": cint * 1e15, "v_trip_mv": vtrip * 1e3}
+
+
+# ---------------------------------------------------------------- command
+
+def characterise(netlist, limits=LIMITS, work=WORK):
+    """Rows of every corner, the corners run side by side."""
+    listed = read_corners(limits)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(listed)) as pool:
+        futures = {name: pool.submit(measure, netlist, corner, work) for name, corner in listed.items()}
+    rows, failures = {}, []
+    for name, future in futures.items():
+        try:
+            rows[name] = future.result()
+        except CharacteriseError as error:
+            failures.append(str(error))
+    if failures:
+        raise CharacteriseError("\n".join(failures))
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="altaxon.measure.characterise", description=__doc__.splitlines()[0])
+    parser.add_argument("netlist", type=pathlib.Path)
+    parser.add_argument("--out", type=pathlib.Path, required=True)
+    parser.add_argument("--limits", type=pathlib.Path, default=LIMITS)
+    parser.add_argument("--work", type=pathlib.Path, default=WORK)
+    args = parser.parse_args(argv)
+    try:
+        args.out.unlink(missing_ok=True)
+        table = corners.text(characterise(args.netlist, args.limits, args.work), COMMAND)
+        args.out.parent.mkdir(parents=True, exist_ok=True)
+        args.out.write_text(table)
+    except (CharacteriseError, corners.CornerError, OSError) as error:
+        print(f"altaxon.measure.characterise: no table written\n{error}", file=sys.stderr)
+        return 1
+    print(table, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
