@@ -2,12 +2,13 @@
 # Makefile -- build, test and sign off the altaxon cells
 # ----------------------------------------------------------------------
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-BUILD   := build
-BUILT    = $(shell $(PYTHON) -c 'from altaxon.build import PRIMITIVES, CELLS; print(*PRIMITIVES, *CELLS)')
+PYTHON    ?= python3
+SIGNOFF   ?= signoff
+BUILD     := build
+EXTRACTED := build/extracted
+BUILT      = $(shell $(PYTHON) -c 'from altaxon.build import PRIMITIVES, CELLS; print(*PRIMITIVES, *CELLS)')
 
-.PHONY: all primitives column build check-structure assist-study test signoff clean
+.PHONY: all primitives column characterise build check-structure assist-study test signoff clean
 
 all: build test signoff
 
@@ -17,9 +18,14 @@ primitives:
 column:
 	$(PYTHON) -m altaxon.build column --out $(BUILD)
 
-build: primitives column
+# signoff extract writes into build/ whatever BUILD is
+characterise: column
+	$(SIGNOFF) extract signoff/column.toml column_1x4
+	$(PYTHON) -m altaxon.measure.characterise $(EXTRACTED)/column_1x4.spice --out $(BUILD)/datasheet/column_corners.csv
 
-check-structure: build
+build: primitives column characterise
+
+check-structure: primitives column
 	$(PYTHON) -m altaxon.measure.structure $(BUILT:%=$(BUILD)/gds/%.gds)
 
 # start-up of the column schematic at ss_cold without the PSYN slew assist (doc/bias.rst)

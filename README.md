@@ -49,6 +49,7 @@ The built parts and where they are signed off are listed below.
 | tiler | altaxon/tiler.py | through bias and column_1x4, refusals and track order held by tests/test_tiler.py |
 | bias | altaxon/cells/bias.py | signoff/column.toml, operating points held by tests/test_bias.py (doc/bias.rst) |
 | column_1x4 | altaxon/cells/column.py, benches/startup.sp, disabled.sp, dnl.sp | signoff/column.toml, rows bias_settle, disabled_current, dnl, dnl_yield, area (doc/column.rst) |
+| corner table | altaxon/measure/characterise.py, benches/trip.sp, ramp.sp, ilsb.sp | signoff/column.toml, [[rebuilt]] of datasheet/column_corners.csv, C_int and V_trip held by tests/test_characterise.py |
 | fault patches | tests/faults/*.patch | signoff's faults check, marks and patching held by tests/test_faults.py |
 
 Every device, the pnp_05v5 included, is drawn by the library in Python on klayout.db. No kit cell is
@@ -71,6 +72,11 @@ Pass the tests:
 The plan names numpy, scipy, gdstk and jinja2 for CI as well. None of them is imported by the library
 or its tests yet, so they are not installed. klayout is taken from PyPI as the `klayout` package. The tests
 build the primitives and call `signoff extract` and ngspice, so the tools of section 3 must be on PATH.
+
+`make characterise` extracts the column and writes the corner table (I_LSB, C_int and V_trip at tt, ss_cold
+and ff_hot) into build/datasheet/column_corners.csv. Each corner's decks and logs are kept in
+build/characterise/CORNER/. The committed datasheet/column_corners.csv must equal the built one, so it is
+copied from build/ and committed whenever the column changes. `make build` includes this step.
 
 `make check-structure` rebuilds every cell and runs the structure check on each GDS. `make assist-study`
 simulates the start-up of the column schematic at ss_cold without the PSYN slew assist (doc/bias.rst,
