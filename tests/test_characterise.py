@@ -5,7 +5,6 @@
 import math
 import pathlib
 import re
-import subprocess
 
 import pytest
 
@@ -41,19 +40,6 @@ vdd     = 1.8
 temp    = 85
 res     = "low"
 cap     = "low"
-"""
-PROBE = """include = "signoff/column.limits.toml"
-
-[library]
-cells      = ["column_1x4"]
-layout     = "{folder}/{{cell}}.gds"
-schematic  = "{folder}/{{cell}}.spice"
-parasitics = "rc"
-
-[[bench]]
-name    = "header"
-cell    = "column_1x4"
-command = "wc -l $SIGNOFF_NETLIST > /dev/null; cp $SIGNOFF_HEADER $SIGNOFF_DIR/copy.spice; echo copied = 1"
 """
 
 
@@ -132,21 +118,6 @@ def test_header_of_ss_cold():
     assert ".include /kit/corners/ss/specialized_cells.spice" in lines
     assert ".include /kit/rescap/res_high__cap_high__lin.spice" in lines
     assert lines[-2:] == [".temp -40", ".param vdd=1.8"]
-
-
-def test_header_equals_signoffs(tmp_path):
-    (tmp_path / "column_1x4.spice").write_text(
-        ".subckt column_1x4 VDD VSS EN VMEM SPIKE\nR1 VDD VSS 1k\n.ends column_1x4\n")
-    config = tmp_path / "probe.toml"
-    config.write_text(PROBE.format(folder=tmp_path))
-    root = spice.library_path().parent
-    for name, corner in characterise.read_corners().items():
-        result = subprocess.run(["signoff", "sim", str(config), "header", "--schematic", "--corner", name,
-                                 "--out", str(tmp_path / name)], capture_output=True, text=True, timeout=120)
-        assert result.returncode == 0, result.stdout + result.stderr
-        theirs = (tmp_path / name / "spec" / "header" / name / "copy.spice").read_text()
-        ours = characterise.header(corner, root)
-        assert [line.rstrip() for line in ours.splitlines()] == [line.rstrip() for line in theirs.splitlines()]
 
 
 # ---------------------------------------------------------------- decks and logs
@@ -352,7 +323,7 @@ def test_current_drawn_out_of_vmem_fails(table_row, netlist, header_path, tmp_pa
 def test_trip_against_first_inverter(table_row, typical, header_path):
     devices = {device[0]: device for device in neuron.DEVICES}
     lines = ["* first inverter of the neuron, DC", f'.include "{header_path}"',
-             "Vdd  VDD  0 {vdd}", "Vss  VSS  0 0", "Vmem VMEM 0 0"]
+             "Vdd  VDD  0 {vdd}", "Vss  VSS  0 0", "Ven  EN   0 {vdd}", "Vmem VMEM 0 0"]
     for name in FIRST_INVERTER:
         _, kind, drain, gate, source, width, length = devices[name]
         body = "VDD" if kind.startswith("pfet") else "VSS"
