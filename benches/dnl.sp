@@ -1,16 +1,15 @@
 * dnl.sp -- codes of the four synapses of the 1x4 column
 *
-* EN is high and VMEM is held at 0.45 V. Each synapse in turn steps
-* through its eight codes with the other three at code 0, one operating
-* point per code, and the current into Vmem is echoed as i_synS_codeK.
-* altaxon.measure.dnl turns the 32 currents into DNL.
-
-.param vmem = 0.45
+* EN is high and VMEM is held at V_trip/2 of the corner table. Each
+* synapse in turn steps through its eight codes with the other three at
+* code 0, one operating point per code, and the current into Vmem is
+* echoed as i_synS_codeK. altaxon.measure.dnl turns the 32 currents into
+* DNL.
 
 Vdd   vdd  0 {vdd}
 Vss   vss  0 0
 Ven   en   0 {vdd}
-Vmem  vmem 0 {vmem}
+Vmem  vmem 0 {vtrip / 2}
 
 Xdut  vdd vss en vmem s0d1 s0d2 s0d3 s1d1 s1d2 s1d3 s2d1 s2d2 s2d3 s3d1 s3d2 s3d3 spike column_1x4
 
