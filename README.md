@@ -74,7 +74,9 @@ build the primitives and call `signoff extract` and ngspice, so the tools of sec
 
 `make check-structure` rebuilds every cell and runs the structure check on each GDS. `make assist-study`
 simulates the start-up of the column schematic at ss_cold without the PSYN slew assist (doc/bias.rst,
-section 2.2).
+section 2.2). `make frame-full` extracts the column, simulates the whole 5 ms frame at tt and fails when its
+mean supply current differs from that of the split frame bench by more than 2 %. With FRAME_SPICE=build/spice
+it runs both on the schematics instead.
 
 ## 3. Sign-off
 
