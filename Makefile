@@ -8,7 +8,7 @@ BUILD     := build
 EXTRACTED := build/extracted
 BUILT      = $(shell $(PYTHON) -c 'from altaxon.build import PRIMITIVES, CELLS; print(*PRIMITIVES, *CELLS)')
 
-.PHONY: all primitives column characterise build check-structure assist-study test signoff clean
+.PHONY: all primitives column characterise build check-structure assist-study frame-full test signoff clean
 
 all: build test signoff
 
@@ -33,6 +33,12 @@ assist-study:
 	mkdir -p $(BUILD)/study/spice
 	$(PYTHON) -c 'from altaxon.cells import column; print(column.circuit(assist=False).spice("altaxon/cells/column.py, assist=False"), end="")' > $(BUILD)/study/spice/column_1x4.spice
 	$(SIGNOFF) sim signoff/column.toml startup --schematic --corner ss_cold -D spice=$(BUILD)/study/spice --out $(BUILD)/signoff/assist-study
+
+# the whole 5 ms frame at tt on the extracted column, against the split frame bench
+frame-full: column
+	$(SIGNOFF) sim signoff/column.toml frame --corner tt --out $(BUILD)/signoff/frame-split
+	$(SIGNOFF) sim signoff/column.toml frame --corner tt --at window=5m --out $(BUILD)/signoff/frame-full
+	$(PYTHON) -m altaxon.measure.frame --compare $(BUILD)/signoff/frame-full/spec/values.csv $(BUILD)/signoff/frame-split/spec/values.csv
 
 test:
 	$(PYTHON) -m pytest -q tests
