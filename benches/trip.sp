@@ -17,7 +17,7 @@ Xdut  vdd vss en vmem code code code code code code code code code code code cod
 .options method=gear
 
 .control
-tran 5n 7u 0 20n
+tran 5n 7u 0 5n
 meas tran vtrip find v(vmem) when v(spike)=0.9 rise=1
 let vtrip_mv = 1e3 * vtrip
 print vtrip_mv

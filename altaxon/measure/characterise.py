@@ -89,7 +89,10 @@ def read_corners(path=LIMITS):
 
 
 def header(corner, root):
-    """Model lines of one corner, as signoff's header loads them; root is the kit's combined folder."""
+    """Model lines of one corner as signoff's header loads them, with the KLU solver.
+
+    root is the kit's combined folder.
+    """
     process = corner["process"]
     res = corner["res"] or "nom"
     cap = corner["cap"] or "nom"
@@ -110,6 +113,7 @@ def header(corner, root):
              ".param mismatch_factor=1",
              *(f".include {pathlib.Path(root) / name}" for name in files),
              ".option seed=1",
+             ".options klu",
              f".temp {corner['temp']:g}",
              f".param vdd={corner['vdd']:g}"]
     return "\n".join(lines) + "\n"
