@@ -90,8 +90,14 @@ def test_garbled_table_fails(tmp_path, text, message):
         corners.read(table(tmp_path, text))
 
 
-def test_row_of_missing_corner_fails(tmp_path):
+def test_table_missing_a_corner_fails(tmp_path):
     path = table(tmp_path, GOOD.replace("ff_hot,14.95,467.3,769\n", ""))
-    assert set(corners.read(path)) == {"tt", "ss_cold"}
-    with pytest.raises(corners.CornerError, match="no row for corner 'ff_hot'"):
-        corners.row("ff_hot", path)
+    with pytest.raises(corners.CornerError, match="the corners are tt, ss_cold, not tt, ss_cold, ff_hot"):
+        corners.read(path)
+    with pytest.raises(corners.CornerError, match="the corners are"):
+        corners.row("tt", path)
+
+
+def test_unknown_corner_fails(tmp_path):
+    with pytest.raises(corners.CornerError, match="no row for corner 'nocorner'"):
+        corners.row("nocorner", table(tmp_path, GOOD))

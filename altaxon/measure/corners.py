@@ -47,6 +47,8 @@ def read(path=TABLE):
                 raise CornerError(f"{path}: {field} = {cell} at {corner} is not a positive number")
             values[field] = value
         table[corner] = values
+    if set(table) != set(CORNERS):
+        raise CornerError(f"{path}: the corners are {', '.join(table) or 'none'}, not {', '.join(CORNERS)}")
     return table
 
 
@@ -54,7 +56,7 @@ def row(corner, path=TABLE):
     """Values of one corner."""
     table = read(path)
     if corner not in table:
-        raise CornerError(f"{path} has no row for corner {corner!r}")
+        raise CornerError(f"{path} has no row for corner {corner!r}; it holds {', '.join(CORNERS)}")
     return table[corner]
 
 

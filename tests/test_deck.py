@@ -1,0 +1,96 @@
+# ----------------------------------------------------------------------
+# test_deck.py -- bench decks composed for signoff's commands
+# ----------------------------------------------------------------------
+
+import pytest
+
+from altaxon.measure import corners, deck
+
+TABLE = """# column_corners.csv -- written by make characterise; do not edit
+corner,i_lsb_na,c_int_ff,v_trip_mv
+tt,10.23,623.5,753.9
+ss_cold,6.283,707.4,730.1
+ff_hot,14.94,547.5,780.9
+"""
+BENCH = "* probe.sp -- a bench\n\nVa a 0 {vtrip / 2}\nRa a 0 1k\n.control\nop\nprint v(a)\n.endc\n\n.end\n"
+
+
+@pytest.fixture
+def setting(tmp_path, monkeypatch):
+    """A run folder, a header, a netlist and the table, as signoff sets them for a command."""
+    table = tmp_path / "column_corners.csv"
+    table.write_text(TABLE)
+    bench = tmp_path / "probe.sp"
+    bench.write_text(BENCH)
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=1.8\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    return tmp_path, bench, table
+
+
+# ---------------------------------------------------------------- composition
+
+def test_order_and_parameters():
+    text = deck.compose(BENCH, "/run/header.spice", "/run/cells.spice",
+                        {"i_lsb_na": 6.283, "c_int_ff": 707.4, "v_trip_mv": 730.1})
+    lines = text.splitlines()
+    assert lines[:4] == ["* probe.sp -- a bench", '.include "/run/header.spice"', '.include "/run/cells.spice"',
+                         ".param vtrip=0.7301 cint=7.074e-13 ilsb=6.283e-09"]
+    assert lines[4:] == BENCH.splitlines()[1:]
+
+
+@pytest.mark.parametrize("bench, message", [
+    ("", "no title line"),
+    ("Va a 0 1\n.end\n", "no title line"),
+    ("* title\nVa a 0 1\n", "no .end line"),
+])
+def test_bad_bench_refused(bench, message):
+    with pytest.raises(deck.DeckError, match=message):
+        deck.compose(bench, "h", "n", {"i_lsb_na": 1, "c_int_ff": 1, "v_trip_mv": 1})
+
+
+# ---------------------------------------------------------------- runs
+
+def test_run_at_the_corner(setting):
+    folder, bench, table = setting
+    assert deck.main([str(bench), "--table", str(table)]) == 0
+    assert ".param vtrip=0.7301" in (folder / "run.sp").read_text()
+    (line,) = [line for line in (folder / "run.log").read_text().splitlines() if line.startswith("v(a) =")]
+    assert float(line.split("=")[1]) == pytest.approx(0.73010 / 2)
+
+
+@pytest.mark.parametrize("name", deck.ENVIRONMENT)
+def test_missing_setting_fails(setting, monkeypatch, capsys, name):
+    _, bench, table = setting
+    monkeypatch.delenv(name)
+    assert deck.main([str(bench), "--table", str(table)]) == 1
+    assert f"{name} not set" in capsys.readouterr().err
+
+
+def test_unknown_corner_fails(setting, monkeypatch, capsys):
+    folder, bench, table = setting
+    monkeypatch.setenv("SIGNOFF_CORNER", "nocorner")
+    assert deck.main([str(bench), "--table", str(table)]) == 1
+    assert "no row for corner 'nocorner'" in capsys.readouterr().err
+    assert not (folder / "run.sp").exists()
+
+
+def test_missing_bench_or_table_fails(setting, capsys):
+    folder, bench, table = setting
+    assert deck.main([str(folder / "absent.sp"), "--table", str(table)]) == 1
+    assert "can't read the bench" in capsys.readouterr().err
+    assert deck.main([str(bench), "--table", str(folder / "absent.csv")]) == 1
+    assert "can't read the corner table" in capsys.readouterr().err
+
+
+def test_ngspice_error_fails(setting, capsys):
+    folder, bench, table = setting
+    bench.write_text("* broken\nXa a 0 no_such_cell\n.end\n")
+    assert deck.main([str(bench), "--table", str(table)]) == 1
+    assert "see" in capsys.readouterr().err
+    assert (folder / "run.log").exists()
