@@ -2,9 +2,16 @@
 *
 * EN is high and VMEM is held at V_trip/2 of the corner table. Each
 * synapse in turn steps through its eight codes with the other three at
-* code 0, one operating point per code, and the current into Vmem is
-* echoed as i_synS_codeK. altaxon.measure.dnl turns the 32 currents into
-* DNL.
+* code 0, and the current into Vmem is echoed as i_synS_codeK.
+* altaxon.measure.dnl turns the 32 currents into DNL.
+*
+* The 32 codes are one DC sweep of Vstep from 0.5 to 31.5: step k sets
+* synapse floor(k/8) to code k mod 8. Each point starts from the solution
+* of the one before, so only the first operating point starts from
+* nothing. A separate op per code needed gmin stepping at almost every
+* code of the extracted column, and under mismatch that stepping drove
+* the resistor's body source out of range ('out of range for ^' in 20 of
+* 40 samples at tt, build/scratch/dnl40), which voids the run.
 
 Vdd   vdd  0 {vdd}
 Vss   vss  0 0
@@ -13,60 +20,31 @@ Vmem  vmem 0 {vtrip / 2}
 
 Xdut  vdd vss en vmem s0d1 s0d2 s0d3 s1d1 s1d2 s1d3 s2d1 s2d2 s2d3 s3d1 s3d2 s3d3 spike column_1x4
 
-* code bits at 0 or vdd, set by 0 or 1 on the control sources
-Es0d1 s0d1 0 c0b1 0 {vdd}
-Es0d2 s0d2 0 c0b2 0 {vdd}
-Es0d3 s0d3 0 c0b3 0 {vdd}
-Es1d1 s1d1 0 c1b1 0 {vdd}
-Es1d2 s1d2 0 c1b2 0 {vdd}
-Es1d3 s1d3 0 c1b3 0 {vdd}
-Es2d1 s2d1 0 c2b1 0 {vdd}
-Es2d2 s2d2 0 c2b2 0 {vdd}
-Es2d3 s2d3 0 c2b3 0 {vdd}
-Es3d1 s3d1 0 c3b1 0 {vdd}
-Es3d2 s3d2 0 c3b2 0 {vdd}
-Es3d3 s3d3 0 c3b3 0 {vdd}
-Vc0b1 c0b1 0 0
-Vc0b2 c0b2 0 0
-Vc0b3 c0b3 0 0
-Vc1b1 c1b1 0 0
-Vc1b2 c1b2 0 0
-Vc1b3 c1b3 0 0
-Vc2b1 c2b1 0 0
-Vc2b2 c2b2 0 0
-Vc2b3 c2b3 0 0
-Vc3b1 c3b1 0 0
-Vc3b2 c3b2 0 0
-Vc3b3 c3b3 0 0
+* code bits at 0 or vdd; the half steps keep floor() away from its jumps
+Vstep step 0 0.5
+Bs0d1 s0d1 0 V = {vdd} * (floor(v(step) / 8) == 0) * (floor(v(step)) - 2 * floor(v(step) / 2))
+Bs0d2 s0d2 0 V = {vdd} * (floor(v(step) / 8) == 0) * (floor(v(step) / 2) - 2 * floor(v(step) / 4))
+Bs0d3 s0d3 0 V = {vdd} * (floor(v(step) / 8) == 0) * (floor(v(step) / 4) - 2 * floor(v(step) / 8))
+Bs1d1 s1d1 0 V = {vdd} * (floor(v(step) / 8) == 1) * (floor(v(step)) - 2 * floor(v(step) / 2))
+Bs1d2 s1d2 0 V = {vdd} * (floor(v(step) / 8) == 1) * (floor(v(step) / 2) - 2 * floor(v(step) / 4))
+Bs1d3 s1d3 0 V = {vdd} * (floor(v(step) / 8) == 1) * (floor(v(step) / 4) - 2 * floor(v(step) / 8))
+Bs2d1 s2d1 0 V = {vdd} * (floor(v(step) / 8) == 2) * (floor(v(step)) - 2 * floor(v(step) / 2))
+Bs2d2 s2d2 0 V = {vdd} * (floor(v(step) / 8) == 2) * (floor(v(step) / 2) - 2 * floor(v(step) / 4))
+Bs2d3 s2d3 0 V = {vdd} * (floor(v(step) / 8) == 2) * (floor(v(step) / 4) - 2 * floor(v(step) / 8))
+Bs3d1 s3d1 0 V = {vdd} * (floor(v(step) / 8) == 3) * (floor(v(step)) - 2 * floor(v(step) / 2))
+Bs3d2 s3d2 0 V = {vdd} * (floor(v(step) / 8) == 3) * (floor(v(step) / 2) - 2 * floor(v(step) / 4))
+Bs3d3 s3d3 0 V = {vdd} * (floor(v(step) / 8) == 3) * (floor(v(step) / 4) - 2 * floor(v(step) / 8))
 
 .control
-foreach synapse 0 1 2 3
-  let code = 0
-  while code < 8
-    let bit1 = code - 2 * floor(code / 2)
-    let bit2 = floor(code / 2) - 2 * floor(code / 4)
-    let bit3 = floor(code / 4)
-    let on0 = $synapse eq 0
-    let on1 = $synapse eq 1
-    let on2 = $synapse eq 2
-    let on3 = $synapse eq 3
-    alter vc0b1 dc = bit1 * on0
-    alter vc0b2 dc = bit2 * on0
-    alter vc0b3 dc = bit3 * on0
-    alter vc1b1 dc = bit1 * on1
-    alter vc1b2 dc = bit2 * on1
-    alter vc1b3 dc = bit3 * on1
-    alter vc2b1 dc = bit1 * on2
-    alter vc2b2 dc = bit2 * on2
-    alter vc2b3 dc = bit3 * on2
-    alter vc3b1 dc = bit1 * on3
-    alter vc3b2 dc = bit2 * on3
-    alter vc3b3 dc = bit3 * on3
-    op
-    let i_out = i(vmem)
-    echo "i_syn{$synapse}_code$&code = $&i_out"
-    let code = code + 1
-  end
+dc vstep 0.5 31.5 1
+let i_out = i(vmem)
+let k = 0
+while k < 32
+  let synapse = floor(k / 8)
+  let code = k - 8 * synapse
+  let i_k = i_out[k]
+  echo "i_syn{$&synapse}_code$&code = $&i_k"
+  let k = k + 1
 end
 .endc
 
