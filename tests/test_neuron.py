@@ -2,6 +2,11 @@
 # test_neuron.py -- neuron devices, layout and reset pulse
 # ----------------------------------------------------------------------
 
+import functools
+import pathlib
+import subprocess
+import sys
+
 import pytest
 
 from altaxon.cells import neuron
@@ -10,6 +15,8 @@ from altaxon.measure import spice
 from altaxon.primitives import mim_array
 from altaxon.tech import KitError
 
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+EXTRACTED = ROOT / "build/extracted/neuron.spice"
 TIMEOUT = 120                    # s, a 40 us transient of the neuron alone takes about 3 s
 CURRENT = 80e-9                  # A, 8 LSB
 PULSE = (50e-9, 100e-9)          # s, reset pulse
@@ -61,11 +68,30 @@ def test_layout_pins_and_children():
 
 # ---------------------------------------------------------------- reset pulse
 
-def transient(tmp_path, corner, enable, measures):
-    """The neuron alone, fed 80 nA from VDD, EN rising at 1 us unless enable is False."""
+def run(*command):
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        pytest.fail(f"{' '.join(command)} did not run: {error}")
+    assert result.returncode == 0, f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}"
+
+
+@functools.cache
+def extracted():
+    """Build the neuron from the current source and extract it with signoff, once."""
+    run(sys.executable, "-m", "altaxon.build", "neuron", "--out", "build")
+    run("signoff", "extract", "signoff/column.toml", "neuron")
+    return EXTRACTED.read_text()
+
+
+def transient(tmp_path, corner, enable, measures, text=None):
+    """The neuron alone, fed 80 nA from VDD, EN rising at 1 us unless enable is False.
+
+    text is the neuron's netlist, its schematic unless given.
+    """
     section, res, temp = CORNERS[corner]
     netlist = tmp_path / "neuron.spice"
-    netlist.write_text(neuron.circuit().spice())
+    netlist.write_text(text or neuron.circuit().spice())
     lines = [f"* neuron reset at {corner}", *spice.models(spice.library_path(), section, res),
              f'.include "{netlist}"',
              f".temp {temp}",
@@ -83,12 +109,22 @@ def transient(tmp_path, corner, enable, measures):
     return spice.run("\n".join(lines) + "\n", TIMEOUT)
 
 
+PULSE_MEASURES = ["meas tran pulse trig v(x1.r) val=0.9 rise=2 targ v(x1.r) val=0.9 fall=2",
+                  'echo "pulse_s = $&pulse"']
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 def test_reset_pulse(tmp_path, corner):
-    measures = ["meas tran pulse trig v(x1.r) val=0.9 rise=2 targ v(x1.r) val=0.9 fall=2",
-                'echo "pulse_s = $&pulse"']
-    pulse = spice.value(transient(tmp_path, corner, True, measures), "pulse_s")
+    pulse = spice.value(transient(tmp_path, corner, True, PULSE_MEASURES), "pulse_s")
     assert PULSE[0] <= pulse <= PULSE[1], f"reset pulse {pulse * 1e9:.1f} ns at {corner}"
+
+
+# the wiring of Z once lengthened the pulse from 72 to 165 ns at tt, which
+# the schematic alone did not show
+@pytest.mark.parametrize("corner", CORNERS)
+def test_reset_pulse_extracted(tmp_path, corner):
+    pulse = spice.value(transient(tmp_path, corner, True, PULSE_MEASURES, extracted()), "pulse_s")
+    assert PULSE[0] <= pulse <= PULSE[1], f"reset pulse {pulse * 1e9:.1f} ns at {corner}, extracted"
 
 
 def test_disabled_holds_vmem(tmp_path):

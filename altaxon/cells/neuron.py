@@ -8,9 +8,11 @@ MP1 and MN1 form the first inverter, starved by the long devices MPS
 at a few hundred nA at most while VMEM ramps through the threshold. Once X falls past the second inverter's threshold,
 Y turns MNF on, which with MNI (gated by VMEM) pulls X further down. Y
 then empties Z through MND and R rises, so MNR discharges VMEM. X
-returns high, Y falls, and Z is recharged only through the weak stack
-MPD1 to MPD3 into MCZ, which sets the reset pulse. MNE holds VMEM at VSS
-while EN is low. SPIKE is R buffered.
+returns high, Y falls, and Z is recharged only through the long MPD1
+into MCZ, an lvt PMOS capacitor that stays inverted from 0 to about
+1.1 V, so that the drawn 2/14 gate rather than the wiring sets the
+reset pulse. MNE holds VMEM at VSS while EN is low. SPIKE is R
+buffered.
 """
 
 import math
@@ -36,11 +38,9 @@ DEVICES = (
     ("MN2",  "nfet_01v8", "Y",     "X",    "VSS",  500,   150),
     ("MNF",  "nfet_01v8", "X",     "Y",    "F",    500,   500),
     ("MNI",  "nfet_01v8", "F",     "VMEM", "VSS",  500,   500),
-    ("MPD1", "pfet_01v8", "Z",     "VSS",  "D1",   500, 15000),   # delay: slow recharge of Z
-    ("MPD2", "pfet_01v8", "D1",    "VSS",  "D2",   500, 15000),
-    ("MPD3", "pfet_01v8", "D2",    "VSS",  "VDD",  500, 15000),
-    ("MND",  "nfet_01v8", "Z",     "Y",    "VSS",  500,   150),
-    ("MCZ",  "nfet_01v8", "VSS",   "Z",    "VSS", 2000,  4000),
+    ("MPD1", "pfet_01v8", "Z",     "VSS",  "VDD",  500,  4000),   # delay: slow recharge of Z
+    ("MND",  "nfet_01v8", "Z",     "Y",    "VSS", 2000,   150),
+    ("MCZ",  "pfet_01v8_lvt", "VDD", "Z",  "VDD", 2000, 14000),
     ("MP4",  "pfet_01v8", "R",     "Z",    "VDD",  500,  2000),
     ("MN4",  "nfet_01v8", "R",     "Z",    "VSS",  500,  2000),
     ("MNR",  "nfet_01v8", "VMEM",  "R",    "VSS", 1000,   500),   # reset
@@ -63,8 +63,8 @@ def circuit(kit_name="sky130"):
 
 # ---------------------------------------------------------------- layout
 
-LOWER = ("MNS", "MN1", "MNF", "MNI", "MN2", "MND", "MCZ", "MN4", "MN5", "MN6", "MNN", "MNE", "MNR")
-UPPER = ("MPS", "MP1", "MP2", "MPD3", "MPD2", "MPD1", "MP4", "MP5", "MP6", "MPE")
+LOWER = ("MNS", "MN1", "MNF", "MNI", "MN2", "MND", "MN4", "MN5", "MN6", "MNN", "MNE", "MNR")
+UPPER = ("MPS", "MP1", "MP2", "MCZ", "MPD1", "MP4", "MP5", "MP6", "MPE")
 PINS = ("VMEM", "EN", "SPIKE", "VSS", "VDD")
 PITCH = 1200         # nm, least distance between the centre lines of two drops
 MIM_GAP = 1500       # nm, ring to the capacitor's bottom plate
