@@ -8,10 +8,18 @@
 * The 32 codes are one DC sweep of Vstep from 0.5 to 31.5: step k sets
 * synapse floor(k/8) to code k mod 8. Each point starts from the solution
 * of the one before, so only the first operating point starts from
-* nothing. A separate op per code needed gmin stepping at almost every
-* code of the extracted column, and under mismatch that stepping drove
-* the resistor's body source out of range ('out of range for ^' in 20 of
-* 40 samples at tt, build/scratch/dnl40), which voids the run.
+* nothing.
+*
+* rshunt puts 1 TOhm from every node to ground. Without it Newton's
+* iterates on the extracted column reached 1e+130 V and beyond under
+* mismatch, where the kit's resistor body source reports 'out of range
+* for ^' and the run is void: in 20 of 40 samples at tt with one
+* operating point per code, and in 13 of 40 with this sweep (doc/column.rst,
+* section 5). With it none of the 43 runs reported an error. At tt the
+* shunts moved the full scale I(7) - I(0) from 71.586 to 71.619 nA
+* (0.05 %) and the code-0 current from 16 pA to 0.5 pA.
+
+.options rshunt=1e12
 
 Vdd   vdd  0 {vdd}
 Vss   vss  0 0
