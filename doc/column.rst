@@ -4,17 +4,17 @@
 1. Description
 ==============
 
-The column holds the shared bias (doc/bias.rst), the column's PSYN cell and four synapses (doc/synapse.rst),
-whose outputs join on VMEM (architecture section 3.4). This is its first form: the neuron joins VMEM in the
-next step, and until then the benches hold VMEM at 0.45 V, half the planned V_trip. The PSYN cell holds the
-column's PMOS diode of ten synapse units in one row with a dummy at each end, its NMOS sink MSK on NREF (a
-copy of the bias's NMOS diode MR, 4/4), the pull-up MPU that holds PSYN at VDD while EN is low, and the slew
-assist of doc/bias.rst, section 2.2. The sink draws 100 nA from the diode at tt, so one unit carries 1 LSB of
-10 nA.
+The column holds the shared bias (doc/bias.rst), the column's PSYN cell, four synapses (doc/synapse.rst),
+whose outputs join on VMEM, and the integrate-and-fire neuron (doc/neuron.rst) on VMEM (architecture
+sections 3.3 and 3.4). The PSYN cell holds the column's PMOS diode of ten synapse units in one row with a
+dummy at each end, its NMOS sink MSK on NREF (a copy of the bias's NMOS diode MR, 4/4), the pull-up MPU that
+holds PSYN at VDD while EN is low, and the slew assist of doc/bias.rst, section 2.2. The sink draws 100 nA
+from the diode at tt, so one unit carries 1 LSB of 10 nA. The synapse current charges C_int of the neuron,
+which fires at V_trip, sends one SPIKE pulse and resets VMEM to VSS.
 
 The column is compiled by the library's tiler (altaxon/tiler.py) from its circuit description
 (altaxon/cells/column.py), which also writes the schematic as subcircuit instances of the library's cells.
-The tiler places the instances in one row, bias, psyn and the four synapses, and gives each pin of an
+The tiler places the instances in one row, bias, psyn, the four synapses and the neuron, and gives each pin of an
 instance one straight vertical met2 stub, clear of the cell's own met2, to a met1 track of its net in the
 routing channel above or below the row, with a via where they meet. The ports are pinned on their tracks in
 the top cell, VMEM among them.
@@ -36,19 +36,23 @@ The ports are listed in the table below.
      - enable, high while the node is awake
    * - VMEM
      - labelled net
-     - summed synapse current, the integration node once the neuron joins
+     - summed synapse current and integration node, held at VSS while EN is low
    * - S0_D1 … S3_D3
      - in
      - code of synapse k on Sk_D1 to Sk_D3, bit 1 the LSB
+   * - SPIKE
+     - out
+     - one pulse per firing of the neuron
 
-The column measures 161.94 × 49.92 µm (8083.8 µm², the row area, limit 20 000 µm²) without its neuron.
-Its cells measure 2178.26 µm² (bias), 511.83 µm² (psyn), 258.48 µm² (bias_control, inside the bias) and
-307.66 µm² (each synapse).
+The column measures 218.33 × 50.92 µm (11 117.1 µm², the row area, limit 20 000 µm², in R10). Its cells measure
+2178.26 µm² (bias), 511.83 µm² (psyn), 258.48 µm² (bias_control, inside the bias), 307.66 µm² (each
+synapse) and 926.81 µm² (neuron). Without the neuron the column measured 8083.8 µm² (R5).
 
 2. Runs
 =======
 
-The figures of this section and of doc/bias.rst come from the runs below.
+The figures of this section, of doc/bias.rst and of doc/neuron.rst come from the runs below. R5 to R7 are
+runs of the column without its neuron (step 3), R8 to R13 of the column with it (step 4).
 
 .. list-table::
    :header-rows: 1
@@ -58,15 +62,37 @@ The figures of this section and of doc/bias.rst come from the runs below.
      - Command
      - Gives
    * - R5
-     - ``signoff run signoff/column.toml`` at commit e12b7af, in the CI run of README section 4
-     - drc, lvs and pex of synapse, bias_control, psyn, bias and column_1x4, the rows bias_settle,
-       disabled_current, dnl, dnl_yield and area on the extracted column, the faults caught
+     - ``signoff run signoff/column.toml`` at commit e12b7af, in the CI run of that commit
+     - drc, lvs and pex of synapse, bias_control, psyn, bias and column_1x4 without the neuron, the rows
+       bias_settle, disabled_current, dnl, dnl_yield and area, the faults of step 3 caught
    * - R6
      - ``signoff sim signoff/column.toml startup --schematic`` at commit e12b7af
      - start-up of the column schematic at the three corners
    * - R7
      - ``make assist-study`` at commit e12b7af
      - start-up of the column schematic at ss_cold without the PSYN slew assist
+   * - R8
+     - ``signoff run signoff/column.toml`` at commit 6491bfa, the first form of the neuron
+     - every row met and every fault caught, with SPIKE pulses of 176 to 178 ns at tt in the rate
+       waveform, which led to the present delay (doc/design_review.rst, Issue 8, case 5)
+   * - R9
+     - ``signoff run signoff/column.toml`` at commit 5d20d14, the present neuron
+     - dnl_yield not measured: 13 of 40 samples void (section 5)
+   * - R10
+     - ``signoff run signoff/column.toml`` at commit 81c3434
+     - the figures of this section unless another run is named: drc, lvs and pex of every cell, every row,
+       the rebuilt corner table, the six faults
+   * - R11
+     - ``make frame-full`` at commit 81c3434
+     - the whole 5 ms frame at tt against the split frame bench
+   * - R12
+     - ``make characterise`` at commit 5d20d14
+     - the committed corner table, datasheet/column_corners.csv, rebuilt equal in R10
+   * - R13
+     - the decks of tests/test_characterise.py and tests/test_neuron.py run once by a scratch script at
+       commit 81c3434, printing the figures that those tests hold to their limits
+     - C_int from the ramp against the AC capacitance of VMEM, V_trip against the DC transfer of the first
+       inverter, the reset pulse of the schematic and of the extracted neuron
 
 The corners are those of the specification: tt at 27 °C, ss_cold at −40 °C with resistors and capacitors
 high, and ff_hot at 85 °C with resistors and capacitors low, all at 1.8 V. Mismatch samples run at tt with
@@ -74,52 +100,99 @@ fixed seeds. The benches read only bench sources, never a device current, since 
 devices (design review, finding 6), and every transient bench sets method=gear and a maximum time step
 (finding 9).
 
-3. Start-up
+3. Corner table
+===============
+
+``make characterise`` extracts the column (``signoff extract``) and runs three decks of
+altaxon/measure/characterise.py on it at each corner, with the corner's header from signoff. It writes
+datasheet/column_corners.csv, which says in its first line that ``make characterise`` wrote it. The benches
+that need V_trip or C_int read them from this committed table, and the [[rebuilt]] entry of
+signoff/column.toml holds it equal to the table rebuilt from the current layout, so a fault that changes the
+design departs from it (the fault mim_halved, section 10).
+
+- I_LSB is an eighth of the current into VMEM held at V_trip/2 with every synapse at code 2 (8 LSB).
+- C_int is the charge that a bench current of 100 nA carries into VMEM while VMEM rises from 20 % to 80 %
+  of V_trip, over that step, with EN high and every code 0 (benches/ramp.sp).
+- V_trip is VMEM at the first rising edge of SPIKE while a source ramps VMEM at 0.1 V/µs (the trip bench,
+  section 6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 20 20
+
+   * - Corner
+     - I_LSB (nA)
+     - C_int (fF)
+     - V_trip (mV)
+   * - tt
+     - 10.23
+     - 611.8
+     - 753.7
+   * - ss_cold
+     - 6.283
+     - 693.7
+     - 729.9
+   * - ff_hot
+     - 14.94
+     - 536.9
+     - 781.1
+
+The table is that of R12, and R10 rebuilt it equal. C_int holds the MiM array (about 500 fF at tt), its
+perimeter, the detector's gate, the drains of the reset, the hold and the synapse switches, and the wiring
+of VMEM. Two second simulations stand beside it (R13). The AC capacitance of VMEM at V_trip/2 on the same
+extracted netlist at tt is 603.0 fF, 1.5 % below the ramp's 611.8 fF
+(test_ramp_against_small_signal, limit 5 %). The DC transfer of the schematic's first inverter (MPS, MP1,
+MN1 and MNS alone) crosses VDD/2 at 730.0 mV, 23.7 mV below the table's V_trip at tt
+(test_trip_against_first_inverter, limit 50 mV). The regenerative stage fires a little above the first
+inverter's midpoint.
+
+4. Start-up
 ===========
 
-The bench benches/startup.sp sets every code to 7, holds VMEM at 0.45 V and raises EN at 10 µs in a window of
-100 µs. The 28 units then carry 2.8 times the PSYN current into the VMEM source, so the bias current is that
-source's current divided by 2.8. An operating point of the same netlist with EN high comes first. The
-post-processor altaxon/measure/settle.py prints settle_us, the time after EN rises from which the current
-stays within 5 % of that operating point, and final_na, the current at the end of the window. It prints the
-whole window (100 µs) as settle_us when final_na and the operating point differ by more than 1 %, so a slow
-tail can't read as settled (finding 15), and unless final_na lies within 25 % of the fixed 100, 70 and 145 nA
-at tt, ss_cold and ff_hot (second review, case 1).
+The bench benches/startup.sp sets every code to 7, holds VMEM at V_trip/2 of the corner table and raises EN
+at 10 µs in a window of 100 µs. The 28 units then carry 2.8 times the PSYN current into the VMEM source, so
+the bias current is that source's current divided by 2.8. An operating point of the same netlist with EN
+high comes first. The post-processor altaxon/measure/settle.py prints settle_us, the time after EN rises from
+which the current stays within 5 % of that operating point, and final_na, the current at the end of the
+window. It prints the whole window (100 µs) as settle_us when final_na and the operating point differ by
+more than 1 %, so a slow tail can't read as settled (finding 15), and unless final_na lies within 25 % of
+the fixed 100, 70 and 145 nA at tt, ss_cold and ff_hot (second review, case 1).
 
 .. list-table::
    :header-rows: 1
    :widths: 16 18 18 18 18
 
    * - Corner
-     - settle_us, extracted (R5)
-     - final_na, extracted (R5)
-     - settle_us, schematic (R6)
+     - settle_us, extracted (R10)
+     - final_na, extracted (R10)
+     - settle_us, without neuron (R5)
      - Fixed value, band ±25 %
    * - tt
+     - 5.27
+     - 102.28
      - 5.23
-     - 102.27
-     - 4.28
      - 100 nA
    * - ss_cold
+     - 9.46
+     - 62.80
      - 9.19
-     - 62.83
-     - 8.10
      - 70 nA
    * - ff_hot
+     - 3.55
+     - 149.36
      - 3.48
-     - 149.32
-     - 2.80
      - 145 nA
 
-The row bias_settle (20 µs or less at every corner) is met. Without the slew assist the schematic settles in
-13.38 µs at ss_cold (R7).
+The row bias_settle (20 µs or less at every corner) is met. The schematic without the neuron settled in 4.28,
+8.10 and 2.80 µs (R6), and without the slew assist in 13.38 µs at ss_cold (R7).
 
-4. Disabled current
+5. Disabled current
 ===================
 
-The bench benches/disabled.sp holds EN low, every code at 7 and VMEM at 0.45 V, and prints the current of the
-VDD source as idd_na. The row disabled_current runs it at −40, 27 and 85 °C at every corner. The plan budgets
-20 nA at ff_hot for the column without the neuron, and R5 gives 0.62 nA there.
+The bench benches/disabled.sp holds EN low and every code at 7 and leaves VMEM to the neuron, whose reset
+holds it at VSS. It prints the current of the VDD source as idd_na. The row disabled_current runs it at −40,
+27 and 85 °C at every corner. The plan budgets 20 nA at ff_hot for the column without the neuron, which gave
+0.62 nA there (R5).
 
 .. list-table::
    :header-rows: 1
@@ -130,67 +203,175 @@ VDD source as idd_na. The row disabled_current runs it at −40, 27 and 85 °C a
      - 27 °C (nA)
      - 85 °C (nA)
    * - tt
-     - 0.110
-     - 0.118
-     - 0.241
+     - 0.132
+     - 0.141
+     - 0.317
    * - ss_cold
-     - 0.110
-     - 0.117
-     - 0.177
-   * - ff_hot
-     - 0.109
      - 0.133
-     - 0.617
+     - 0.140
+     - 0.218
+   * - ff_hot
+     - 0.130
+     - 0.160
+     - 0.807
 
-Figures near 0.11 nA sit at the floor of ngspice's gmin rather than at a device leakage. The limit is
-100 nA.
+The figures are those of R10. Figures near 0.13 nA sit at the floor of ngspice's gmin rather than at a
+device leakage. The limit is 100 nA.
 
-5. DNL and yield
+6. DNL and yield
 ================
 
-The bench benches/dnl.sp holds EN high and VMEM at 0.45 V and steps each synapse through its eight codes with
-the other three at code 0. For each synapse the LSB is (I(7) − I(0))/7 and DNL(k) = (I(k+1) − I(k))/LSB − 1.
-The post-processor (``python3 -m altaxon.measure.dnl RUN_LOG --synapses 4``) prints max_lsb, the largest
-\|DNL\| over the four synapses, and pass, 1 when every \|DNL\| is 0.5 LSB or less. It prints 99 and 0 when a
-synapse's full scale is not within 25 % of 7 LSB of the fixed 10, 7 and 14.5 nA at tt, ss_cold and ff_hot, so
-a bank with inverted switches can't pass (finding 8).
+The bench benches/dnl.sp holds EN high and VMEM at V_trip/2 of the corner table and steps each synapse
+through its eight codes with the other three at code 0. For each synapse the LSB is (I(7) − I(0))/7 and
+DNL(k) = (I(k+1) − I(k))/LSB − 1. The post-processor (``python3 -m altaxon.measure.dnl RUN_LOG --synapses 4``)
+prints max_lsb, the largest \|DNL\| over the four synapses, and pass, 1 when every \|DNL\| is 0.5 LSB or
+less. It prints 99 and 0 when a synapse's full scale is not within 25 % of 7 LSB of the fixed 10, 7 and
+14.5 nA at tt, ss_cold and ff_hot, so a bank with inverted switches can't pass (finding 8).
+
+The 32 codes are one DC sweep, so each point starts from the one before, and the bench sets rshunt = 1e12,
+1 TΩ from every node to ground. Without the shunts Newton's iterates on the extracted column reached
+1e+130 V and more under mismatch, where the body source of the kit's res_xhigh_po reports 'out of range for
+^', which voids the run: with one operating point per code 20 of the 40 samples at tt were void
+(``signoff sim signoff/column.toml dnl --samples 40`` at commit 06a7b0d), and with the sweep 13 of 40 (R9).
+With the shunts no run of R10 reported an error. They moved the full scale at tt from 71.586 to 71.619 nA
+and the code-0 current from 16 pA to 0.5 pA (the sweep at tt with and without them, at commit 5d20d14).
 
 .. list-table::
    :header-rows: 1
    :widths: 16 20 20 20 20
 
    * - Corner
-     - max_lsb (R5)
+     - max_lsb (R10)
      - Full scale, each synapse (nA)
      - Band (nA)
      - I(1) (nA)
    * - tt
-     - 0.0023
-     - 71.58
+     - 0.0022
+     - 71.62 to 71.63
      - 52.5 to 87.5
-     - 10.25
+     - 10.24
    * - ss_cold
-     - 0.0027
-     - 43.98
+     - 0.0024
+     - 43.97 to 43.98
      - 36.75 to 61.25
-     - 6.30
+     - 6.29
    * - ff_hot
      - 0.0019
-     - 104.52
+     - 104.58 to 104.60
      - 76.1 to 126.9
-     - 14.96
+     - 14.95
 
-The four synapses give the same figures to four digits at each corner. Code 0 delivers 16 to 20 pA. Over the
-40 fixed-seed mismatch samples of R5 at tt every sample passed (dnl_yield 1.0, limit 0.95). The largest
-\|DNL\| of any synapse in any sample was 0.272 LSB, and the 160 full scales spread over 61.56 to 81.16 nA with
-a mean of 70.99 nA and a sigma of 4.92 nA. The figures of the table and the spread were read from the run
-logs of R5 (build/signoff/column/spec/dnl/), which print the code currents.
+Over the 40 fixed-seed mismatch samples of R10 at tt every sample passed (dnl_yield 1.0, limit 0.95). The
+largest \|DNL\| of any synapse in any sample was 0.277 LSB, and the 160 full scales spread over 61.10 to
+80.25 nA with a mean of 71.82 nA and a sigma of 3.82 nA. The figures of the table and the spread were read
+from the run logs of R10 (build/signoff/column/spec/dnl/), which print the code currents.
 
-6. Faults
-=========
+7. Spike rate and energy per spike
+==================================
 
-R5 applied each fault patch of tests/faults/ to a copy of the project, rebuilt it with ``make column`` and
-simulated the row that the patch must fail. Each patch begins with lines that say it is a deliberate test bug.
+The bench benches/rate.sp sets every synapse to code 2 (8 LSB). Its operating point, with EN high and VMEM
+held at V_trip/2 through a bench switch, gives i_na, the current into VMEM. The transient of 140 µs starts
+with the switch open and EN low, raises EN at 1 µs and lets the column integrate and fire (gear, maximum step
+10 ns). altaxon/measure/rate.py takes the periods between rising edges of SPIKE after 21 µs and prints:
+
+- rate_khz, the mean rate, and hand_khz, i_na/(C_int·V_trip) with C_int and V_trip of the corner table.
+- error_pct, the rate against hand_khz, or 99 when i_na is not within 25 % of the fixed 80, 56 and 116 nA at
+  tt, ss_cold and ff_hot (finding 12).
+- energy_pj, the charge from VDD over the whole periods times VDD, divided by their number.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 14 14 14 14
+
+   * - Corner
+     - i_na
+     - rate_khz
+     - hand_khz
+     - error_pct
+     - energy_pj
+     - Periods
+   * - tt
+     - 81.85
+     - 175.54
+     - 177.51
+     - −1.11
+     - 8.30
+     - 20
+   * - ss_cold
+     - 50.26
+     - 101.75
+     - 99.27
+     - +2.50
+     - 8.40
+     - 11
+   * - ff_hot
+     - 119.52
+     - 272.77
+     - 285.00
+     - −4.29
+     - 8.21
+     - 31
+
+The figures are those of R10. The row spike_rate (within ±30 %) is met at the three corners. Most of the
+shortfall at ff_hot is the reset: SPIKE is high for 64 to 69 ns of each 3.67 µs period there (read from the
+rate waveform of R10 at its 10 ns step), which is 1.8 % of the period, within the plan's 2 %. At tt and
+ss_cold the pulses are 71 to 76 and 75 to 81 ns, 1.3 % and 0.8 % of the period.
+
+The stretch row energy_per_spike (2 pJ or less) is missed at every corner, as the design review expected
+(finding 10). The energy is the column's whole supply current over a period: at tt 8.30 pJ over 5.70 µs at
+1.8 V is a mean of 0.81 µA. By hand, the two core branches carry about 197 nA each (UT·ln 8/R with R =
+273 kΩ), the half-size copy into NREF and the PSYN diode about 100 nA each, and the synapses 82 nA, which
+is 0.68 µA or 6.93 pJ per period. The remaining 0.13 µA, found by difference, is drawn by the neuron's
+detector and delay. The plan's 5.9 pJ left out the NREF copy and the sink of PSYN. The low-power rival of finding 10 is
+studied after sign-off.
+
+8. Frame current
+================
+
+The bench benches/frame.sp sets every code to 7, starts from the disabled column, holds EN high for 250 µs
+and low for the rest of a 300 µs window (gear, maximum step 10 ns), and adds an operating point with EN low.
+altaxon/measure/frame.py prints idd_mean_ua, the window's charge plus the disabled current for the remaining
+4.7 ms, over the 5 ms frame, and charge_nc, the window's charge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 20 20
+
+   * - Corner
+     - idd_mean_ua (R10)
+     - charge_nc (R10)
+     - Disabled current (nA)
+   * - tt
+     - 0.0617
+     - 0.308
+     - 0.141
+   * - ss_cold
+     - 0.0356
+     - 0.177
+     - 0.133
+   * - ff_hot
+     - 0.0974
+     - 0.483
+     - 0.807
+
+The row frame_current (0.5 µA or less) is met at the three corners. ``make frame-full`` (R11) simulates the
+whole 5 ms frame at tt with the same bench (window=5m) and fails when its mean differs from the split
+bench's by more than 2 % (finding 4).
+
+9. Trip voltage
+===============
+
+The bench benches/trip.sp holds EN high and every code at 0 and ramps VMEM with a source at 0.1 V/µs from
+0.4 V, and vtrip_mv is VMEM at the first rising edge of SPIKE (gear, maximum step 5 ns). On the extracted column
+at the three corners it gives the corner table's V_trip (R12). Over the 40 fixed-seed mismatch samples at tt
+of R10 the trip voltage had a mean of 753.06 mV, a range of 748.18 to 756.58 mV and a sigma of 2.24 mV, so the
+stretch row trip_spread (sigma 5 mV or less) is met.
+
+10. Faults
+==========
+
+R10 applied each fault patch of tests/faults/ to a copy of the project, rebuilt it with ``make column`` and
+ran the check that the patch must fail. Each patch begins with lines that say it is a deliberate test bug.
 
 .. list-table::
    :header-rows: 1
@@ -199,7 +380,7 @@ simulated the row that the patch must fail. Each patch begins with lines that sa
    * - Fault
      - Change
      - Must fail
-     - R5
+     - R10
    * - pnp_ratio_1to1
      - Q2 drawn and netlisted as Q2_1 alone, with the other seven emitters left unconnected
      - spec:bias_settle
@@ -208,9 +389,22 @@ simulated the row that the patch must fail. Each patch begins with lines that sa
      - three of the four units of bit 3 of every synapse turned into dummies
      - spec:dnl
      - caught
+   * - mim_halved
+     - the neuron's mim_array drawn and netlisted with one row of units instead of two
+     - spec:spike_rate
+     - caught
+   * - integration_short
+     - a via from the neuron's VMEM drop to the top side of its p+ ring, in the layout only
+     - lvs
+     - caught
    * - switches_inverted (own)
      - every synapse switch gate on its code bit instead of the inverter's output
      - spec:dnl
      - caught
+   * - switches_inverted_rate (own)
+     - the same patch
+     - spec:spike_rate
+     - caught
 
-The faults mim_halved and integration_short need the neuron and stay rows of signoff/pending.
+mim_halved fails spike_rate because the committed corner table still holds the full C_int, so the rate of
+the halved capacitor is about twice hand_khz.

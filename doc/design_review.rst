@@ -13,15 +13,17 @@ trip voltage. Sign-off is by ``signoff run`` on the extracted layout at the corn
 
 The design review of the plan raised ten findings before design work began. The plan was changed for each of
 them and no requirement was eased. The last column gives the step of the plan (architecture section 8) that
-holds the test or run. Step 3 is the current step. In step 1 the bank and guard_ring primitives and the
+holds the test or run. Step 4 is the current step. In step 1 the bank and guard_ring primitives and the
 synapse cell were drawn, in step 2 the primitives mirror, pair, res_array, mim_array and pnp_centroid and the
-structure check were added, and in step 3 the bias, the column's PSYN cell and the 1x4 column without its
-neuron. ``signoff run signoff/primitives.toml`` takes the seven primitives through DRC, LVS and extraction and
-ends in SIGNOFF PASS. ``signoff run signoff/column.toml`` takes synapse, bias_control, psyn, bias and
-column_1x4 through DRC and LVS, and through extraction all but the bias alone (section 3, Issue 7, case 4),
-and meets the rows bias_settle, disabled_current, dnl, dnl_yield and area on the extracted column. The runs
-of step 2 are listed in doc/primitives.rst, section 1, as R1 to R4, and those of step 3 in doc/column.rst,
-section 2, as R5 to R7. No run of step 4 or later exists yet.
+structure check were added, in step 3 the bias, the column's PSYN cell and the 1x4 column without its
+neuron, and in step 4 the neuron, joined to VMEM of the column, with the corner table and the rate, frame and
+trip benches. ``signoff run signoff/primitives.toml`` takes the seven primitives through DRC, LVS and
+extraction and ends in SIGNOFF PASS. ``signoff run signoff/column.toml`` takes synapse, bias_control, psyn,
+neuron, bias and column_1x4 through DRC and LVS, and through extraction all but the bias alone (section 3,
+Issue 7, case 4), and meets the rows bias_settle, disabled_current, dnl, dnl_yield, spike_rate,
+frame_current and area on the extracted column. The runs of step 2 are listed in doc/primitives.rst,
+section 1, as R1 to R4, those of step 3 in doc/column.rst, section 2, as R5 to R7, and those of step 4 in the
+same table as R8 to R13. No run of step 5 or later exists yet.
 
 The ten findings are listed in the table below.
 
@@ -47,7 +49,8 @@ The ten findings are listed in the table below.
        mirror of step 3 (two fingers of 1/8) gives 814.8 mV. test_core_current_at_ss_cold in
        tests/test_bias.py holds the core at ss_cold within 15 % of UT·ln 8/R (122.75 against 133.08 nA,
        doc/bias.rst). The startup bench at ss_cold on the extracted column settled in 9.19 µs at 62.83 nA
-       (doc/column.rst, R5). The crossing of ss with res low at −40 °C is not run yet.
+       without the neuron (doc/column.rst, R5) and in 9.46 µs at 62.80 nA with it (R10). The crossing of
+       ss with res low at −40 °C is not run yet.
      - 2 (mirror), 3 (test and startup), 7 (crossing)
    * - 2
      - NBIAS sits about 1.22 V above VSS. An NMOS copy of the core current on NBIAS with its source at VSS
@@ -70,9 +73,10 @@ The ten findings are listed in the table below.
        the switch gate, so a high code bit turns its switch on.
      - dnl bench at ff_hot (max_lsb 0.0019, code 0 at 20 pA) and disabled bench at −40, 27 and 85 °C at
        every corner (0.62 nA at most, at ff_hot and 85 °C), both on the extracted column in R5
-       (doc/column.rst). Every PMOS of the bias and the PSYN cell that is off while disabled has L of
-       0.5 µm or more.
-     - 3 (the switch sizes are drawn in the synapse cell of step 1)
+       (doc/column.rst). With the neuron, R10 gives 0.807 nA at ff_hot and 85 °C. Every PMOS of the
+       bias and the PSYN cell that is off while disabled has L of 0.5 µm or more, and every pfet of the
+       neuron has L of 0.25 µm or more (doc/neuron.rst).
+     - 3 (the switch sizes are drawn in the synapse cell of step 1), 4 (neuron)
    * - 4
      - Seven faults that each rebuild everything take about 35 min. With about 110 ngspice runs and a 5 ms
        frame of 47 s on the schematic, CI needs at least 65 min on two cores against a limit of 60 min.
@@ -80,7 +84,9 @@ The ten findings are listed in the table below.
      - Each fault rebuilds with ``make primitives`` or ``make column`` only. The frame bench simulates
        300 µs and adds a disabled operating point. CI is timed pinned to two cores.
      - A full .ci/run pinned to two cores at the end of each step, with its wall time recorded in the
-       README.
+       README. In step 4 the frame bench simulates 300 µs and ``make frame-full`` the whole 5 ms frame at
+       tt, outside CI, and compares the two means (R11, doc/column.rst). The six column faults
+       rebuild with ``make column``, and took 288 s in R10 on eight cores.
      - 1 and every later step (the figure is kept in the README)
    * - 5
      - A unit loads PSYN with about 31.5 fF and PSYN swings 0.95 V, so a column settles in about 11.8 µs at
@@ -110,7 +116,9 @@ The ten findings are listed in the table below.
      - Medium
      - The trip bench runs on column_1x4 with codes 0, ramps VMEM slowly from a bench source and reads
        V_trip at the SPIKE edge. The corner table takes V_trip from the same deck.
-     - Trip bench with 40 mismatch samples in CI.
+     - The trip bench (benches/trip.sp) runs on the extracted column_1x4 with codes 0 and prints
+       vtrip_mv at the SPIKE edge, and ``make characterise`` takes the corner table's V_trip from the same deck.
+       In R10 the 40 samples at tt gave a sigma of 2.24 mV (stretch row trip_spread, at most 5 mV).
      - 4
    * - 8
      - A synapse with every switch inverted delivers I(k) = 7 − k units. The LSB from I(7) − I(0) is then
@@ -121,8 +129,8 @@ The ten findings are listed in the table below.
        within 25 % of 7 × 10 nA.
      - Bank bench at tt, ss_cold and ff_hot on the extracted bank. The column's dnl bench prints 99 when a
        synapse's full scale leaves the band (tests/test_dnl.py, with inverted switches among the cases), and
-       the project fault switches_inverted was caught by spec:dnl in R5. Its second entry, for spike_rate,
-       comes with the rate bench.
+       the project fault switches_inverted was caught by spec:dnl in R5 and R10. Its second entry,
+       switches_inverted_rate, was caught by spec:spike_rate in R10 (finding 12).
      - Bank bench in 1, switches_inverted in 3, its spike_rate entry in 4
    * - 9
      - With trapezoidal integration (``tran 20n 80u``) the PSYN diode current drifts from 127 to 121 nA
@@ -141,7 +149,10 @@ The ten findings are listed in the table below.
      - None in this design, because 2 pJ needs a core and PSYN branch at a fraction of the present current.
        The row stays as an unmet stretch row with its best figure. A low-power rival (core at 2 × 25 nA,
        two-unit PSYN diode with slew assist, about 1.5 pJ) is studied after sign-off.
-     - Rate bench prints energy_pj at every corner.
+     - The rate bench prints energy_pj at every corner: 8.30, 8.40 and 8.21 pJ at tt, ss_cold
+       and ff_hot in R10, above the plan's 5.9 pJ because the column draws about 0.81 µA at 8 LSB at tt, the
+       NREF copy and the sink of PSYN included (doc/column.rst, section 7). The stretch row is printed as
+       missed.
      - 4
 
 2. Findings of the review of steps 2 to 4
@@ -180,7 +191,9 @@ requirement was eased. Findings 11, 13 and 14 bear on the primitives of step 2.
      - Medium
      - The rate bench prints a failing error_pct when I is not within 25 % of the fixed 80, 56 and 116 nA at
        tt, ss_cold and ff_hot.
-     - A second named entry of the fault switches_inverted with fails = "spec:spike_rate".
+     - A second named entry of the fault switches_inverted, switches_inverted_rate, with fails =
+       "spec:spike_rate", caught in R10. tests/test_rate.py holds the guard just past 25 % on either side
+       at each corner.
      - 4
    * - 13
      - A structure check over every device of every cell finds the bias's start-up devices and the detector
@@ -193,7 +206,9 @@ requirement was eased. Findings 11, 13 and 14 bear on the primitives of step 2.
        tests/test_structure.py. In R1 the faults guard_ring_missing and dummy_missing were caught by
        ``make check-structure``. With the bias built, ``make check-structure`` judges its four primitives in
        bias.gds and column_1x4.gds and passes the loose devices of bias_control and psyn. The structure faults
-       stay caught in the CI run of commit e12b7af. The neuron is not built yet.
+       stay caught in the CI run of commit e12b7af. With the neuron built, ``make check-structure`` also
+       passes neuron.gds, whose devices stand outside any primitive, and its mim_array, which is not
+       judged for a ring. The structure faults stayed caught in the CI run of README section 4.
      - 2 (check), 3 and 4
    * - 14
      - The ramp sees the MiM's area and perimeter and 40 to 60 fF of gates, drains and wiring, 16 to 20 %
@@ -205,7 +220,10 @@ requirement was eased. Findings 11, 13 and 14 bear on the primitives of step 2.
        perimeter term of the 2 × 2 array is 18.6 fF rather than the 38 fF of the finding.
      - test_extracted_against_hand holds the AC figure of the extracted mim_array (510.6 fF at tt) within 5 %
        of the hand value (499.3 fF), and test_halved_and_doubled_caught shows half and twice the units fail.
-       The comparison of the corner table's C_int comes with the neuron.
+       test_ramp_against_small_signal in tests/test_characterise.py holds the corner table's C_int at tt,
+       from the ramp, within 5 % of the AC capacitance of VMEM at V_trip/2 on the same extracted netlist
+       (611.8 against 603.0 fF, R13), and test_scaled_mim_moves_the_ramp shows a halved and a doubled MiM
+       move both.
      - 2 (mim_array), 4
    * - 15
      - With I = I_op·(1 + 0.08·e^(−t/100 µs)) the end of the window is 3.3 % above I_op, inside the 25 %
@@ -220,7 +238,7 @@ requirement was eased. Findings 11, 13 and 14 bear on the primitives of step 2.
 3. Cases raised after the reviews
 =================================
 
-Four cases have been raised since the design review. They are listed in the table below with the answer of the
+Six cases have been raised since the design review. They are listed in the table below with the answer of the
 project.
 
 .. list-table::
@@ -270,3 +288,25 @@ project.
        with "rc" in a scratch configuration.
      - R5, where pex of column_1x4 passed and pex of bias stayed open on the tool row.
      - 3
+   * - Issue 8, case 5
+     - The first neuron recharged Z through three pfets of 0.5/15 into an nfet MOS capacitor of 2/4, which is
+       depleted below about 0.45 V. Its reset pulse was 72 ns on the schematic, but the 18.6 fF of wiring on
+       Z stretched it to 148 to 175 ns on the extracted neuron and to 176 to 178 ns of SPIKE at tt in the
+       rate bench of R8, against 50 to 100 ns and 2 % of the 8 LSB period (76 ns at ff_hot).
+     - Z is recharged by one pfet of 0.5/4 into MCZ, a pfet_01v8_lvt capacitor of 2/14 on VDD that stays
+       inverted over the whole swing, and MND is 2/0.15 so that Z reaches VSS while Y is high. The
+       extracted neuron gives 72.8, 77.8 and 66.0 ns at tt, ss_cold and ff_hot, the schematic 59.1, 64.1 and
+       53.6 ns (R13). The neuron shrank from 1401.7 to 926.8 µm².
+     - test_reset_pulse and test_reset_pulse_extracted in tests/test_neuron.py hold 50 to 100 ns on the
+       schematic and on the neuron that ``signoff extract`` extracts, at the three corners.
+     - 4
+   * - Issue 8, case 6
+     - Newton's iterates on the extracted column reached 1e+130 V and more under mismatch, where the body
+       source of the kit's res_xhigh_po reports 'out of range for ^', and the dnl run is void. With one
+       operating point per code this voided 20 of the 40 samples at tt (``signoff sim`` at commit
+       06a7b0d), and with the codes as one DC sweep 13 of 40 on the present neuron (R9), so dnl_yield was
+       not measured.
+     - The dnl bench runs the 32 codes as one DC sweep and sets rshunt = 1e12, 1 TΩ from every node to
+       ground, which moved the full scale at tt by 0.05 %. No run of R10 reported an error.
+     - R10, with dnl_yield met over 40 samples.
+     - 4

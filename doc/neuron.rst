@@ -11,9 +11,19 @@ MPS (gate on VSS) and MNS (gate on EN), followed by a regenerative stage. Once X
 the second inverter MP2 and MN2, Y turns MNF on, which with MNI (gate on VMEM) pulls X further down, so the
 edge is sharp even though VMEM moves at only about 0.15 V/µs at 8 LSB. Y then empties Z through MND, R rises
 and the reset nfet MNR discharges VMEM to VSS. X returns high and Y falls, but Z is recharged only through the
-weak stack MPD1 to MPD3 into the gate of MCZ, so R stays high for the reset pulse. SPIKE is R buffered by two
-inverters, so one SPIKE pulse of the reset's width is sent per firing. While EN is low, MNE holds VMEM at VSS,
-the first inverter's pull-down is cut by MNS, and every node sits at a rail.
+long pfet MPD1 (gate on VSS) into MCZ, an lvt PMOS capacitor between Z and VDD, so R stays high for the reset
+pulse. SPIKE is R buffered by two inverters, so one SPIKE pulse of the reset's width is sent per firing. While
+EN is low, MNE holds VMEM at VSS, the first inverter's pull-down is cut by MNS, and every node sits at a rail.
+
+MCZ is a pfet_01v8_lvt with its source, drain and body on VDD, so its channel stays inverted while Z climbs
+from 0 V to the threshold of MP4 and MN4 (about 0.75 V), and its 28 µm² of gate, rather than the wiring of Z,
+sets the pulse. The first form of the neuron recharged Z through three pfets of 0.5/15 into an nfet MOS
+capacitor of 2/4 with its source and drain on VSS. That capacitor is depleted below about 0.45 V, so the
+schematic's pulse rested on a few fF, and the 18.6 fF of wiring on Z in the extracted column (coupling to R
+and VSS, summed from the extracted netlist of R8) stretched the pulse from 72 ns on the schematic to 165 ns on
+the extracted neuron at tt (the deck of tests/test_neuron.py at a 2 ns step, run by a scratch script at
+commit 6491bfa), and SPIKE to 176 to 178 ns in the column's rate bench (R8). The present form gives 66 to
+78 ns extracted at the three corners (section 3).
 
 The ports are listed in the table below.
 
@@ -39,7 +49,8 @@ The ports are listed in the table below.
 
 The devices are listed in the table below (altaxon/cells/neuron.py). Every body is on the rail of its kind.
 Every pfet has L of 0.25 µm or more, so none that is off while the column is disabled (MP2, MP4, MP6) leaks
-more than a few pA (design review, finding 3).
+more than a few pA (design review, finding 3). MCZ has its source, drain and body on VDD and carries no
+current.
 
 .. list-table::
    :header-rows: 1
@@ -75,21 +86,21 @@ more than a few pA (design review, finding 3).
      - X, Y, F and F, VMEM, VSS
      - 0.5/0.5
      - regenerative pull-down of X
-   * - MPD1 to MPD3
+   * - MPD1
      - pfet_01v8
-     - Z to VDD in series, gates on VSS
-     - 0.5/15
-     - weak recharge of Z, sets the reset pulse
+     - Z, VSS, VDD
+     - 0.5/4
+     - slow recharge of Z, sets the reset pulse with MCZ
    * - MND
      - nfet_01v8
      - Z, Y, VSS
-     - 0.5/0.15
-     - empties Z when the detector fires
+     - 2/0.15
+     - empties Z when the detector fires, wide enough to take Z to VSS while Y is high
    * - MCZ
-     - nfet_01v8
-     - VSS, Z, VSS
-     - 2/4
-     - gate capacitance on Z
+     - pfet_01v8_lvt
+     - VDD, Z, VDD
+     - 2/14
+     - gate capacitance on Z, inverted from 0 to about 1.1 V
    * - MP4, MN4
      - pfet_01v8, nfet_01v8
      - R, Z, VDD or VSS
@@ -125,3 +136,64 @@ and the five ports are met2 drops up to the cell's top edge, where the tiler rea
 of the rings. Its top plate's met4 strap runs left to the VMEM drop and lands on it through via3 and via2, and
 its met3 bottom plate reaches the right side of the p+ ring through via2, met2 and via. The mim_array has no
 guard ring, as its primitive has none.
+
+3. Figures
+==========
+
+The neuron measures 54.39 × 17.04 µm (926.81 µm², R10) and passes drc, lvs and pex with parasitics = "rc" in
+R10. Its figures on the extracted column are those of doc/column.rst: the corner table (section 3), the rates
+and the energy per spike (section 7), the frame current (section 8) and the trip voltage (section 9). The runs
+are listed in doc/column.rst, section 2.
+
+The corner table's V_trip and C_int are listed below (R12, rebuilt equal in R10).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 20
+
+   * - Corner
+     - V_trip (mV)
+     - C_int (fF)
+   * - tt
+     - 753.7
+     - 611.8
+   * - ss_cold
+     - 729.9
+     - 693.7
+   * - ff_hot
+     - 781.1
+     - 536.9
+
+The reset pulse is the time R spends above VDD/2 from the second firing, with the neuron alone fed 80 nA
+(8 LSB at tt) from VDD and EN rising at 1 µs, the deck of tests/test_neuron.py (gear, maximum step 5 ns). The
+extracted neuron is the one that ``signoff extract signoff/column.toml neuron`` writes. The plan asks for 50 to
+100 ns and at most 2 % of the 8 LSB period, which is 114, 197 and 73 ns at tt, ss_cold and ff_hot for the
+periods of R10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 20 24
+
+   * - Corner
+     - Schematic (ns, R13)
+     - Extracted neuron (ns, R13)
+     - SPIKE high in the column's rate bench (ns, R10)
+   * - tt
+     - 59.1
+     - 72.8
+     - 71 to 76
+   * - ss_cold
+     - 64.1
+     - 77.8
+     - 75 to 81
+   * - ff_hot
+     - 53.6
+     - 66.0
+     - 64 to 69
+
+The last column was read from the rate waveforms of R10, sampled at the bench's 10 ns maximum step. The first
+form of the neuron gave 72 ns on the schematic but 165 ns on the extracted neuron and 176 to 178 ns of SPIKE in
+R8 at tt (section 1 and doc/design_review.rst, Issue 8, case 5).
+
+While EN is low the column with its neuron draws 0.141 nA at tt and 27 °C and 0.807 nA at ff_hot and 85 °C
+(R10, doc/column.rst, section 5).

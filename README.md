@@ -8,16 +8,18 @@ schematic with the kit's device names.
 ## 1. Status
 
 The layout kernel, the netlister, the tiler, the seven primitives, the structure check, the synapse, the
-bias and the 1x4 column without its neuron are built. `signoff run signoff/primitives.toml` ends in SIGNOFF
-PASS: the seven primitives pass DRC, LVS and extraction, the rows bank_dnl and pnp_delta_vbe are met at tt,
-ss_cold and ff_hot, and the three faults of the primitives are caught. `signoff run signoff/column.toml` ends
-in SIGNOFF OPEN: synapse, bias_control, psyn, bias and column_1x4 pass DRC and LVS, all but the bias alone
-pass extraction with parasitics = "rc" (the bias's item is a 'tool:' row, doc/bias.rst), the rows
-bias_settle, disabled_current, dnl, dnl_yield and area are met on the extracted column (doc/column.rst), and
-the faults pnp_ratio_1to1, msb_as_lsb and switches_inverted are caught. The neuron is not drawn yet, so the
-column has no SPIKE port and its rows spike_rate, frame_current and model_rate are open. Everything that is
-not built or not met yet is a row of signoff/pending, and test cases that fail are listed in
-tests/misses.txt.
+bias, the neuron and the 1x4 column with its neuron are built. `signoff run signoff/primitives.toml` ends in
+SIGNOFF PASS: the seven primitives pass DRC, LVS and extraction, the rows bank_dnl and pnp_delta_vbe are met
+at tt, ss_cold and ff_hot, and the three faults of the primitives are caught. `signoff run
+signoff/column.toml` ends in SIGNOFF OPEN: synapse, bias_control, psyn, neuron, bias and column_1x4 pass DRC
+and LVS, all but the bias alone pass extraction with parasitics = "rc" (the bias's item is a 'tool:' row,
+doc/bias.rst), the rows bias_settle, disabled_current, dnl, dnl_yield, spike_rate, frame_current and area are
+met on the extracted column at the three corners and over the mismatch samples (doc/column.rst), the
+committed corner table datasheet/column_corners.csv is rebuilt equal, and the faults pnp_ratio_1to1,
+msb_as_lsb, mim_halved, integration_short and the project's switches_inverted (for dnl and for spike_rate)
+are caught. The row model_rate stays open until the Verilog-A model of step 5, and the stretch row
+energy_per_spike is missed (about 8.3 pJ against 2 pJ, doc/column.rst). Everything that is not built or not
+met yet is a row of signoff/pending, and test cases that fail are listed in tests/misses.txt.
 
 The library is laid out in folders by layer, as the table below shows.
 
@@ -25,7 +27,7 @@ The library is laid out in folders by layer, as the table below shows.
 |---|---|
 | altaxon/ | kernel (tech, geometry, layout, circuit, wires), the tiler and build |
 | altaxon/primitives/ | mos, guard_ring, mirror, pair, bank, res_array, mim_array, pnp_centroid |
-| altaxon/cells/ | synapse, bias_control, psyn, bias, column (column_1x4) and the strip drawer of loose devices (neuron later) |
+| altaxon/cells/ | synapse, bias_control, psyn, bias, neuron, column (column_1x4) and the strip drawer of loose devices |
 | altaxon/measure/ | bench post-processors, ngspice figures and the structure check |
 | benches/ | ngspice decks that signoff runs |
 | doc/ | datasheet sections and the design review table |
@@ -48,7 +50,10 @@ The built parts and where they are signed off are listed below.
 | psyn | altaxon/cells/psyn.py, altaxon/cells/loose.py | signoff/column.toml, pins held by tests/test_cells.py |
 | tiler | altaxon/tiler.py | through bias and column_1x4, refusals and track order held by tests/test_tiler.py |
 | bias | altaxon/cells/bias.py | signoff/column.toml, operating points held by tests/test_bias.py (doc/bias.rst) |
-| column_1x4 | altaxon/cells/column.py, benches/startup.sp, disabled.sp, dnl.sp | signoff/column.toml, rows bias_settle, disabled_current, dnl, dnl_yield, area (doc/column.rst) |
+| neuron | altaxon/cells/neuron.py, altaxon/cells/loose.py | signoff/column.toml, reset pulse held by tests/test_neuron.py on the schematic and the extracted neuron (doc/neuron.rst) |
+| column_1x4 | altaxon/cells/column.py, benches/startup.sp, disabled.sp, dnl.sp, rate.sp, frame.sp, trip.sp | signoff/column.toml, rows bias_settle, disabled_current, dnl, dnl_yield, spike_rate, frame_current, area and the stretch rows energy_per_spike and trip_spread (doc/column.rst) |
+| deck runner | altaxon/measure/deck.py | runs the startup, dnl and rate decks with the corner's row of the table, held by tests/test_deck.py |
+| rate and frame figures | altaxon/measure/rate.py, altaxon/measure/frame.py | signoff/column.toml, rows spike_rate and frame_current, and `make frame-full`, held by tests/test_rate.py and tests/test_frame.py |
 | corner table | altaxon/measure/characterise.py, benches/trip.sp, ramp.sp, ilsb.sp | signoff/column.toml, [[rebuilt]] of datasheet/column_corners.csv, C_int and V_trip held by tests/test_characterise.py |
 | fault patches | tests/faults/*.patch | signoff's faults check, marks and patching held by tests/test_faults.py |
 
