@@ -108,9 +108,10 @@ Benches that feed no binding row are run with `signoff sim` on the extracted cel
 configuration, and prints signoff/pending, tests/misses.txt and its own wall time. It fails when a
 configuration ends in SIGNOFF FAIL or ERROR.
 
-A full `.ci/run` on a clean clone of commit 4367906 with an empty HOME, pinned to two cores
-(`taskset -c 0,1`), took 590 s of wall time and ended with exit 0. The tests took 62 s of it. In
-`signoff run signoff/column.toml` the benches of the column's rows took 426 s, most of it in the 40 mismatch
-samples of the dnl bench on the extracted column, and the three column faults 79 s.
-`signoff run signoff/primitives.toml` ended in SIGNOFF PASS, and the column and tile configurations in
-SIGNOFF OPEN with only rows of signoff/pending open.
+A full `.ci/run` on a clean clone of commit 81c3434 with an empty HOME, pinned to two cores
+(`taskset -c 0,1`), took 1263 s of wall time and ended with exit 0. The tests took 177 s of it. In
+`signoff run signoff/column.toml` the benches of the column's rows took 730 s, most of it in the rate and
+frame transients and the 40 mismatch samples of the trip and dnl benches on the extracted column, and the
+six column faults 306 s. `signoff run signoff/primitives.toml` ended in SIGNOFF PASS, and the column and
+tile configurations in SIGNOFF OPEN with only rows of signoff/pending open. `make frame-full` is not part of
+CI.
