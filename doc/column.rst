@@ -356,7 +356,10 @@ altaxon/measure/frame.py prints idd_mean_ua, the window's charge plus the disabl
 
 The row frame_current (0.5 µA or less) is met at the three corners. ``make frame-full`` (R11) simulates the
 whole 5 ms frame at tt with the same bench (window=5m) and fails when its mean differs from the split
-bench's by more than 2 % (finding 4).
+bench's by more than 2 % (finding 4). In R11 both gave 0.061738 µA (a difference of 0.000 %), since the
+transient of the disabled column draws the current of its operating point. The whole frame took 30 min of
+simulation on one core. The split bench of R11 came out 0.06 % above the figure of R10, which simulated its
+own extraction of the same layout, whose net pieces Magic numbered differently.
 
 9. Trip voltage
 ===============

@@ -85,7 +85,7 @@ The ten findings are listed in the table below.
        300 µs and adds a disabled operating point. CI is timed pinned to two cores.
      - A full .ci/run pinned to two cores at the end of each step, with its wall time recorded in the
        README. In step 4 the frame bench simulates 300 µs and ``make frame-full`` the whole 5 ms frame at
-       tt, outside CI, and compares the two means (R11, doc/column.rst). The six column faults
+       tt, outside CI, and the two means agreed to 0.000 % (R11, doc/column.rst). The six column faults
        rebuild with ``make column``, and took 288 s in R10 on eight cores.
      - 1 and every later step (the figure is kept in the README)
    * - 5

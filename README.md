@@ -85,8 +85,9 @@ copied from build/ and committed whenever the column changes. `make build` inclu
 
 `make check-structure` rebuilds every cell and runs the structure check on each GDS. `make assist-study`
 simulates the start-up of the column schematic at ss_cold without the PSYN slew assist (doc/bias.rst,
-section 2.2). `make frame-full` simulates the whole 5 ms frame at tt on the extracted column
-and fails when its mean supply current differs from that of the split frame bench by more than 2 %.
+section 2.2). `make frame-full` simulates the whole 5 ms frame at tt on the extracted column, which takes
+about 35 min on one core, and fails when its mean supply current differs from that of the split frame bench
+by more than 2 %.
 
 ## 3. Sign-off
 
