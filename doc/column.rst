@@ -89,8 +89,9 @@ runs of the column without its neuron (step 3), R8 to R13 of the column with it 
      - ``make characterise`` at commit 5d20d14
      - the committed corner table, datasheet/column_corners.csv, rebuilt equal in R10
    * - R13
-     - the decks of tests/test_characterise.py and tests/test_neuron.py run once by a scratch script at
-       commit 81c3434, printing the figures that those tests hold to their limits
+     - the decks of tests/test_neuron.py at commit 5d20d14 and of tests/test_characterise.py at commit
+       81c3434, which hold the same neuron and column, run once by a scratch script that prints the figures
+       those tests hold to their limits
      - C_int from the ramp against the AC capacitance of VMEM, V_trip against the DC transfer of the first
        inverter, the reset pulse of the schematic and of the extracted neuron
 
@@ -358,8 +359,8 @@ The row frame_current (0.5 µA or less) is met at the three corners. ``make fram
 whole 5 ms frame at tt with the same bench (window=5m) and fails when its mean differs from the split
 bench's by more than 2 % (finding 4). In R11 both gave 0.061738 µA (a difference of 0.000 %), since the
 transient of the disabled column draws the current of its operating point. The whole frame took 30 min of
-simulation on one core. The split bench of R11 came out 0.06 % above the figure of R10, which simulated its
-own extraction of the same layout, whose net pieces Magic numbered differently.
+simulation on one core. The split bench of R11 came out 0.06 % above the figure of R10. Each run extracts the
+layout anew, and the two netlists name the net pieces differently.
 
 9. Trip voltage
 ===============
