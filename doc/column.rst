@@ -319,12 +319,12 @@ rate waveform of R10 at its 10 ns step), which is 1.8 % of the period, within th
 ss_cold the pulses are 71 to 76 and 75 to 81 ns, 1.3 % and 0.8 % of the period.
 
 The stretch row energy_per_spike (2 pJ or less) is missed at every corner, as the design review expected
-(finding 10). The energy is the column's whole supply current over a period: at tt 8.30 pJ over 5.70 µs at
-1.8 V is a mean of 0.81 µA. By hand, the two core branches carry about 197 nA each (UT·ln 8/R with R =
-273 kΩ), the half-size copy into NREF and the PSYN diode about 100 nA each, and the synapses 82 nA, which
+(finding 10). The energy is the column's whole supply current over a period: at tt 8.30 pJ over 5.70 µs at 1.8
+V is a mean of 0.81 µA. From the design values, the two core branches carry about 197 nA each (UT·ln 8/R with
+R = 273 kΩ), the half-size copy into NREF and the PSYN diode about 100 nA each, and the synapses 82 nA, which
 is 0.68 µA or 6.93 pJ per period. The remaining 0.13 µA, found by difference, is drawn by the neuron's
-detector and delay. The plan's 5.9 pJ left out the NREF copy and the sink of PSYN. The low-power rival of finding 10 is
-studied after sign-off.
+detector and delay. The plan's 5.9 pJ left out the NREF copy and the sink of PSYN. The low-power rival of
+finding 10 is studied after sign-off.
 
 8. Frame current
 ================
