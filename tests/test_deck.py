@@ -4,7 +4,7 @@
 
 import pytest
 
-from altaxon.measure import corners, deck
+from altaxon.measure import deck
 
 TABLE = """# column_corners.csv -- written by make characterise; do not edit
 corner,i_lsb_na,c_int_ff,v_trip_mv

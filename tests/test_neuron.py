@@ -4,7 +4,6 @@
 
 import functools
 import pathlib
-import subprocess
 import sys
 
 import pytest
@@ -14,6 +13,7 @@ from altaxon.layout import Drawing
 from altaxon.measure import spice
 from altaxon.primitives import mim_array
 from altaxon.tech import KitError
+from test_mim_array import run
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build/extracted/neuron.spice"
@@ -67,14 +67,6 @@ def test_layout_pins_and_children():
 
 
 # ---------------------------------------------------------------- reset pulse
-
-def run(*command):
-    try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        pytest.fail(f"{' '.join(command)} did not run: {error}")
-    assert result.returncode == 0, f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}"
-
 
 @functools.cache
 def extracted():
