@@ -17,10 +17,9 @@ Parameters given to the bench:
 import argparse
 import os
 import pathlib
-import subprocess
 import sys
 
-from . import corners
+from . import characterise, corners, spice
 
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
 
@@ -29,40 +28,24 @@ class DeckError(ValueError):
     """A bench, a setting or a run that gives no log."""
 
 
-def parameters(values):
-    """.param line of one corner's table row."""
-    return (f".param vtrip={values['v_trip_mv'] * 1e-3:.6g} cint={values['c_int_ff'] * 1e-15:.6g} "
-            f"ilsb={values['i_lsb_na'] * 1e-9:.6g}")
-
-
 def compose(bench, header, netlist, values):
-    """Text of the deck to run; bench is the bench file's text."""
-    lines = bench.splitlines()
-    if not lines or not lines[0].startswith("*"):
-        raise DeckError("the bench has no title line")
-    if not any(line.strip().lower() == ".end" for line in lines):
-        raise DeckError("the bench has no .end line")
-    return "\n".join([
-        lines[0],
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        parameters(values),
-        *lines[1:],
-        ""])
-
-
-def run(folder):
-    """ngspice on run.sp in folder, one thread; the log goes to run.log."""
-    folder = pathlib.Path(folder)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    """Text of the deck to run; bench is the bench file's text, values the corner's table row."""
+    parameters = {"vtrip": values["v_trip_mv"] * 1e-3,
+                  "cint":  values["c_int_ff"] * 1e-15,
+                  "ilsb":  values["i_lsb_na"] * 1e-9}
     try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise DeckError("ngspice is not on PATH") from None
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise DeckError(f"ngspice exited with {result.returncode}; see {folder / 'run.log'}")
+        return characterise.compose(bench, header, netlist, parameters)
+    except characterise.CharacteriseError as error:
+        raise DeckError(str(error)) from None
+
+
+def run(folder, deck):
+    """ngspice on the deck as run.sp in folder, one thread; the log goes to run.log."""
+    folder = pathlib.Path(folder)
+    try:
+        log = spice.run_in(folder, "run", deck, characterise.TIMEOUT)
+    except spice.SpiceError as error:
+        raise DeckError(f"{error}; see {folder / 'run.log'}") from None
     for line in log.splitlines():
         if line.lstrip().lower().startswith(("error", "fatal")):
             raise DeckError(f"ngspice reported {line.strip()!r}; see {folder / 'run.log'}")
@@ -85,8 +68,7 @@ def main(argv=None):
         values = corners.row(os.environ["SIGNOFF_CORNER"], args.table)
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
         deck = compose(bench, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], values)
-        (folder / "run.sp").write_text(deck)
-        run(folder)
+        run(folder, deck)
     except (DeckError, corners.CornerError) as error:
         print(f"altaxon.measure.deck: {error}", file=sys.stderr)
         return 1
