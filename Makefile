@@ -8,7 +8,7 @@ BUILD     := build
 EXTRACTED := build/extracted
 BUILT      = $(shell $(PYTHON) -c 'from altaxon.build import PRIMITIVES, CELLS; print(*PRIMITIVES, *CELLS)')
 
-.PHONY: all primitives column characterise build check-structure assist-study frame-full test signoff clean
+.PHONY: all primitives column characterise models views build check-structure assist-study frame-full test signoff clean
 
 all: build test signoff
 
@@ -23,7 +23,16 @@ characterise: column
 	$(SIGNOFF) extract signoff/column.toml column_1x4
 	$(PYTHON) -m altaxon.measure.characterise $(EXTRACTED)/column_1x4.spice --out $(BUILD)/datasheet/column_corners.csv
 
-build: primitives column characterise
+# cards from the committed corner table, which [[rebuilt]] holds equal to the built one
+models:
+	mkdir -p $(BUILD)/models
+	openvaf models/neuron.va -o $(BUILD)/models/neuron.osdi
+	$(PYTHON) -m altaxon.handover.cards datasheet/column_corners.csv --out $(BUILD)/models/neuron_corners.spice
+
+views: column
+	$(PYTHON) -m altaxon.handover.lef $(BUILD)/gds/column_1x4.gds --cell column_1x4 --out $(BUILD)/lef/column_1x4.lef
+
+build: primitives column characterise models views
 
 check-structure: primitives column
 	$(PYTHON) -m altaxon.measure.structure $(BUILT:%=$(BUILD)/gds/%.gds)

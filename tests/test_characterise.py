@@ -10,6 +10,7 @@ import pytest
 
 from altaxon.cells import column, neuron
 from altaxon.measure import characterise, corners, spice
+from test_neuron import PULSE_MEASURES, extracted, transient
 
 EXTRACTED = pathlib.Path("build/extracted/column_1x4.spice")
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -338,3 +339,10 @@ def test_trip_against_first_inverter(table_row, typical, header_path):
               ""]
     inverter = spice.value(spice.run("\n".join(lines), TIMEOUT), "vx_mv")
     assert abs(table_row["v_trip_mv"] - inverter) < 50
+
+
+# the SPIKE pulse of the column is R of the neuron buffered twice, so it
+# lies within a few ns of the reset pulse of the neuron alone
+def test_pulse_against_neuron_reset(table_row, tmp_path):
+    reset = spice.value(transient(tmp_path, "tt", True, PULSE_MEASURES, extracted()), "pulse_s") * 1e9
+    assert table_row["t_reset_ns"] == pytest.approx(reset, rel=0.10)

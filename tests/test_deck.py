@@ -7,10 +7,10 @@ import pytest
 from altaxon.measure import deck
 
 TABLE = """# column_corners.csv -- written by make characterise; do not edit
-corner,i_lsb_na,c_int_ff,v_trip_mv
-tt,10.23,623.5,753.9
-ss_cold,6.283,707.4,730.1
-ff_hot,14.94,547.5,780.9
+corner,i_lsb_na,c_int_ff,v_trip_mv,t_reset_ns
+tt,10.23,623.5,753.9,72.8
+ss_cold,6.283,707.4,730.1,77.8
+ff_hot,14.94,547.5,780.9,66.0
 """
 BENCH = "* probe.sp -- a bench\n\nVa a 0 {vtrip / 2}\nRa a 0 1k\n.control\nop\nprint v(a)\n.endc\n\n.end\n"
 

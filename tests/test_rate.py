@@ -204,7 +204,7 @@ def test_bad_log_fails(text, message):
 
 # ---------------------------------------------------------------- command line
 
-TABLE = "corner,i_lsb_na,c_int_ff,v_trip_mv\ntt,10,540,740\nss_cold,7,540,710\nff_hot,14.5,540,770\n"
+TABLE = "corner,i_lsb_na,c_int_ff,v_trip_mv,t_reset_ns\ntt,10,540,740,72\nss_cold,7,540,710,78\nff_hot,14.5,540,770,66\n"
 
 
 def files(tmp_path, log_text=log(), waveform_text=GOOD, table=TABLE):
@@ -249,7 +249,7 @@ def test_command_line_fails_without_input(tmp_path, capsys, monkeypatch, broken)
     elif broken == "table":
         paths[3] = str(tmp_path / "none.csv")
     elif broken == "table row":
-        files(tmp_path, table=TABLE.replace("ff_hot,14.5,540,770\n", ""))
+        files(tmp_path, table=TABLE.replace("ff_hot,14.5,540,770,66\n", ""))
     else:
         files(tmp_path, waveform_text=waveform([40e-6]))
     assert rate.main(paths) == 1

@@ -22,6 +22,13 @@ def code_ports():
     return [f"S{index}_D{bit}" for index in range(SYNAPSES) for bit in range(1, BITS + 1)]
 
 
+def directions():
+    """Direction of every port for the hand-over views: input, output, inout, power or ground."""
+    found = {"VDD": "power", "VSS": "ground", "EN": "input", "VMEM": "inout", "SPIKE": "output"}
+    found.update({port: "input" for port in code_ports()})
+    return found
+
+
 def circuit(kit_name="sky130", assist=True):
     """The column; assist=False leaves out the PSYN slew assist (start-up study only)."""
     description = Circuit("column_1x4", ["VDD", "VSS", "EN", "VMEM", *code_ports(), "SPIKE"], kit_name)

@@ -3,9 +3,9 @@
 # ----------------------------------------------------------------------
 """python3 -m altaxon.measure.characterise NETLIST --out CSV
 
-Runs the trip, ramp and ilsb benches on NETLIST at every corner of the
-column's limits file, each corner in its own folder under --work, and
-writes I_LSB, C_int and V_trip as the corner table.
+Runs the trip, ramp, ilsb and pulse benches on NETLIST at every corner of
+the column's limits file, each corner in its own folder under --work, and
+writes I_LSB, C_int, V_trip and t_reset as the corner table.
 """
 
 import argparse
@@ -186,6 +186,11 @@ def unit_current(folder, header_path, netlist_path, vtrip):
     return simulate(folder, "ilsb", header_path, netlist_path, "i_lsb_na", {"vtrip": vtrip}) * 1e-9
 
 
+def reset_pulse(folder, header_path, netlist_path, vtrip):
+    """t_reset in s, the width of the first SPIKE pulse at 8 LSB."""
+    return simulate(folder, "pulse", header_path, netlist_path, "t_reset_ns", {"vtrip": vtrip}) * 1e-9
+
+
 def prepare(netlist, corner, work):
     """A fresh run folder with the corner's header; the folder and the netlist's absolute path."""
     netlist_path = pathlib.Path(netlist).resolve()
@@ -205,9 +210,10 @@ def measure(netlist, corner, work=WORK):
         vtrip = trip(folder, header_path, netlist_path)
         cint = ramp(folder, header_path, netlist_path, vtrip)
         ilsb = unit_current(folder, header_path, netlist_path, vtrip)
+        treset = reset_pulse(folder, header_path, netlist_path, vtrip)
     except (spice.SpiceError, CharacteriseError, OSError) as error:
         raise CharacteriseError(f"{corner['name']}: {error}") from None
-    return {"i_lsb_na": ilsb * 1e9, "c_int_ff": cint * 1e15, "v_trip_mv": vtrip * 1e3}
+    return {"i_lsb_na": ilsb * 1e9, "c_int_ff": cint * 1e15, "v_trip_mv": vtrip * 1e3, "t_reset_ns": treset * 1e9}
 
 
 # ---------------------------------------------------------------- command

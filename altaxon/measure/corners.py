@@ -1,17 +1,18 @@
 # ----------------------------------------------------------------------
 # corners.py -- the column's corner table
 # ----------------------------------------------------------------------
-"""datasheet/column_corners.csv: I_LSB, C_int and V_trip per corner.
+"""datasheet/column_corners.csv: I_LSB, C_int, V_trip and t_reset per corner.
 
 The table is written by make characterise from the extracted column and
-read by the benches that hold VMEM at V_trip/2 and by the rate figure.
+read by the benches that hold VMEM at V_trip/2, by the rate figure and
+by the card writer of the behavioural neuron.
 """
 
 import math
 import pathlib
 
 TABLE = pathlib.Path("datasheet/column_corners.csv")
-FIELDS = ("corner", "i_lsb_na", "c_int_ff", "v_trip_mv")
+FIELDS = ("corner", "i_lsb_na", "c_int_ff", "v_trip_mv", "t_reset_ns")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 DIGITS = 4          # significant digits written
 

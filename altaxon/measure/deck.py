@@ -39,16 +39,19 @@ def compose(bench, header, netlist, values):
         raise DeckError(str(error)) from None
 
 
-def run(folder, deck):
-    """ngspice on the deck as run.sp in folder, one thread; the log goes to run.log."""
+def run(folder, deck, name="run", init=True):
+    """ngspice on the deck as NAME.sp in folder, one thread; the log goes to NAME.log.
+
+    init False leaves the start-up file to signoff (spice.run_in).
+    """
     folder = pathlib.Path(folder)
     try:
-        log = spice.run_in(folder, "run", deck, characterise.TIMEOUT)
+        log = spice.run_in(folder, name, deck, characterise.TIMEOUT, init)
     except spice.SpiceError as error:
-        raise DeckError(f"{error}; see {folder / 'run.log'}") from None
+        raise DeckError(f"{error}; see {folder / name}.log") from None
     for line in log.splitlines():
         if line.lstrip().lower().startswith(("error", "fatal")):
-            raise DeckError(f"ngspice reported {line.strip()!r}; see {folder / 'run.log'}")
+            raise DeckError(f"ngspice reported {line.strip()!r}; see {folder / name}.log")
     return log
 
 

@@ -59,17 +59,17 @@ def held_current(text):
     return value
 
 
-def waveform(text):
-    """Time, SPIKE, VDD and VDD current columns, checked."""
+def waveform(text, columns=COLUMNS, window=WINDOW):
+    """The columns under the header line, time first, checked; by default time, SPIKE, VDD and VDD current."""
     lines = [line.split() for line in text.splitlines() if line.strip()]
     if not lines:
         raise RateError("the waveform is empty")
-    if tuple(lines[0]) != COLUMNS:
-        raise RateError(f"waveform header is {' '.join(lines[0])!r}, not {' '.join(COLUMNS)!r}")
+    if tuple(lines[0]) != tuple(columns):
+        raise RateError(f"waveform header is {' '.join(lines[0])!r}, not {' '.join(columns)!r}")
     rows = []
     for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(COLUMNS):
-            raise RateError(f"waveform line {number} has {len(fields)} columns, not {len(COLUMNS)}")
+        if len(fields) != len(columns):
+            raise RateError(f"waveform line {number} has {len(fields)} columns, not {len(columns)}")
         try:
             row = [float(field) for field in fields]
         except ValueError:
@@ -81,11 +81,12 @@ def waveform(text):
         rows.append(row)
     if len(rows) < 2:
         raise RateError("the waveform holds fewer than two points")
-    times, spike, supply, current = (list(column) for column in zip(*rows))
-    if abs(times[0]) > END_TOLERANCE or abs(times[-1] - WINDOW) > END_TOLERANCE:
+    found = tuple(list(column) for column in zip(*rows))
+    times = found[0]
+    if abs(times[0]) > END_TOLERANCE or abs(times[-1] - window) > END_TOLERANCE:
         raise RateError(f"the waveform runs from {times[0]:.4g} s to {times[-1]:.4g} s, "
-                        f"not from 0 to {WINDOW:g} s")
-    return times, spike, supply, current
+                        f"not from 0 to {window:g} s")
+    return found
 
 
 def fixed_current(corner):

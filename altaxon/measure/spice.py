@@ -68,10 +68,20 @@ def run(deck, timeout):
         return run_in(folder, "deck", deck, timeout)
 
 
-def run_in(folder, name, deck, timeout):
-    """Log of one batch run of NAME.sp written in folder; the log is kept there as NAME.log."""
+def run_in(folder, name, deck, timeout, init=True):
+    """Log of one batch run of NAME.sp written in folder; the log is kept there as NAME.log.
+
+    With init False the folder gets no start-up file of its own, so ngspice
+    reads the one in SPICE_USERINIT_DIR, which must be set.
+    """
     folder = pathlib.Path(folder)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    local = folder / ".spiceinit"
+    if init:
+        local.write_text("set num_threads=1\n")
+    elif not os.environ.get("SPICE_USERINIT_DIR"):
+        raise SpiceError("SPICE_USERINIT_DIR is not set, so ngspice would read no start-up file")
+    else:
+        local.unlink(missing_ok=True)
     (folder / f"{name}.sp").write_text(deck)
     try:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,

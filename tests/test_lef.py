@@ -1,0 +1,263 @@
+# ----------------------------------------------------------------------
+# test_lef.py -- LEF abstract of the drawn column
+# ----------------------------------------------------------------------
+
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from altaxon import build, tech
+from altaxon.cells import column
+from altaxon.handover import lef
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CELL = "column_1x4"
+TECH_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+PLACED_AT = (20000, 20000)      # nm, lower left of the instance in the floorplan
+DIE = (300000, 100000)          # nm, larger than the column both ways
+
+EXPECTED = {
+    "VDD":   ("INOUT",  "POWER"),
+    "VSS":   ("INOUT",  "GROUND"),
+    "EN":    ("INPUT",  "SIGNAL"),
+    "VMEM":  ("INOUT",  "ANALOG"),
+    "SPIKE": ("OUTPUT", "SIGNAL"),
+    **{port: ("INPUT", "SIGNAL") for port in column.code_ports()},
+}
+
+
+def run(gds, out, *options):
+    return subprocess.run([sys.executable, "-m", "altaxon.handover.lef", str(gds), "--cell", CELL, "--out", str(out),
+                           *options], cwd=ROOT, capture_output=True, text=True, timeout=120)
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    """The column's GDS, drawn afresh."""
+    gds, _ = build.build(build.module(CELL), tmp_path_factory.mktemp("column"))
+    return gds
+
+
+@pytest.fixture(scope="module")
+def written(drawn):
+    out = drawn.parent.parent / "lef" / f"{CELL}.lef"
+    result = run(drawn, out)
+    assert result.returncode == 0, result.stderr
+    return out
+
+
+@pytest.fixture(scope="module")
+def layout(drawn):
+    found = db.Layout()
+    found.read(str(drawn))
+    return found
+
+
+def small_gds(path, pins, metal=True, name=CELL):
+    """A cell with one met1 pin shape and label per port named in pins."""
+    kit = tech.kit()
+    found = db.Layout()
+    found.dbu = kit.dbu
+    cell = found.create_cell(name)
+    for index, port in enumerate(pins):
+        box = db.Box(0, index * 1000, 3000, index * 1000 + 260)
+        if metal:
+            cell.shapes(found.layer(*kit.layer("met1"))).insert(box)
+        cell.shapes(found.layer(*kit.pins["met1"])).insert(box)
+        cell.shapes(found.layer(*kit.labels["met1"])).insert(db.Text(port, db.Trans(box.center())))
+    found.write(str(path))
+    return path
+
+
+def pins_of(text):
+    """(name, direction, use) of every PIN, in the file's order."""
+    return re.findall(r"^  PIN (\S+)\n    DIRECTION (\S+) ;\n    USE (\S+) ;", text, re.M)
+
+
+# ---------------------------------------------------------------- the column
+
+def test_block_of_the_bounding_box(written, layout):
+    text = written.read_text()
+    box = layout.cell(CELL).dbbox()
+    assert text.startswith(f"# {CELL}.lef -- written by make views; do not edit\nVERSION 5.8 ;\n")
+    assert "  CLASS BLOCK ;\n" in text
+    assert f"  SIZE {box.width():.3f} BY {box.height():.3f} ;\n" in text
+    origin = re.search(r"^  ORIGIN (\S+) (\S+) ;$", text, re.M)
+    assert origin and (float(origin[1]), float(origin[2])) == pytest.approx((-box.left, -box.bottom), abs=1e-6)
+    assert text.endswith(f"END {CELL}\n\nEND LIBRARY\n")
+
+
+def test_one_pin_per_port_in_order(written):
+    found = pins_of(written.read_text())
+    assert [name for name, _, _ in found] == column.circuit().ports
+    assert {name: (direction, use) for name, direction, use in found} == EXPECTED
+
+
+def test_obstructions_on_metal_only(written):
+    obstruction = written.read_text().split("  OBS\n")[1]
+    layers = re.findall(r"^    LAYER (\S+) ;", obstruction, re.M)
+    assert layers and set(layers) <= {"li1", "met1", "met2", "met3", "met4"}
+    assert len(layers) == len(set(layers)), "each layer's obstructions are merged under one LAYER"
+
+
+def test_deterministic(drawn, written, tmp_path):
+    again = tmp_path / "again.lef"
+    assert run(drawn, again).returncode == 0
+    assert again.read_bytes() == written.read_bytes()
+
+
+# ---------------------------------------------------------------- refusals
+
+def refused(result, out, message):
+    assert result.returncode != 0
+    assert "no LEF written" in result.stderr and message in result.stderr, result.stderr
+    assert "Traceback" not in result.stderr
+    assert not out.exists()
+
+
+def test_port_without_shape_refused(tmp_path):
+    out = tmp_path / "stale.lef"
+    out.write_text("stale\n")
+    gds = small_gds(tmp_path / "part.gds", ["VDD", "VSS"])
+    result = run(gds, out)
+    refused(result, out, "port EN, VMEM, S0_D1")
+    assert "so no shape on metal" in result.stderr
+
+
+def test_pin_shape_off_metal_refused(tmp_path):
+    gds = small_gds(tmp_path / "bare.gds", list(EXPECTED), metal=False)
+    refused(run(gds, tmp_path / "out.lef"), tmp_path / "out.lef", "pin shape of VDD at (0, 0) um is not wholly on met1")
+
+
+def test_pin_labelled_with_no_port_refused(tmp_path):
+    gds = small_gds(tmp_path / "extra.gds", [*EXPECTED, "NOPORT"])
+    refused(run(gds, tmp_path / "out.lef"), tmp_path / "out.lef", "labelled NOPORT, which is no port of column_1x4")
+
+
+def test_missing_gds_refused(tmp_path):
+    refused(run(tmp_path / "none.gds", tmp_path / "out.lef"), tmp_path / "out.lef", "none.gds: no such GDS file")
+
+
+@pytest.mark.parametrize("content, message", [
+    (b"\x01garbled bytes, not a stream", "not a GDS file"),
+    (b"\x00\x06\x00\x02\x02\x58" + bytes(range(256)) * 4, "unreadable GDS"),
+])
+def test_garbled_gds_refused(tmp_path, content, message):
+    gds = tmp_path / "garbled.gds"
+    gds.write_bytes(content)
+    refused(run(gds, tmp_path / "out.lef"), tmp_path / "out.lef", message)
+
+
+def test_gds_without_the_cell_refused(tmp_path):
+    gds = small_gds(tmp_path / "other.gds", ["VDD"], name="other")
+    refused(run(gds, tmp_path / "out.lef"), tmp_path / "out.lef", "has no cell column_1x4; its top cells are other")
+
+
+def test_unknown_kit_refused(drawn, tmp_path):
+    out = tmp_path / "out.lef"
+    refused(run(drawn, out, "--kit", "nokit"), out, "unknown process kit 'nokit'")
+
+
+def test_drawer_without_directions_refused():
+    with pytest.raises(lef.LefError, match=r"altaxon.cells.synapse has no directions\(\)"):
+        lef.ports("synapse")
+
+
+def test_unknown_direction_refused(layout):
+    pins = [(port, "supply" if port == "VDD" else direction) for port, direction in lef.ports(CELL)]
+    with pytest.raises(lef.LefError, match=r"unknown direction of VDD \(supply\)"):
+        lef.abstract(layout, CELL, pins)
+
+
+def test_directions_and_ports_must_agree(monkeypatch):
+    drawn = column.directions()
+    monkeypatch.setattr(column, "directions", lambda: {**drawn, "NOPORT": "input"})
+    with pytest.raises(lef.LefError, match="names NOPORT, which column_1x4 has no port of"):
+        lef.ports(CELL)
+    monkeypatch.setattr(column, "directions", lambda: {"VDD": "power"})
+    with pytest.raises(lef.LefError, match="gives no direction to VSS, EN"):
+        lef.ports(CELL)
+
+
+# ---------------------------------------------------------------- OpenROAD
+
+PLACE = """\
+read_lef {{{tech}}}
+read_lef {{{lef}}}
+read_verilog {{{verilog}}}
+link_design top
+initialize_floorplan -die_area {{0 0 {die_x} {die_y}}} -core_area {{10 10 {core_x} {core_y}}} -site unithd
+set block [ord::get_db_block]
+set inst [$block findInst column]
+$inst setLocation {x} {y}
+$inst setPlacementStatus FIRM
+set die [$block getDieArea]
+puts "die [$die xMin] [$die yMin] [$die xMax] [$die yMax]"
+set box [$inst getBBox]
+puts "instance [$box xMin] [$box yMin] [$box xMax] [$box yMax]"
+foreach iterm [$inst getITerms] {{
+  set mterm [$iterm getMTerm]
+  foreach mpin [$mterm getMPins] {{
+    foreach shape [$mpin getGeometry] {{
+      puts "pin [$mterm getName] [$mterm getIoType] [$mterm getSigType] [[$shape getTechLayer] getName]"
+    }}
+  }}
+  set placed [$iterm getBBox]
+  puts "placed [$mterm getName] [$placed xMin] [$placed yMin] [$placed xMax] [$placed yMax]"
+}}
+"""
+
+
+def test_openroad_places_the_column(written, layout, tmp_path):
+    openroad = shutil.which("openroad")
+    if openroad is None:
+        pytest.fail("openroad is not on PATH, so the LEF can't be read into OpenROAD")
+    technology = pathlib.Path(os.environ.get("PDK_ROOT", "")) / TECH_LEF
+    if not os.environ.get("PDK_ROOT") or not technology.is_file():
+        pytest.fail(f"the kit's technology LEF {TECH_LEF} is not under PDK_ROOT ({os.environ.get('PDK_ROOT')!r})")
+
+    verilog = tmp_path / "top.v"
+    verilog.write_text(f"module top ();\n  {CELL} column ();\nendmodule\n")
+    script = tmp_path / "place.tcl"
+    script.write_text(PLACE.format(tech=technology, lef=written.resolve(), verilog=verilog,
+                                   die_x=DIE[0] / 1000, die_y=DIE[1] / 1000,
+                                   core_x=DIE[0] / 1000 - 10, core_y=DIE[1] / 1000 - 10,
+                                   x=PLACED_AT[0], y=PLACED_AT[1]))
+    result = subprocess.run([openroad, "-exit", "-no_init", "-no_splash", str(script)],
+                            cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0 and "[ERROR" not in log, log
+    lines = [line.split() for line in result.stdout.splitlines()]
+    die = next((line[1:] for line in lines if line[0:1] == ["die"]), None)
+    instance = next((line[1:] for line in lines if line[0:1] == ["instance"]), None)
+    assert die and instance, f"OpenROAD printed no floorplan:\n{log}"
+
+    # the instance is the size of the cell and lies in the die
+    cell = layout.cell(CELL)
+    box = cell.bbox()
+    left, bottom, right, top = map(int, instance)
+    assert (left, bottom, right - left, top - bottom) == (*PLACED_AT, box.width(), box.height())
+    assert list(map(int, die)) == [0, 0, *DIE] and right < DIE[0] and top < DIE[1]
+
+    # every port a pin of the master, on the layer the writer meant, where the GDS has it
+    meant = lef.pin_shapes(layout, cell, tech.kit(), list(EXPECTED))
+    layers = {}
+    for line in lines:
+        if line[0:1] == ["pin"]:
+            name, direction, use, layer = line[1:]
+            assert (direction, use) == EXPECTED[name], name
+            layers.setdefault(name, set()).add(layer)
+    assert list(layers) == column.circuit().ports
+    assert layers == {port: {lef.METALS[layer] for layer, _ in found} for port, found in meant.items()}
+    placed = {line[1]: tuple(map(int, line[2:])) for line in lines if line[0:1] == ["placed"]}
+    for port, found in meant.items():
+        expected = db.Box()
+        for _, polygon in found:
+            expected += polygon.bbox().moved(PLACED_AT[0] - box.left, PLACED_AT[1] - box.bottom)
+        assert placed[port] == (expected.left, expected.bottom, expected.right, expected.top), port
