@@ -97,11 +97,10 @@ Every PMOS that is off while the column is disabled has L of 0.25 µm or more (d
 M4 and MC are lvt devices of L = 8 µm, and the pfets of the EN inverter, MPB and MPY, which are on while EN
 is low and off while it is high, are pfet_01v8 of L = 0.5 µm.
 
-The bias measures 55.37 × 39.34 µm (2178.26 µm²). It passes DRC and LVS in signoff/column.toml. Its
-extraction with parasitics = "rc" alone fails in signoff: Magic's resistance extraction leaves the collector
-of one Q2 on a node that no resistor reaches, so signoff counts three pnp groups where the schematic has two.
-The row column:pex:bias of signoff/pending holds this with a reason that starts with 'tool:'. The same bias
-extracts with "rc" inside column_1x4, and every bench of doc/column.rst runs on that netlist.
+The bias measures 55.37 × 39.34 µm (2178.26 µm²). It passes DRC, LVS and extraction with parasitics = "rc"
+in signoff/column.toml, alone and inside column_1x4 (R14 of doc/column.rst). Every bench of doc/column.rst
+runs on the netlist of column_1x4. Until step 5 the bias alone failed its "rc" extraction, which section 4
+describes with the change to the pnp_centroid that mended it.
 
 2. Design decisions
 ===================
@@ -188,3 +187,52 @@ at 7. The figures below were computed with its functions at commit e12b7af.
      - 15 % (finding 1)
 
 The start-up, disabled, DNL and yield figures of the bias in its column are in doc/column.rst.
+
+4. Extraction of the bias alone
+===============================
+
+Up to step 4, Magic's resistance extraction of the bias alone left the collector of one Q2 on a node of the
+VSS net that no extracted resistor reached. In the rc netlist the bottom-middle Q2 (X26, column 1 and row 0 of
+the grid) had its collector on a node that appeared once, on that device only, while the other eight
+collectors shared one node, so signoff counted three pnp groups and 13 nets against two and 12. The
+pnp_centroid alone and the same bias inside column_1x4 extracted with "rc". The item was held by the row
+column:pex:bias of signoff/pending with a reason that started with 'tool:'.
+
+The sky130A technology file of Magic reads the collector of a pnp_05v5 as the substrate around its well, not
+as the p+ tap, so a metal strap cannot put the collector terminal itself on metal. Two layouts were tried,
+each with the bias rebuilt by ``make column`` and judged by ``signoff run signoff/column.toml --only
+drc,lvs,pex`` in a folder of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Attempt
+     - Layout
+     - Result
+   * - 1
+     - Each of the nine devices gets its own p+ collector ring of 505 nm (its whole share of the space between
+       wells) with tap, li and met1 and licon and mcon cuts on all four sides, joined to the base ring by the
+       met1 bridges. Neighbours' rings abut on the grid lines and the guard ring joins them on met1. The
+       shared collector strips of step 2 are gone.
+     - Clean in DRC and LVS, but the same failure on the same device and the same node names. Moving the
+       bias's VSS entry away from X26 changed nothing.
+   * - 2
+     - As attempt 1 with each ring 390 nm wide, the middle of the widths that extract at this pitch
+     - bias and every other cell of the column pass pex with "rc", and all nine collectors share one node
+       of one connected VSS net
+
+At the 6.44 µm pitch of the grid the failure came back with rings of 445 nm or more and of 320 nm or less.
+With a pitch 160 to 400 nm larger, rings of 410 and 505 nm both failed, so the cause is a fault of Magic's
+resistance extraction that depends on the order of the tiles, not a rule of the layout. The width of 390 nm was
+found by trial and follows from no rule, and the drawer refuses widths outside 360 to 505 nm, where
+neighbouring rings' cuts would break their spacing or a ring would leave its device's share. To see whether the
+pass was a chance of this one layout, the bias was extracted again with random 4 × 4 µm patches cut out of its
+other cells: the layout of step 2 and attempt 1 stranded a collector in 17 of 25 such cases, and attempt 2 in
+none of 40, nor in nine cases with whole cells removed. These runs came from scratch scripts that are not in
+the repository.
+
+Attempt 2 is built. It changes neither the size of the pnp_centroid (20.69 × 20.69 µm, 428.08 µm²) nor that of
+the bias, and the row pnp_delta_vbe of signoff/primitives.toml gave 1.361, 1.574 and 1.294 % at tt, ss_cold
+and ff_hot, the figures of the layout of step 2. Should a later cell that holds the bias strand a collector again, that cell
+alone would be extracted with parasitics = "c", which signoff names for such cells, and say so here.

@@ -283,11 +283,12 @@ project.
    * - Issue 7, case 4
      - Magic's resistance extraction of the bias alone leaves the collector of one Q2 on a node that no
        resistor reaches, so signoff counts three pnp groups against two and the pex item of bias fails.
-     - Held as the row column:pex:bias of signoff/pending, whose reason starts with 'tool:'. The same bias
-       extracts with "rc" inside column_1x4, whose netlist carries every bench. pnp_centroid alone passed pex
-       with "rc" in a scratch configuration.
-     - R5, where pex of column_1x4 passed and pex of bias stayed open on the tool row.
-     - 3
+     - Held as the row column:pex:bias of signoff/pending, whose reason started with 'tool:', until step 5.
+       Every device of the pnp_centroid now has its own contacted collector ring of 390 nm, a width found by
+       trial, with which the bias alone extracts with "rc" (doc/bias.rst, section 4). A ring of 505 nm gave
+       the same failure as the shared strips of step 2. The row is gone.
+     - R5, where pex of bias stayed open on the tool row, and R14, where it passed.
+     - 3 and 5
    * - Issue 8, case 5
      - The first neuron recharged Z through three pfets of 0.5/15 into an nfet MOS capacitor of 2/4, which is
        depleted below about 0.45 V. Its reset pulse was 72 ns on the schematic, but the 18.6 fF of wiring on
@@ -310,3 +311,76 @@ project.
        ground, which moved the full scale at tt by 0.05 %. No run of R10 reported an error.
      - R10, with dnl_yield met over 40 samples.
      - 4
+
+4. Findings of the review of steps 5 to 7
+=========================================
+
+A third review read the requirements, the plan, the device notes and the built column before steps 5 to 7 were
+handed out, and raised the five findings below. The plan was changed for each of them and no requirement was
+eased. Findings 17 and 18 bear on the hand-over views of step 5, findings 16 and 19 on the tiles of step 6 and
+finding 20 on the Monte Carlo of step 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Step
+   * - 16
+     - On the column schematic at ss_cold the start-up took 8.15 µs for one column, 11.04 µs with four columns
+       on NREF, 14.85 µs with eight and 20.49 µs with eight columns of eight synapses, before extraction added
+       about 1.1 µs, so the 8x8 tile misses tile_bias_settle with the column's bias and PSYN cell.
+     - High
+     - The tile scales the NREF branch of the bias (MC and MR) with its columns and each column's PSYN assist
+       with its synapses.
+     - Not built yet. tile_startup at ss_cold on tile_4x4 in CI comes with the tiles (issue 15), and on the
+       extracted tile_8x8 by ``make tile-8x8``, with the schematic figures beside it, with the scaled drive
+       (issue 16).
+     - 6
+   * - 17
+     - The model, its cards and the LEF were built only by ``make handover``, which neither CI nor a fault copy
+       runs. On a clean clone model_rate would fail at every corner, the [[rebuilt]] entries would have
+       nothing to compare, and model_doubled, rebuilt with ``make column``, would keep the clean cards.
+     - High
+     - t_reset_ns is a column of the corner table, measured by ``make characterise`` as the SPIKE pulse of
+       benches/pulse.sp. ``make build`` runs ``make models`` and ``make views``. The model bench reads the
+       built cards and osdi file, and model_doubled rebuilds with ``make column models``.
+     - [[rebuilt]] entries of models/neuron_corners.spice and lef/column_1x4.lef in signoff/column.toml, the
+       fault model_doubled caught by spec:model_rate, and the clean-clone CI run of README section 5 (R14 of
+       doc/column.rst). The xschem symbols come with issue 14.
+     - 5
+   * - 18
+     - Fed 81.85 nA at DC, the behavioural neuron's capacitor is open, so the operating point passes the
+       current through a half-on reset (latch 0.43, VMEM 0.751 V). The transient stays there, or no operating
+       point converges with a steeper latch.
+     - High
+     - models/neuron.va has the neuron cell's ports with EN and holds VMEM at VSS while EN is low. The model
+       bench raises its EN at 1 µs, as the rate bench does, so the model starts from reset.
+     - test_held_while_en_is_low (VMEM at most 1 mV with 28 LSB on, first spike within two hand periods of EN)
+       and test_quiet_without_current (direct operating point, no spike) in tests/test_model.py. The model
+       bench benches/model_neuron.sp in R14.
+     - 5
+   * - 19
+     - At about 1.7 s per spike, a 140 µs rate window costs about 2, 7 and 40 min per corner on the 2x2, 4x4
+       and 8x8 tiles, over the 30 minutes of one run on the 8x8, and brings CI near 48 of its 60 minutes.
+     - Medium
+     - tile_rate and the model bench start from the enabled operating point with the VMEM holds released at
+       t = 0 and end after six periods. The 4x4 tile_rate is timed once and sets the 8x8's minutes.
+     - The model bench (benches/model.sp) releases its hold 1 ns into the transient and ends seven hand
+       periods later, so six whole periods follow the first spike (R14). CI pinned to two cores is timed in
+       README section 5. tile_rate comes with issue 15 and the 8x8's timing with issue 16.
+     - 5 (model bench), 6 (tiles)
+   * - 20
+     - The I_LSB spread (5.3 to 6.9 % so far) is set by the shared chain (M4 and MC, MR and the sink, PSYN and
+       the units), 1.4 to 2.4 times one unit's 3.4 to 3.8 %, so a unit-based Pelgrom estimate within a factor of
+       1.5 fails or passes by chance.
+     - Medium
+     - The unit's estimate is held against the unit-to-unit spread within each sample, and a whole-chain
+       estimate against the I_LSB spread.
+     - Not built yet: ``make monte-carlo`` and doc/monte_carlo.rst, with both comparisons as tests on a fixture
+       of sample currents (row own:monte_carlo_200 of signoff/pending).
+     - 7

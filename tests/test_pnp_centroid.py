@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_pnp_centroid.py -- pnp grid, netlist, refusals and bench
+# test_pnp_centroid.py -- pnp grid, collectors, netlist, refusals and bench
 # ----------------------------------------------------------------------
 
 import math
@@ -11,8 +11,10 @@ import pytest
 
 from altaxon import tech
 from altaxon.circuit import Circuit, CircuitError
+from altaxon.geometry import Rect
 from altaxon.layout import Drawing, LayoutError
 from altaxon.primitives import pnp_centroid
+from altaxon.primitives.guard_ring import sides
 from altaxon.tech import KitError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -65,6 +67,29 @@ def test_emitter_exactly_3p40_square():
 def test_area():
     cell = pnp_centroid.layout(Drawing())
     assert 0 < cell.bbox.area <= 900 * 1000 ** 2
+
+
+# ---------------------------------------------------------------- collectors
+
+def test_every_device_has_its_own_contacted_collector():
+    drawing = Drawing()
+    cell = pnp_centroid.layout(drawing)
+    pitch = pnp_centroid.unit(drawing).pitch
+    shapes = {layer: cell.shapes(layer) for layer in ("tap", "met1", "licon", "mcon")}
+    for _, column, row in pnp_centroid.slots():
+        outer = Rect(-pitch // 2, -pitch // 2, pitch // 2, pitch // 2).moved(column * pitch, row * pitch)
+        for side in sides(outer.grown(-pnp_centroid.COLLECTOR), outer):
+            assert any(rect.encloses(side) for rect in shapes["tap"])
+            assert any(rect.encloses(side) for rect in shapes["met1"])
+            assert any(side.encloses(cut) for cut in shapes["licon"])
+            assert any(side.encloses(cut) for cut in shapes["mcon"])
+
+
+@pytest.mark.parametrize("width", [300, 600])
+def test_collector_width_refused(monkeypatch, width):
+    monkeypatch.setattr(pnp_centroid, "COLLECTOR", width)
+    with pytest.raises(LayoutError, match="collector ring width"):
+        pnp_centroid.layout(Drawing())
 
 
 # ---------------------------------------------------------------- netlist

@@ -4,11 +4,11 @@
 """Nine pnp_05v5 devices in a 3x3 grid with Q1 in the middle.
 
 Each device is a p+ emitter of exactly 3.40 um square in a 5.17 um nwell
-under PNPID, with an n+ base ring inside the well. p+ collector strips run
-between the wells, shared by neighbours, so every device sits in a closed
-collector ring, and a p+ guard ring encloses the whole grid. Bases and
-collectors are VSS on met1. The eight Q2 emitters join on met2 straps
-through the outer rows and columns, and Q1's emitter leaves on met3.
+under PNPID, with an n+ base ring inside the well and its own contacted p+
+collector ring outside it. Neighbours' collector rings abut on the grid
+lines, and a p+ guard ring encloses the whole grid. Bases and collectors
+are VSS on met1. The eight Q2 emitters join on met2 straps through the
+outer rows and columns, and Q1's emitter leaves on met3.
 """
 
 from ..circuit import Circuit, CircuitError
@@ -23,6 +23,7 @@ EMITTER = 3400      # nm, Magic picks W3p40L3p40 by emitter area alone
 BASE_WELL = 5170    # nm, the kit device's nwell, which its model's junctions assume
 STRAP = 1000        # nm, emitter straps on met2 and met3
 BRIDGE = 1000       # nm, met1 from each base ring to its collector
+COLLECTOR = 390     # nm, width of each device's collector ring, see _collector
 
 # rows from the bottom, columns from the left
 ORDER = (("Q2", "Q2", "Q2"),
@@ -79,9 +80,9 @@ def check(kit, description):
 def unit(drawing):
     """One device centred on its emitter, drawn once and reused.
 
-    The cell holds the emitter, the base ring and its nwell, the PNPID
-    marker and the met1 bridges; its half of the collector strips is
-    drawn by the grid. The emitter is the e terminal on met2.
+    The cell holds the emitter, the base ring and its nwell, its own
+    collector ring, the PNPID marker and the met1 bridges. The emitter is
+    the e terminal on met2.
     """
     name = f"{KIND}_e{EMITTER}"
     if name in drawing.cells:
@@ -107,8 +108,9 @@ def unit(drawing):
     met1_to_met2(cell, emitter)
     cell.add_terminal("e", "met2", emitter)
 
-    # marker and bridges out to the collector strips
+    # collector ring, marker and bridges out to the ring
     half = well + rules.nwell_ptap + collector_width(rules)
+    _collector(cell, Rect(-half, -half, half, half).grown(-COLLECTOR), COLLECTOR)
     cell.box("pnpid", Rect(-half, -half, half, half))
     for turn in range(4):
         bridge = Rect(base_inner.right, -BRIDGE // 2, half, BRIDGE // 2)
@@ -118,8 +120,55 @@ def unit(drawing):
 
 
 def collector_width(rules):
-    """Each device's share of a collector strip, so that wells keep nwell.2a."""
+    """Each device's share of the space between wells, so that wells keep nwell.2a."""
     return rules.nwell_space // 2 - rules.nwell_ptap
+
+
+def _collector(cell, inner, width):
+    """A device's own p+ collector ring under met1, contacted on every side.
+
+    The ring takes the outer part of the device's share, so neighbours'
+    rings abut on the grid lines, and its cuts stay half a spacing in from
+    the outer edge to keep their spacing across the join.
+
+    COLLECTOR is 390 nm because Magic's resistance extraction of the bias
+    alone leaves one Q2's collector on a node that no resistor reaches when
+    the ring at this pitch is 445 nm wide or more, or 320 nm or less. That
+    range was found by trial and follows from no rule.
+    """
+    rules = cell.rules
+    narrowest = max(rules.licon + rules.licon_space, rules.mcon + rules.mcon_space)
+    if not narrowest <= width <= collector_width(rules):
+        raise LayoutError(f"{cell.name}: collector ring width {width} nm must lie from {narrowest} nm, so that "
+                          f"neighbours' cuts keep their spacing, to {collector_width(rules)} nm, the device's share")
+    outer = inner.grown(width)
+    for part in sides(inner, outer):
+        cell.box("tap", part)
+        cell.box("li", part)
+        cell.box("met1", part)
+    for part in sides(inner.grown(-rules.implant_enclosure), outer.grown(rules.implant_enclosure)):
+        cell.box("psdm", part)
+
+    # contacts on every side, clear of each other at the corners and joins
+    licon_end = max(rules.tap_licon_end, _half_up(rules.licon_space, rules.grid))
+    mcon_end = max(rules.met1_mcon_end, _half_up(rules.mcon_space, rules.grid))
+    column = (width - rules.licon) // 2 // rules.grid * rules.grid
+    via = (width - rules.mcon) // 2 // rules.grid * rules.grid
+    for left in (outer.left, inner.right):
+        cuts(cell, "licon", Rect(left + column, outer.bottom + licon_end, left + column + rules.licon,
+                                 outer.top - licon_end), rules.licon, rules.licon_space)
+        cuts(cell, "mcon", Rect(left + via, outer.bottom + mcon_end, left + via + rules.mcon, outer.top - mcon_end),
+             rules.mcon, rules.mcon_space)
+    for bottom in (outer.bottom, inner.top):
+        cuts(cell, "licon", Rect(inner.left + rules.licon, bottom + column, inner.right - rules.licon,
+                                 bottom + column + rules.licon), rules.licon, rules.licon_space)
+        cuts(cell, "mcon", Rect(inner.left + rules.mcon_space, bottom + via, inner.right - rules.mcon_space,
+                                bottom + via + rules.mcon), rules.mcon, rules.mcon_space)
+
+
+def _half_up(length, grid):
+    """Half a length, rounded up to the grid."""
+    return -(-length // 2 // grid) * grid
 
 
 def _turned(rect, quarter_turns):
@@ -129,32 +178,6 @@ def _turned(rect, quarter_turns):
 
 
 # ---------------------------------------------------------------- grid
-
-def _collectors(cell, mesh, pitch, width):
-    """p+ strips on every grid line, contacted clear of their crossings."""
-    rules = cell.rules
-    lines = [index * pitch for index in range(len(ORDER) + 1)]
-    upright = [Rect(max(mesh.left, mesh.left + x - width), mesh.bottom, min(mesh.right, mesh.left + x + width), mesh.top)
-               for x in lines]
-    across = [Rect(mesh.left, max(mesh.bottom, mesh.bottom + y - width), mesh.right, min(mesh.top, mesh.bottom + y + width))
-              for y in lines]
-    for strip in [*upright, *across]:
-        cell.box("tap", strip)
-        cell.box("li", strip)
-        cell.box("met1", strip)
-        cell.box("psdm", strip.grown(rules.implant_enclosure))
-
-    inset = rules.tap_licon_end
-    for strip in upright:
-        area = strip.grown(-inset)
-        cuts(cell, "licon", area, rules.licon, rules.licon_space)
-        cuts(cell, "mcon", area, rules.mcon, rules.mcon_space)
-    for strip in across:
-        for left, right in zip(upright, upright[1:]):
-            area = Rect(left.right, strip.bottom, right.left, strip.top).grown(0, -inset)
-            cuts(cell, "licon", area.grown(-rules.licon_space, 0), rules.licon, rules.licon_space)
-            cuts(cell, "mcon", area.grown(-rules.mcon_space, 0), rules.mcon, rules.mcon_space)
-
 
 def layout(drawing, description=None):
     description = description or circuit(kit_name=drawing.kit.name)
@@ -169,9 +192,8 @@ def layout(drawing, description=None):
         placed = cell.place(device, column * pitch, row * pitch)
         emitters[name] = placed.box("e", "met2")
 
-    # collectors and guard ring, joined on met1
+    # guard ring, joined to the collector rings on met1
     mesh = Rect(-pitch // 2, -pitch // 2, len(ORDER) * pitch - pitch // 2, len(ORDER) * pitch - pitch // 2)
-    _collectors(cell, mesh, pitch, collector_width(rules))
     inner = mesh.grown(rules.diff_space)
     outer = ring(cell, inner, "p", "VSS")
     for part in sides(mesh, inner):

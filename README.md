@@ -29,7 +29,10 @@ The library is laid out in folders by layer, as the table below shows.
 | altaxon/primitives/ | mos, guard_ring, mirror, pair, bank, res_array, mim_array, pnp_centroid |
 | altaxon/cells/ | synapse, bias_control, psyn, bias, neuron, column (column_1x4) and the strip drawer of loose devices |
 | altaxon/measure/ | bench post-processors, ngspice figures and the structure check |
+| altaxon/handover/ | hand-over views: the LEF writer and the card writer of the behavioural neuron |
 | benches/ | ngspice decks that signoff runs |
+| models/ | the behavioural neuron in Verilog-A and the committed copy of its cards |
+| lef/ | the committed LEF of column_1x4 |
 | doc/ | datasheet sections and the design review table |
 
 The built parts and where they are signed off are listed below.
@@ -55,6 +58,9 @@ The built parts and where they are signed off are listed below.
 | deck runner | altaxon/measure/deck.py | runs the startup, dnl and rate decks with the corner's row of the table, held by tests/test_deck.py |
 | rate and frame figures | altaxon/measure/rate.py, altaxon/measure/frame.py | signoff/column.toml, rows spike_rate and frame_current, and `make frame-full`, held by tests/test_rate.py and tests/test_frame.py |
 | corner table | altaxon/measure/characterise.py, benches/trip.sp, ramp.sp, ilsb.sp | signoff/column.toml, [[rebuilt]] of datasheet/column_corners.csv, C_int and V_trip held by tests/test_characterise.py |
+| LEF writer | altaxon/handover/lef.py | signoff/column.toml, lef check and [[rebuilt]] of lef/column_1x4.lef, refusals and OpenROAD placement held by tests/test_lef.py |
+| behavioural neuron | models/neuron.va, altaxon/handover/cards.py | signoff/column.toml, row model_rate and [[rebuilt]] of models/neuron_corners.spice, hand rates held by tests/test_model.py (doc/neuron.rst) |
+| model figure | altaxon/measure/model.py, benches/model.sp, model_neuron.sp | signoff/column.toml, row model_rate, held by tests/test_model_figure.py |
 | fault patches | tests/faults/*.patch | signoff's faults check, marks and patching held by tests/test_faults.py |
 
 Every device, the pnp_05v5 included, is drawn by the library in Python on klayout.db. No kit cell is
@@ -64,7 +70,8 @@ rather than the planned 11.85 µm, because the models that `signoff` simulates g
 
 ## 2. Set-up on a fresh machine
 
-The machine needs Python 3.11, ngspice, Magic, Netgen, KLayout and the sky130A kit in $PDK_ROOT.
+The machine needs Python 3.11, ngspice, Magic, Netgen, KLayout, OpenVAF, OpenROAD and the sky130A kit in
+$PDK_ROOT.
 
 Build the layouts and netlists of every cell into build/ (the main job):
 
@@ -78,10 +85,14 @@ The plan names numpy, scipy, gdstk and jinja2 for CI as well. None of them is im
 or its tests yet, so they are not installed. klayout is taken from PyPI as the `klayout` package. The tests
 build the primitives and call `signoff extract` and ngspice, so the tools of section 3 must be on PATH.
 
-`make characterise` extracts the column and writes the corner table (I_LSB, C_int and V_trip at tt, ss_cold
-and ff_hot) into build/datasheet/column_corners.csv. Each corner's decks and logs are kept in
-build/characterise/CORNER/. The committed datasheet/column_corners.csv must equal the built one, so it is
-copied from build/ and committed whenever the column changes. `make build` includes this step.
+`make characterise` extracts the column and writes the corner table (I_LSB, C_int, V_trip and the reset
+pulse t_reset at tt, ss_cold and ff_hot) into build/datasheet/column_corners.csv. Each corner's decks and logs
+are kept in build/characterise/CORNER/. The committed datasheet/column_corners.csv must equal the built one,
+so it is copied from build/ and committed whenever the column changes. `make models` compiles
+models/neuron.va with OpenVAF into build/models/neuron.osdi and writes the neuron's cards from the committed
+table into build/models/neuron_corners.spice, and `make views` writes build/lef/column_1x4.lef from the
+drawn column. The committed models/neuron_corners.spice and lef/column_1x4.lef must equal the built ones in
+the same way. `make build` includes all three steps.
 
 `make check-structure` rebuilds every cell and runs the structure check on each GDS. `make assist-study`
 simulates the start-up of the column schematic at ss_cold without the PSYN slew assist (doc/bias.rst,
@@ -103,7 +114,43 @@ Benches that feed no binding row are run with `signoff sim` on the extracted cel
     make build && signoff sim signoff/column.toml synapse
     signoff sim signoff/primitives.toml mirror
 
-## 4. CI
+## 4. Hand-over
+
+A designer who places the column in a larger chip gets its GDS and schematic from `make build`, its LEF
+abstract lef/column_1x4.lef and a behavioural model of its neuron. The LEF has CLASS BLOCK, the bounding box
+as SIZE, each port's labelled metal as a PIN with its direction and use (POWER for VDD, GROUND for VSS,
+ANALOG for VMEM) and all other metal as OBS. It keeps the layout's own coordinates, so its ORIGIN is 0 and
+−0.47 µm. OpenROAD reads it after the kit's technology LEF, and the macro is then placed as an instance of
+a Verilog module named column_1x4:
+
+    read_lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+    read_lef lef/column_1x4.lef
+    read_verilog top.v
+    link_design top
+    initialize_floorplan -die_area {0 0 300 100} -core_area {10 10 290 90} -site unithd
+    set column [[ord::get_db_block] findInst column]
+    $column setLocation 20000 20000
+    $column setPlacementStatus FIRM
+
+The behavioural neuron models/neuron.va has the neuron cell's ports in the same order (VDD, VSS, EN, VMEM,
+SPIKE), so it replaces the transistor-level neuron in the column's schematic. It integrates the current into
+VMEM on c_int, fires at v_trip, holds the reset for t_reset and holds VMEM at VSS while EN is low. Its cards
+hold one library section per corner with the values of the corner table. ngspice loads the compiled model
+before the netlist is read:
+
+    .control
+    pre_osdi build/models/neuron.osdi
+    .endc
+    .lib "models/neuron_corners.spice" tt
+    Nneuron vdd vss en vmem spike neuron_card
+
+The model must be started with EN low, as the column itself is. With the input current on and EN high at
+the operating point, the capacitor is open and the current flows through a half-on reset, which is no state
+of a working neuron (doc/design_review.rst, finding 18). The model draws no supply current of its own, so
+supply current and energy per spike come from the transistor-level column. The row model_rate holds its rate
+within ±30 % of the extracted column's at 8 LSB, and doc/neuron.rst, section 4, gives how close it comes.
+
+## 5. CI
 
 `bash .ci/run` installs what it uses, builds every cell, runs the tests and `signoff run` on each
 configuration, and prints signoff/pending, tests/misses.txt and its own wall time. It fails when a
