@@ -52,7 +52,8 @@ synapse) and 926.81 µm² (neuron). Without the neuron the column measured 8083.
 =======
 
 The figures of this section, of doc/bias.rst and of doc/neuron.rst come from the runs below. R5 to R7 are
-runs of the column without its neuron (step 3), R8 to R13 of the column with it (step 4).
+runs of the column without its neuron (step 3), R8 to R13 of the column with it (step 4), and R14 and R15
+of the column with its hand-over views (step 5).
 
 .. list-table::
    :header-rows: 1
@@ -94,6 +95,13 @@ runs of the column without its neuron (step 3), R8 to R13 of the column with it 
        those tests hold to their limits
      - C_int from the ramp against the AC capacitance of VMEM, V_trip against the DC transfer of the first
        inverter, the reset pulse of the schematic and of the extracted neuron
+   * - R14
+     - ``signoff run signoff/column.toml`` at commit 9d84eeb
+     - drc, lvs and pex of every cell, the bias alone included, the lef item of column_1x4, every row with
+       model_rate, the rebuilt corner table, cards and LEF, the seven faults
+   * - R15
+     - ``make characterise`` at commit 9d84eeb
+     - the committed corner table with t_reset_ns, rebuilt equal in R14
 
 The corners are those of the specification: tt at 27 °C, ss_cold at −40 °C with resistors and capacitors
 high, and ff_hot at 85 °C with resistors and capacitors low, all at 1.8 V. Mismatch samples run at tt with
@@ -104,7 +112,7 @@ devices (design review, finding 6), and every transient bench sets method=gear a
 3. Corner table
 ===============
 
-``make characterise`` extracts the column (``signoff extract``) and runs three decks of
+``make characterise`` extracts the column (``signoff extract``) and runs four decks of
 altaxon/measure/characterise.py on it at each corner, with the corner's header from signoff. It writes
 datasheet/column_corners.csv, which says in its first line that ``make characterise`` wrote it. The benches
 that need V_trip or C_int read them from this committed table, and the [[rebuilt]] entry of
@@ -116,36 +124,49 @@ design departs from it (the fault mim_halved, section 10).
   of V_trip, over that step, with EN high and every code 0 (benches/ramp.sp).
 - V_trip is VMEM at the first rising edge of SPIKE while a source ramps VMEM at 0.1 V/µs (the trip bench,
   section 6).
+- t_reset is the width at VDD/2 of the first SPIKE pulse with every synapse at code 2, after VMEM is released
+  from 0.6 V_trip, on a 1 ns step (benches/pulse.sp). The cards of the behavioural neuron take it
+  (doc/neuron.rst, section 4).
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 20 20 20
+   :widths: 16 18 18 18 18
 
    * - Corner
      - I_LSB (nA)
      - C_int (fF)
      - V_trip (mV)
+     - t_reset (ns)
    * - tt
      - 10.23
      - 611.8
      - 753.7
+     - 75.92
    * - ss_cold
      - 6.283
      - 693.7
      - 729.9
+     - 81.59
    * - ff_hot
      - 14.94
      - 536.9
-     - 781.1
+     - 781.4
+     - 68.33
 
-The table is that of R12, and R10 rebuilt it equal. C_int holds the MiM array (about 500 fF at tt), its
+The table is that of R15, and R14 rebuilt it equal. The collector rings of step 5 (doc/bias.rst, section 4)
+moved V_trip at ff_hot by 0.3 mV from R12 and left the other figures of R12 unchanged. A first form of the pulse
+bench held VMEM at 0.9 V_trip. There the operating point of the column came out half-way through a reset,
+SPIKE started high and the measure found no rising edge at tt and ff_hot, so the bench starts from
+0.6 V_trip. C_int holds the MiM array (about 500 fF at tt), its
 perimeter, the detector's gate, the drains of the reset, the hold and the synapse switches, and the wiring
 of VMEM. Two second simulations stand beside it (R13). The AC capacitance of VMEM at V_trip/2 on the same
 extracted netlist at tt is 603.0 fF, 1.5 % below the ramp's 611.8 fF
 (test_ramp_against_small_signal, limit 5 %). The DC transfer of the schematic's first inverter (MPS, MP1,
 MN1 and MNS alone) crosses VDD/2 at 730.0 mV, 23.7 mV below the table's V_trip at tt
 (test_trip_against_first_inverter, limit 50 mV). The regenerative stage fires a little above the first
-inverter's midpoint.
+inverter's midpoint. The reset pulse of the neuron alone, extracted, with 80 nA fed from VDD
+(tests/test_neuron.py) is the second simulation of t_reset, which test_pulse_against_neuron_reset holds
+within 10 % of the table at tt.
 
 4. Start-up
 ===========

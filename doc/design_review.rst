@@ -13,17 +13,17 @@ trip voltage. Sign-off is by ``signoff run`` on the extracted layout at the corn
 
 The design review of the plan raised ten findings before design work began. The plan was changed for each of
 them and no requirement was eased. The last column gives the step of the plan (architecture section 8) that
-holds the test or run. Step 4 is the current step. In step 1 the bank and guard_ring primitives and the
+holds the test or run. Step 5 is the current step. In step 1 the bank and guard_ring primitives and the
 synapse cell were drawn, in step 2 the primitives mirror, pair, res_array, mim_array and pnp_centroid and the
 structure check were added, in step 3 the bias, the column's PSYN cell and the 1x4 column without its
-neuron, and in step 4 the neuron, joined to VMEM of the column, with the corner table and the rate, frame and
-trip benches. ``signoff run signoff/primitives.toml`` takes the seven primitives through DRC, LVS and
-extraction and ends in SIGNOFF PASS. ``signoff run signoff/column.toml`` takes synapse, bias_control, psyn,
-neuron, bias and column_1x4 through DRC and LVS, and through extraction all but the bias alone (section 3,
-Issue 7, case 4), and meets the rows bias_settle, disabled_current, dnl, dnl_yield, spike_rate,
-frame_current and area on the extracted column. The runs of step 2 are listed in doc/primitives.rst,
-section 1, as R1 to R4, those of step 3 in doc/column.rst, section 2, as R5 to R7, and those of step 4 in the
-same table as R8 to R13. No run of step 5 or later exists yet.
+neuron, in step 4 the neuron, joined to VMEM of the column, with the corner table and the rate, frame and
+trip benches, and in step 5 the column's LEF, the behavioural neuron with its cards and the model bench.
+``signoff run signoff/primitives.toml`` takes the seven primitives through DRC, LVS and extraction and ends in
+SIGNOFF PASS. ``signoff run signoff/column.toml`` takes synapse, bias_control, psyn, neuron, bias and
+column_1x4 through DRC, LVS and extraction, judges the LEF of column_1x4, meets the eight binding rows on the
+extracted column and ends in SIGNOFF PASS (R14). The runs of step 2 are listed in doc/primitives.rst,
+section 1, as R1 to R4, and those of steps 3 to 5 in doc/column.rst, section 2, as R5 to R15. No run of step 6
+or later exists yet.
 
 The ten findings are listed in the table below.
 
@@ -177,9 +177,13 @@ requirement was eased. Findings 11, 13 and 14 bear on the primitives of step 2.
        at 127 nA, outside the 25 % band of the startup bench, and the full scale of the DNL bench would
        print 99.
      - High
-     - The plan asks for four segments of 11.85 µm. Under the models that ``signoff`` simulates these give
+     - The plan asked for four segments of 11.85 µm. Under the models that ``signoff`` simulates these give
        about 349 kΩ, so the project keeps the 273 kΩ and draws four segments of 9.285 µm (section 3,
-       case 2).
+       case 2). The review has since corrected the finding: it was simulated on the models under
+       libs.tech/ngspice, where a segment of 11.85 µm is 68.3 kΩ, while sign-off uses libs.tech/combined,
+       where it is 87.2 kΩ. The corrected plan keeps 273 kΩ as four segments of 9.285 µm (273.0 kΩ, PSYN at
+       tt 102.4 nA against the hand value 98.5 nA), which is what the project draws, and sizes every later
+       resistor on the sign-off models.
      - test_extracted_at_tt holds the extracted res_array at tt within 5 % of 273 kΩ, and R2 of
        doc/primitives.rst gave 273.01 kΩ. test_psyn_current_at_tt holds the PSYN current at tt within 10 %
        of 100 nA and within 15 % of UT·ln 8/(2R) (102.36 nA against 98.47 nA, doc/bias.rst).

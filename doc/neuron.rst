@@ -197,3 +197,80 @@ R8 at tt (section 1 and doc/design_review.rst, Issue 8, case 5).
 
 While EN is low the column with its neuron draws 0.141 nA at tt and 27 °C and 0.807 nA at ff_hot and 85 °C
 (R10, doc/column.rst, section 5).
+
+4. Behavioural model
+====================
+
+models/neuron.va is a Verilog-A model of the neuron for a designer who simulates a larger chip around the
+column. It has the cell's ports in the same order (VDD, VSS, EN, VMEM, SPIKE), so it replaces the neuron in the
+column's schematic. OpenVAF compiles it (``make models``) into build/models/neuron.osdi, and ngspice loads it
+with ``pre_osdi``, or signoff through ``osdi`` in the [spice] table of signoff/column.toml.
+
+OpenVAF schedules no event and keeps no variable from one time step to the next (device notes, section 5), so
+the state lives in two internal nodes, each swinging from 0 to 1 V on 1 pF, and every switch is a tanh step.
+
+- The latch node is bistable. It is set when VMEM crosses v_trip, and cleared when the delay node reaches 1 V
+  or when EN is low. Its gain is low and its time constant 1 ns, because a steep latch let Newton jump between
+  its two branches within one step and end a pulse about 1 ns early.
+- The delay node ramps at 1 V per t_reset while the latch is high, and is emptied within about 1 ns once the
+  latch has fallen.
+- VMEM carries c_int to VSS, and a reset conductance of 1/r_reset (1 kΩ) to VSS while the latch is above its
+  midpoint or EN is low. A reset that acted below the midpoint could balance the input current and stall
+  VMEM at v_trip.
+- SPIKE is pulled to VDD while the latch is high and to VSS otherwise, each through r_out (1 kΩ).
+
+Its parameters c_int, v_trip and t_reset come from the corner table (doc/column.rst, section 3). ``make
+models`` writes them into build/models/neuron_corners.spice (altaxon/handover/cards.py), one library section
+per corner, each with one card neuron_card, and models/neuron_corners.spice is the committed copy, which a
+[[rebuilt]] entry holds equal to the built one. A deck selects a corner with ``.lib "neuron_corners.spice"
+tt``. The parameters r_reset and r_out keep their defaults in the cards.
+
+The model's rate is 1/(c_int·v_trip/I + t_reset). tests/test_model.py holds it at tt within 2 % of that hand
+value at 80 nA and within 5 % at 28 LSB, the SPIKE pulse within 5 % of t_reset, VMEM at 1 mV or less with 28
+LSB fed while EN is low, the first spike within two hand periods after EN rises, and a direct operating point
+and no spike without input current. The same decks (gear, maximum step 1 ns), run once at each corner with
+its card from a scratch script that is not in the repository, gave rates within 0.08 % of the hand value at
+80 nA, 8 LSB and 28 LSB.
+
+The row model_rate compares the model with the extracted column at 8 LSB (benches/model.sp and
+model_neuron.sp, run by altaxon/measure/model.py). The extracted column starts from its enabled operating
+point with VMEM held at V_trip/2, which gives i_na, the current into VMEM, and the hold is released 1 ns into
+the transient. The model is fed i_na by a bench source and starts from reset, with EN low until 1 µs (design
+review, finding 18). Each run ends six whole periods after its first spike (finding 19), and each rate is the
+count of periods between the first and the last rising edge of SPIKE over their time. The figures of R14 of
+doc/column.rst are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 20 20 20
+
+   * - Corner
+     - i_na (nA)
+     - Extracted column (kHz)
+     - Model (kHz)
+     - error_pct
+   * - tt
+     - 81.85
+     - 175.54
+     - 175.16
+     - −0.22
+   * - ss_cold
+     - 50.26
+     - 101.72
+     - 98.49
+     - −3.17
+   * - ff_hot
+     - 119.52
+     - 272.80
+     - 279.41
+     - +2.42
+
+The row's band is ±30 %, and the model stays within the project's aim of ±5 % at the three corners. The model
+follows its hand value within 0.1 %, so what remains is the extracted column's own departure from
+I/(C_int·V_trip), which the row spike_rate shows as well (+2.47 % at ss_cold and −4.25 % at ff_hot in R14).
+The fault model_doubled writes twice c_int into every card and must fail the row.
+
+The model draws no supply current but SPIKE's, so supply current and energy per spike come from the
+transistor-level column. Its v_trip follows neither VDD nor the slope of VMEM, and EN falling during a pulse
+ends the pulse at once, which has not been compared with the cell. Fed current at DC with EN high, it has no
+direct operating point, and ngspice's stepping lands on a half-on reset, so a deck must start it with EN low.

@@ -8,18 +8,19 @@ schematic with the kit's device names.
 ## 1. Status
 
 The layout kernel, the netlister, the tiler, the seven primitives, the structure check, the synapse, the
-bias, the neuron and the 1x4 column with its neuron are built. `signoff run signoff/primitives.toml` ends in
-SIGNOFF PASS: the seven primitives pass DRC, LVS and extraction, the rows bank_dnl and pnp_delta_vbe are met
-at tt, ss_cold and ff_hot, and the three faults of the primitives are caught. `signoff run
-signoff/column.toml` ends in SIGNOFF OPEN: synapse, bias_control, psyn, neuron, bias and column_1x4 pass DRC
-and LVS, all but the bias alone pass extraction with parasitics = "rc" (the bias's item is a 'tool:' row,
-doc/bias.rst), the rows bias_settle, disabled_current, dnl, dnl_yield, spike_rate, frame_current and area are
-met on the extracted column at the three corners and over the mismatch samples (doc/column.rst), the
-committed corner table datasheet/column_corners.csv is rebuilt equal, and the faults pnp_ratio_1to1,
-msb_as_lsb, mim_halved, integration_short and the project's switches_inverted (for dnl and for spike_rate)
-are caught. The row model_rate stays open until the Verilog-A model of step 5, and the stretch row
-energy_per_spike is missed (about 8.3 pJ against 2 pJ, doc/column.rst). Everything that is not built or not
-met yet is a row of signoff/pending, and test cases that fail are listed in tests/misses.txt.
+bias, the neuron, the 1x4 column with its neuron, and the column's LEF and behavioural neuron are built.
+`signoff run signoff/primitives.toml` ends in SIGNOFF PASS: the seven primitives pass DRC, LVS and
+extraction, the rows bank_dnl and pnp_delta_vbe are met at tt, ss_cold and ff_hot, and the three faults of
+the primitives are caught. `signoff run signoff/column.toml` ends in SIGNOFF PASS (R14, doc/column.rst):
+synapse, bias_control, psyn, neuron, bias and column_1x4 pass DRC, LVS and extraction with parasitics = "rc",
+the lef item of column_1x4 passes, the eight binding rows bias_settle, disabled_current, dnl, dnl_yield,
+spike_rate, frame_current, area and model_rate are met on the extracted column at the three corners and over
+the mismatch samples, the corner table, the model cards and the LEF are rebuilt equal, and the faults
+pnp_ratio_1to1, msb_as_lsb, mim_halved, integration_short and the project's switches_inverted (for dnl and
+for spike_rate) and model_doubled are caught. The stretch row energy_per_spike is missed (8.41 pJ at ss_cold
+against 2 pJ, doc/column.rst). `signoff run signoff/tile.toml` ends in SIGNOFF OPEN, as the tiles are not
+built yet. Everything that is not built or not met yet is a row of signoff/pending, and test cases that fail
+are listed in tests/misses.txt.
 
 The library is laid out in folders by layer, as the table below shows.
 
