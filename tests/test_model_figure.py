@@ -157,3 +157,57 @@ def test_missing_setting_fails(monkeypatch, capsys, tmp_path, missing):
     monkeypatch.delenv(missing)
     assert model.main([]) == 1
     assert f"{missing} not set" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------- runs, with ngspice stood in for
+
+@pytest.fixture
+def inputs(tmp_path):
+    """A compiled model stand-in, the cards and the folder of a run."""
+    osdi = tmp_path / "neuron.osdi"
+    osdi.write_bytes(model.ELF + b"\0" * 60)
+    cards = tmp_path / "neuron_corners.spice"
+    cards.write_text("* cards\n.lib tt\n.model neuron_card neuron c_int=6e-13\n.endl\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    return folder, cards, osdi
+
+
+def stand_in(folder, column_log, written):
+    """deck.run that writes the named waveforms and returns column_log for the column's deck."""
+    def run(where, text, name="run", init=True):
+        for file, content in written.items():
+            (folder / file).write_text(content)
+        return column_log if name == "column" else "neuron done\n"
+    return run
+
+
+@pytest.mark.parametrize("log, message", [
+    ("tstop = 4e-05\n", "i_na 0 times"),
+    ("i_na = 8l.85\ntstop = 4e-05\n", "garbled i_na"),
+    ("i_na = 81.85\n", "printed no tstop"),
+    ("i_na = -3\ntstop = 4e-05\n", "no current into VMEM"),
+])
+def test_bad_column_log_fails(inputs, monkeypatch, log, message):
+    folder, cards, osdi = inputs
+    monkeypatch.setattr(model.deck, "run", stand_in(folder, log, {}))
+    with pytest.raises(model.ModelError, match=message):
+        model.run("tt", VALUES, folder, "h", "n", cards, osdi)
+
+
+def test_missing_waveform_fails(inputs, monkeypatch):
+    folder, cards, osdi = inputs
+    column = waveform(periodic(5.7e-6, 2.9e-6, COLUMN_WINDOW), COLUMN_WINDOW)
+    monkeypatch.setattr(model.deck, "run", stand_in(folder, "i_na = 81.85\ntstop = 4e-05\n", {"column.txt": column}))
+    with pytest.raises(model.ModelError, match="can't read .*neuron.txt"):
+        model.run("tt", VALUES, folder, "h", "n", cards, osdi)
+
+
+def test_figures_of_a_whole_run(inputs, monkeypatch):
+    folder, cards, osdi = inputs
+    window = model.neuron_window(VALUES, 81.85)
+    written = {"column.txt": waveform(periodic(5.7e-6, 2.9e-6, COLUMN_WINDOW), COLUMN_WINDOW),
+               "neuron.txt": waveform(periodic(5.0e-6, 6.7e-6, window), window)}
+    monkeypatch.setattr(model.deck, "run", stand_in(folder, "i_na = 81.85\ntstop = 4e-05\n", written))
+    found = model.run("tt", VALUES, folder, "h", "n", cards, osdi)
+    assert float(found["error_pct"]) == pytest.approx(100 * (5.7 / 5.0 - 1), abs=1e-3)
