@@ -120,9 +120,10 @@ Benches that feed no binding row are run with `signoff sim` on the extracted cel
 A designer who places the column in a larger chip gets its GDS and schematic from `make build`, its LEF
 abstract lef/column_1x4.lef and a behavioural model of its neuron. The LEF has CLASS BLOCK, the bounding box
 as SIZE, each port's labelled metal as a PIN with its direction and use (POWER for VDD, GROUND for VSS,
-ANALOG for VMEM) and all other metal as OBS. It keeps the layout's own coordinates, so its ORIGIN is 0 and
-−0.47 µm. OpenROAD reads it after the kit's technology LEF, and the macro is then placed as an instance of
-a Verilog module named column_1x4:
+ANALOG for VMEM) and all other metal as OBS. It keeps the layout's own coordinates, whose bounding box starts
+0.47 µm above the origin, so its ORIGIN is (0, −0.47). OpenROAD reads it after the kit's technology LEF. In
+the example below top.v holds a module top with one instance, column, of column_1x4, which is then placed at
+(20, 20) µm:
 
     read_lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
     read_lef lef/column_1x4.lef
@@ -157,10 +158,14 @@ within ±30 % of the extracted column's at 8 LSB, and doc/neuron.rst, section 4,
 configuration, and prints signoff/pending, tests/misses.txt and its own wall time. It fails when a
 configuration ends in SIGNOFF FAIL or ERROR.
 
-A full `.ci/run` on a clean clone of commit 81c3434 with an empty HOME, pinned to two cores
-(`taskset -c 0,1`), took 1263 s of wall time and ended with exit 0. The tests took 177 s of it. In
-`signoff run signoff/column.toml` the benches of the column's rows took 730 s, most of it in the rate and
-frame transients and the 40 mismatch samples of the trip and dnl benches on the extracted column, and the
-six column faults 306 s. `signoff run signoff/primitives.toml` ended in SIGNOFF PASS, and the column and
-tile configurations in SIGNOFF OPEN with only rows of signoff/pending open. `make frame-full` is not part of
+`bash .ci/run` checks first that every tool it calls is on PATH, OpenVAF and OpenROAD among them, and fails
+with the tool's name when one is missing.
+
+A full `.ci/run` on a clean clone of commit 49439ff with an empty HOME, pinned to two cores
+(`taskset -c 0,1`), took 1213 s of wall time and ended with exit 0. The tests (648) took 154 s of it. In
+`signoff run signoff/column.toml` the benches of the column's rows took 688 s, most of it in the rate and
+frame transients and the 40 mismatch samples of the trip and dnl benches on the extracted column, of which
+the model bench took about 60 s at the three corners, and the seven column faults 297 s.
+`signoff run signoff/primitives.toml` and `signoff run signoff/column.toml` ended in SIGNOFF PASS, and
+signoff/tile.toml in SIGNOFF OPEN with only rows of signoff/pending open. `make frame-full` is not part of
 CI.
