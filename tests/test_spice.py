@@ -164,3 +164,22 @@ def test_run_in_keeps_log_of_failed_run(tmp_path, monkeypatch):
     with pytest.raises(spice.SpiceError, match="exited with 1"):
         spice.run_in(folder, "trip", DIVIDER, 60)
     assert (folder / "trip.log").read_text() == "Error: no such model\n"
+
+
+def test_run_in_leaves_the_start_up_file_to_signoff(tmp_path, monkeypatch):
+    signoff = tmp_path / "signoff"
+    signoff.mkdir()
+    (signoff / ".spiceinit").write_text('set num_threads=1\necho "signoff start-up"\n')
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text('echo "stale start-up"\n')
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(signoff))
+    log = spice.run_in(folder, "divider", DIVIDER, 60, init=False)
+    assert "signoff start-up" in log and "stale start-up" not in log
+    assert not (folder / ".spiceinit").exists()
+
+
+def test_run_in_without_any_start_up_file_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    with pytest.raises(spice.SpiceError, match="SPICE_USERINIT_DIR is not set"):
+        spice.run_in(tmp_path, "divider", DIVIDER, 60, init=False)
