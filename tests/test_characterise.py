@@ -119,6 +119,7 @@ def test_header_of_ss_cold():
     assert ".include /kit/corners/ss/specialized_cells.spice" in lines
     assert ".include /kit/rescap/res_high__cap_high__lin.spice" in lines
     assert lines[-2:] == [".temp -40", ".param vdd=1.8"]
+    assert ".options klu reltol=1e-05" in lines
 
 
 # ---------------------------------------------------------------- decks and logs

@@ -26,6 +26,12 @@ PORTS = ("VDD", "VSS", "EN", "VMEM", "SPIKE")
 RAMP_CURRENT = 100e-9    # A into VMEM
 TIMEOUT = 1800           # s, one run on the extracted column
 
+# Magic names the pieces of an rc netlist differently from one extraction
+# to the next, and at the default reltol that order alone moved V_trip at
+# ff_hot by 0.3 mV and t_reset by 0.16 ns, enough to change the table's
+# fourth digit. At 1e-5 two such netlists agree within 1 uV and 10 ps.
+RELTOL = 1e-5
+
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 RESCAP = ("low", "high")
 CORNER_KEYS = {"name", "process", "vdd", "temp", "res", "cap"}
@@ -89,7 +95,7 @@ def read_corners(path=LIMITS):
 
 
 def header(corner, root):
-    """Model lines of one corner as signoff's header loads them, with the KLU solver.
+    """Model lines of one corner as signoff's header loads them, with the KLU solver and RELTOL.
 
     root is the kit's combined folder.
     """
@@ -113,7 +119,7 @@ def header(corner, root):
              ".param mismatch_factor=1",
              *(f".include {pathlib.Path(root) / name}" for name in files),
              ".option seed=1",
-             ".options klu",
+             f".options klu reltol={RELTOL:g}",
              f".temp {corner['temp']:g}",
              f".param vdd={corner['vdd']:g}"]
     return "\n".join(lines) + "\n"
