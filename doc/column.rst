@@ -96,11 +96,11 @@ of the column with its hand-over views (step 5).
      - C_int from the ramp against the AC capacitance of VMEM, V_trip against the DC transfer of the first
        inverter, the reset pulse of the schematic and of the extracted neuron
    * - R14
-     - ``signoff run signoff/column.toml`` at commit 9d84eeb
+     - ``signoff run signoff/column.toml`` at commit 9ed0eee
      - drc, lvs and pex of every cell, the bias alone included, the lef item of column_1x4, every row with
        model_rate, the rebuilt corner table, cards and LEF, the seven faults
    * - R15
-     - ``make characterise`` at commit 9d84eeb
+     - ``make characterise`` at commit 9ed0eee
      - the committed corner table with t_reset_ns, rebuilt equal in R14
 
 The corners are those of the specification: tt at 27 °C, ss_cold at −40 °C with resistors and capacitors
@@ -139,34 +139,39 @@ design departs from it (the fault mim_halved, section 10).
      - t_reset (ns)
    * - tt
      - 10.23
-     - 611.8
-     - 753.7
-     - 75.92
+     - 603.4
+     - 754.0
+     - 76.05
    * - ss_cold
      - 6.283
      - 693.7
-     - 729.9
-     - 81.59
+     - 730.3
+     - 81.45
    * - ff_hot
      - 14.94
-     - 536.9
-     - 781.4
-     - 68.33
+     - 537.7
+     - 781.5
+     - 68.30
 
-The table is that of R15, and R14 rebuilt it equal. The collector rings of step 5 (doc/bias.rst, section 4)
-moved V_trip at ff_hot by 0.3 mV from R12 and left the other figures of R12 unchanged. A first form of the pulse
-bench held VMEM at 0.9 V_trip. There the operating point of the column came out half-way through a reset,
-SPIKE started high and the measure found no rising edge at tt and ff_hot, so the bench starts from
-0.6 V_trip. C_int holds the MiM array (about 500 fF at tt), its
-perimeter, the detector's gate, the drains of the reset, the hold and the synapse switches, and the wiring
-of VMEM. Two second simulations stand beside it (R13). The AC capacitance of VMEM at V_trip/2 on the same
-extracted netlist at tt is 603.0 fF, 1.5 % below the ramp's 611.8 fF
-(test_ramp_against_small_signal, limit 5 %). The DC transfer of the schematic's first inverter (MPS, MP1,
-MN1 and MNS alone) crosses VDD/2 at 730.0 mV, 23.7 mV below the table's V_trip at tt
-(test_trip_against_first_inverter, limit 50 mV). The regenerative stage fires a little above the first
-inverter's midpoint. The reset pulse of the neuron alone, extracted, with 80 nA fed from VDD
-(tests/test_neuron.py) is the second simulation of t_reset, which test_pulse_against_neuron_reset holds
-within 10 % of the table at tt.
+The table is that of R15, and R14 rebuilt it equal. Magic names the pieces of an rc netlist differently from
+one extraction of a layout to the next, and with ngspice's default reltol that order alone moved V_trip at
+ff_hot by 0.3 mV and t_reset by 0.16 ns, so a clean CI run rebuilt a table that differed from the committed
+one in its fourth digit. ``make characterise`` therefore runs its decks at reltol = 1e-5, where two
+differently named extractions of one layout gave figures within 2 µV and 1 ps of each other and one table.
+The tighter tolerance also moved C_int at tt from 611.8 fF (R12) to 603.4 fF, which now agrees with the
+small-signal figure below, and V_trip by 0.3 to 0.4 mV. A first form of the pulse bench held VMEM at
+0.9 V_trip. There the operating point of the column came out half-way through a reset, SPIKE started high
+and the measure found no rising edge at tt and ff_hot, so the bench starts from 0.6 V_trip.
+
+C_int holds the MiM array (about 500 fF at tt), its perimeter, the detector's gate, the drains of the reset,
+the hold and the synapse switches, and the wiring of VMEM. Two second simulations stand beside it. The AC
+capacitance of VMEM at V_trip/2 on the extracted netlist of R15 at tt is 603.03 fF, 0.06 % below the
+ramp's 603.37 fF (test_ramp_against_small_signal, limit 5 %; at default reltol R13 gave 603.0 against
+611.8 fF). The DC transfer of the schematic's first inverter (MPS, MP1, MN1 and MNS alone) crosses VDD/2 at
+730.0 mV, 24.0 mV below the table's V_trip at tt (R13, test_trip_against_first_inverter, limit 50 mV). The
+regenerative stage fires a little above the first inverter's midpoint. The reset pulse of the neuron alone,
+extracted, with 80 nA fed from VDD (tests/test_neuron.py) is the second simulation of t_reset, which
+test_pulse_against_neuron_reset holds within 10 % of the table at tt.
 
 4. Start-up
 ===========

@@ -145,24 +145,8 @@ R10. Its figures on the extracted column are those of doc/column.rst: the corner
 and the energy per spike (section 7), the frame current (section 8) and the trip voltage (section 9). The runs
 are listed in doc/column.rst, section 2.
 
-The corner table's V_trip and C_int are listed below (R12, rebuilt equal in R10).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 20 20
-
-   * - Corner
-     - V_trip (mV)
-     - C_int (fF)
-   * - tt
-     - 753.7
-     - 611.8
-   * - ss_cold
-     - 729.9
-     - 693.7
-   * - ff_hot
-     - 781.1
-     - 536.9
+The corner table's V_trip, C_int and t_reset are those of doc/column.rst, section 3 (R15): 754.0, 730.3 and
+781.5 mV, 603.4, 693.7 and 537.7 fF, and 76.05, 81.45 and 68.30 ns at tt, ss_cold and ff_hot.
 
 The reset pulse is the time R spends above VDD/2 from the second firing, with the neuron alone fed 80 nA
 (8 LSB at tt) from VDD and EN rising at 1 µs, the deck of tests/test_neuron.py (gear, maximum step 5 ns). The
@@ -251,23 +235,24 @@ doc/column.rst are listed below.
      - error_pct
    * - tt
      - 81.85
-     - 175.54
-     - 175.16
-     - −0.22
+     - 175.55
+     - 177.49
+     - +1.10
    * - ss_cold
      - 50.26
-     - 101.72
-     - 98.49
-     - −3.17
+     - 101.73
+     - 98.44
+     - −3.24
    * - ff_hot
      - 119.52
-     - 272.80
-     - 279.41
-     - +2.42
+     - 272.78
+     - 278.96
+     - +2.27
 
 The row's band is ±30 %, and the model stays within the project's aim of ±5 % at the three corners. The model
 follows its hand value within 0.1 %, so what remains is the extracted column's own departure from
-I/(C_int·V_trip), which the row spike_rate shows as well (+2.47 % at ss_cold and −4.25 % at ff_hot in R14).
+I/(C_int·V_trip), which the row spike_rate shows as well (−2.42, +2.54 and −4.11 % at tt, ss_cold and ff_hot
+in R14).
 The fault model_doubled writes twice c_int into every card and must fail the row.
 
 The model draws no supply current but SPIKE's, so supply current and energy per spike come from the

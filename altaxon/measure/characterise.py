@@ -29,7 +29,7 @@ TIMEOUT = 1800           # s, one run on the extracted column
 # Magic names the pieces of an rc netlist differently from one extraction
 # to the next, and at the default reltol that order alone moved V_trip at
 # ff_hot by 0.3 mV and t_reset by 0.16 ns, enough to change the table's
-# fourth digit. At 1e-5 two such netlists agree within 1 uV and 10 ps.
+# fourth digit. At 1e-5 two such netlists agree within 2 uV and 1 ps.
 RELTOL = 1e-5
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")

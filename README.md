@@ -17,7 +17,7 @@ the lef item of column_1x4 passes, the eight binding rows bias_settle, disabled_
 spike_rate, frame_current, area and model_rate are met on the extracted column at the three corners and over
 the mismatch samples, the corner table, the model cards and the LEF are rebuilt equal, and the faults
 pnp_ratio_1to1, msb_as_lsb, mim_halved, integration_short and the project's switches_inverted (for dnl and
-for spike_rate) and model_doubled are caught. The stretch row energy_per_spike is missed (8.41 pJ at ss_cold
+for spike_rate) and model_doubled are caught. The stretch row energy_per_spike is missed (8.40 pJ at ss_cold
 against 2 pJ, doc/column.rst). `signoff run signoff/tile.toml` ends in SIGNOFF OPEN, as the tiles are not
 built yet. Everything that is not built or not met yet is a row of signoff/pending, and test cases that fail
 are listed in tests/misses.txt.
