@@ -161,11 +161,11 @@ configuration ends in SIGNOFF FAIL or ERROR.
 `bash .ci/run` checks first that every tool it calls is on PATH, OpenVAF and OpenROAD among them, and fails
 with the tool's name when one is missing.
 
-A full `.ci/run` on a clean clone of commit 49439ff with an empty HOME, pinned to two cores
-(`taskset -c 0,1`), took 1213 s of wall time and ended with exit 0. The tests (648) took 154 s of it. In
-`signoff run signoff/column.toml` the benches of the column's rows took 688 s, most of it in the rate and
+A full `.ci/run` on a clean clone of commit 012ea2d with an empty HOME, pinned to two cores
+(`taskset -c 0,1`), took 1228 s of wall time and ended with exit 0. The tests (656) took 183 s of it. In
+`signoff run signoff/column.toml` the benches of the column's rows took 662 s, most of it in the rate and
 frame transients and the 40 mismatch samples of the trip and dnl benches on the extracted column, of which
-the model bench took about 60 s at the three corners, and the seven column faults 297 s.
+the model bench took 56 s at the three corners, and the seven column faults 302 s.
 `signoff run signoff/primitives.toml` and `signoff run signoff/column.toml` ended in SIGNOFF PASS, and
 signoff/tile.toml in SIGNOFF OPEN with only rows of signoff/pending open. `make frame-full` is not part of
 CI.
