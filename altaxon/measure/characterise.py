@@ -127,8 +127,11 @@ def header(corner, root):
 
 # ---------------------------------------------------------------- decks
 
-def compose(bench, header_path, netlist_path, parameters=None):
-    """Text of the deck to run: the bench's title, the header, the netlist, the parameters, the bench."""
+def compose(bench, header_path, netlist_path, parameters=None, netlist_line=None):
+    """Text of the deck to run: the bench's title, the header, the netlist, the parameters, the bench.
+
+    netlist_line, when given, takes the place of the netlist's .include.
+    """
     lines = bench.splitlines()
     if not lines or not lines[0].startswith("*"):
         raise CharacteriseError("the bench has no title line")
@@ -139,7 +142,7 @@ def compose(bench, header_path, netlist_path, parameters=None):
         values.append(".param " + " ".join(f"{name}={value:.6g}" for name, value in parameters.items()))
     return "\n".join([lines[0],
                       f'.include "{header_path}"',
-                      f'.include "{netlist_path}"',
+                      netlist_line or f'.include "{netlist_path}"',
                       *values,
                       *lines[1:],
                       ""])

@@ -86,14 +86,10 @@ def figures(model_text, column_text, column_window, neuron_window, held):
 
 def neuron_deck(bench, header, cards, corner, parameters):
     """Text of the model's deck: its title, the header, the corner's card, the parameters, the bench."""
-    lines = bench.splitlines()
-    if not lines or not lines[0].startswith("*"):
-        raise ModelError("the neuron bench has no title line")
-    if not any(line.strip().lower() == ".end" for line in lines):
-        raise ModelError("the neuron bench has no .end line")
-    values = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
-    return "\n".join([lines[0], f'.include "{header}"', f'.lib "{cards}" {corner}', f".param {values}",
-                      *lines[1:], ""])
+    try:
+        return characterise.compose(bench, header, None, parameters, f'.lib "{cards}" {corner}')
+    except characterise.CharacteriseError as error:
+        raise ModelError(f"the neuron bench: {error}") from None
 
 
 def card_file(path, corner):
