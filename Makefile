@@ -6,9 +6,11 @@ PYTHON    ?= python3
 SIGNOFF   ?= signoff
 BUILD     := build
 EXTRACTED := build/extracted
+RUN       ?= build/signoff/column
 BUILT      = $(shell $(PYTHON) -c 'from altaxon.build import PRIMITIVES, CELLS; print(*PRIMITIVES, *CELLS)')
 
-.PHONY: all primitives column characterise models views build check-structure assist-study frame-full test signoff clean
+.PHONY: all primitives column characterise models views build check-structure assist-study frame-full test signoff \
+        datasheet handover clean
 
 all: build test signoff
 
@@ -31,6 +33,7 @@ models:
 
 views: column
 	$(PYTHON) -m altaxon.handover.lef $(BUILD)/gds/column_1x4.gds --cell column_1x4 --out $(BUILD)/lef/column_1x4.lef
+	$(PYTHON) -m altaxon.handover.symbol --cell column_1x4 --out $(BUILD)/xschem/column_1x4.sym
 
 build: primitives column characterise models views
 
@@ -52,10 +55,19 @@ frame-full: column
 test:
 	$(PYTHON) -m pytest -q tests
 
+# signoff empties the run's folder first, so the commit is written after the run
 signoff: build
 	$(SIGNOFF) run signoff/primitives.toml
 	$(SIGNOFF) run signoff/column.toml
+	git describe --always --dirty --abbrev=7 > $(RUN)/commit
 	$(SIGNOFF) run signoff/tile.toml
+
+# the datasheet of the column from the run in RUN, whose folder names its commit
+datasheet:
+	$(PYTHON) -m altaxon.handover.datasheet $(RUN) --out doc/datasheet.rst --figures doc/figures
+
+handover: signoff
+	$(MAKE) datasheet
 
 clean:
 	rm -rf $(BUILD)
