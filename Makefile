@@ -55,11 +55,10 @@ frame-full: column
 test:
 	$(PYTHON) -m pytest -q tests
 
-# signoff empties the run's folder first, so the commit is written after the run
+# signoff empties the run's folder first, so the commit taken at the start is written after the run
 signoff: build
 	$(SIGNOFF) run signoff/primitives.toml
-	$(SIGNOFF) run signoff/column.toml
-	git describe --always --dirty --abbrev=7 > $(RUN)/commit
+	commit=$$(git describe --always --dirty --abbrev=7) && $(SIGNOFF) run signoff/column.toml && echo $$commit > $(RUN)/commit
 	$(SIGNOFF) run signoff/tile.toml
 
 # the datasheet of the column from the run in RUN, whose folder names its commit
