@@ -149,8 +149,8 @@ column the full scale over the 40 samples of R5 has a sigma of 4.92 nA around 70
 At ss_cold PSYN has to fall by about 1.07 V from VDD, and the sink draws only 63 nA from the 38 units on it,
 so the slew alone takes most of the settle time. The start-up bench on the schematic at ss_cold, with the
 assist left out, settles in 13.38 µs (R7, ``make assist-study``). That leaves 6.6 µs of the 20 µs for
-extraction and for the neuron's load, so the assist was built with the bias. With the neuron in the extracted
-column the start-up settles in 9.46 µs at ss_cold (R10, doc/column.rst).
+extraction and for the neuron's load, so the assist was built with the bias. The settle time of the
+extracted column with its neuron at each corner is given in the datasheet (doc/datasheet.rst, section 2).
 
 The assist sits in the column's PSYN cell (altaxon/cells/psyn.py). MAS, an nfet on NREF of twice the sink's
 W/L, pulls PSYN down together with the sink through the switch MAW while the detector asks for it. The

@@ -44,7 +44,8 @@ The ports are listed in the table below.
      - out
      - one pulse per firing of the neuron
 
-The column measures 218.33 × 50.92 µm (11 117.1 µm², the row area, limit 20 000 µm², in R10). Its cells measure
+The column measures 218.33 × 50.92 µm, whose area is the row area of the datasheet (doc/datasheet.rst,
+section 2). Its cells measure
 2178.26 µm² (bias), 511.83 µm² (psyn), 258.48 µm² (bias_control, inside the bias), 307.66 µm² (each
 synapse) and 926.81 µm² (neuron). Without the neuron the column measured 8083.8 µm² (R5).
 
@@ -52,8 +53,9 @@ synapse) and 926.81 µm² (neuron). Without the neuron the column measured 8083.
 =======
 
 The figures of this section, of doc/bias.rst and of doc/neuron.rst come from the runs below. R5 to R7 are
-runs of the column without its neuron (step 3), R8 to R13 of the column with it (step 4), and R14 and R15
-of the column with its hand-over views (step 5).
+runs of the column without its neuron (step 3), R8 to R13 of the column with it (step 4), and R14 to R16
+of the column with its hand-over views (step 5). The figures of the rows at each corner, the corner table
+and the plots are kept in the generated datasheet, doc/datasheet.rst, which names its run (R16).
 
 .. list-table::
    :header-rows: 1
@@ -102,6 +104,10 @@ of the column with its hand-over views (step 5).
    * - R15
      - ``make characterise`` at commit 9ed0eee
      - the committed corner table with t_reset_ns, rebuilt equal in R14
+   * - R16
+     - ``make handover`` at commit f6042fb: ``signoff run signoff/column.toml`` and ``make datasheet``
+     - the generated datasheet doc/datasheet.rst with its plots, the corner table rebuilt equal, the xschem
+       symbol rebuilt equal
 
 The corners are those of the specification: tt at 27 °C, ss_cold at −40 °C with resistors and capacitors
 high, and ff_hot at 85 °C with resistors and capacitors low, all at 1.8 V. Mismatch samples run at tt with
@@ -128,32 +134,9 @@ design departs from it (the fault mim_halved, section 10).
   from 0.6 V_trip, on a 1 ns step (benches/pulse.sp). The cards of the behavioural neuron take it
   (doc/neuron.rst, section 4).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 16 18 18 18 18
+The table at each corner is given in the datasheet (doc/datasheet.rst, section 3).
 
-   * - Corner
-     - I_LSB (nA)
-     - C_int (fF)
-     - V_trip (mV)
-     - t_reset (ns)
-   * - tt
-     - 10.23
-     - 603.4
-     - 754.0
-     - 76.05
-   * - ss_cold
-     - 6.283
-     - 693.7
-     - 730.3
-     - 81.45
-   * - ff_hot
-     - 14.94
-     - 537.7
-     - 781.5
-     - 68.30
-
-The table is that of R15, and R14 rebuilt it equal. Magic names the pieces of an rc netlist differently from
+The committed table is that of R15, and R14 and R16 rebuilt it equal. Magic names the pieces of an rc netlist differently from
 one extraction of a layout to the next, and with ngspice's default reltol that order alone moved V_trip at
 ff_hot by 0.3 mV and t_reset by 0.16 ns, so a clean CI run rebuilt a table that differed from the committed
 one in its fourth digit. ``make characterise`` therefore runs its decks at reltol = 1e-5, where two
@@ -185,32 +168,11 @@ window. It prints the whole window (100 µs) as settle_us when final_na and the 
 more than 1 %, so a slow tail can't read as settled (finding 15), and unless final_na lies within 25 % of
 the fixed 100, 70 and 145 nA at tt, ss_cold and ff_hot (second review, case 1).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 16 18 18 18 18
+The settle time and the final current at each corner are given in the datasheet (doc/datasheet.rst,
+sections 2 and 4), with the bias current after EN rises. Without the neuron the extracted column settled in
+5.23, 9.19 and 3.48 µs at tt, ss_cold and ff_hot (R5).
 
-   * - Corner
-     - settle_us, extracted (R10)
-     - final_na, extracted (R10)
-     - settle_us, without neuron (R5)
-     - Fixed value, band ±25 %
-   * - tt
-     - 5.27
-     - 102.28
-     - 5.23
-     - 100 nA
-   * - ss_cold
-     - 9.46
-     - 62.80
-     - 9.19
-     - 70 nA
-   * - ff_hot
-     - 3.55
-     - 149.36
-     - 3.48
-     - 145 nA
-
-The row bias_settle (20 µs or less at every corner) is met. The schematic without the neuron settled in 4.28,
+The row bias_settle (20 µs or less at every corner) is met in R16. The schematic without the neuron settled in 4.28,
 8.10 and 2.80 µs (R6), and without the slew assist in 13.38 µs at ss_cold (R7).
 
 5. Disabled current
@@ -221,29 +183,10 @@ holds it at VSS. It prints the current of the VDD source as idd_na. The row disa
 27 and 85 °C at every corner. The plan budgets 20 nA at ff_hot for the column without the neuron, which gave
 0.62 nA there (R5).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 16 20 20 20
+The current at each corner and temperature is given in the datasheet (doc/datasheet.rst, section 2).
 
-   * - Corner
-     - −40 °C (nA)
-     - 27 °C (nA)
-     - 85 °C (nA)
-   * - tt
-     - 0.132
-     - 0.141
-     - 0.317
-   * - ss_cold
-     - 0.133
-     - 0.140
-     - 0.218
-   * - ff_hot
-     - 0.130
-     - 0.160
-     - 0.807
-
-The figures are those of R10. Figures near 0.13 nA sit at the floor of ngspice's gmin rather than at a
-device leakage. The limit is 100 nA.
+Figures near 0.13 nA sit at the floor of ngspice's gmin rather than at a device leakage. The limit is
+100 nA.
 
 6. DNL and yield
 ================
@@ -265,33 +208,30 @@ and the code-0 current from 16 pA to 0.5 pA (the sweep at tt with and without th
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 20 20 20 20
+   :widths: 16 28 20 20
 
    * - Corner
-     - max_lsb (R10)
-     - Full scale, each synapse (nA)
+     - Full scale, each synapse (nA, R10)
      - Band (nA)
-     - I(1) (nA)
+     - I(1) (nA, R10)
    * - tt
-     - 0.0022
      - 71.62 to 71.63
      - 52.5 to 87.5
      - 10.24
    * - ss_cold
-     - 0.0024
      - 43.97 to 43.98
      - 36.75 to 61.25
      - 6.29
    * - ff_hot
-     - 0.0019
      - 104.58 to 104.60
      - 76.1 to 126.9
      - 14.95
 
-Over the 40 fixed-seed mismatch samples of R10 at tt every sample passed (dnl_yield 1.0, limit 0.95). The
-largest \|DNL\| of any synapse in any sample was 0.277 LSB, and the 160 full scales spread over 61.10 to
-80.25 nA with a mean of 71.82 nA and a sigma of 3.82 nA. The figures of the table and the spread were read
-from the run logs of R10 (build/signoff/column/spec/dnl/), which print the code currents.
+The largest \|DNL\| at each corner and the yield over the 40 fixed-seed mismatch samples at tt are given in
+the datasheet (doc/datasheet.rst, sections 2 and 8), with the current of every synapse against its code and
+the spread of the largest \|DNL\| over the samples. Over the samples of R10 the 160 full scales spread over
+61.10 to 80.25 nA with a mean of 71.82 nA and a sigma of 3.82 nA. The figures of the table and the spread
+were read from the run logs of R10 (build/signoff/column/spec/dnl/), which print the code currents.
 
 7. Spike rate and energy per spike
 ==================================
@@ -306,47 +246,17 @@ with the switch open and EN low, raises EN at 1 µs and lets the column integrat
   tt, ss_cold and ff_hot (finding 12).
 - energy_pj, the charge from VDD over the whole periods times VDD, divided by their number.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 14 14 14 14 14 14 14
+The figures of each corner are given in the datasheet (doc/datasheet.rst, sections 2 and 6), with the
+rate against the total code.
 
-   * - Corner
-     - i_na
-     - rate_khz
-     - hand_khz
-     - error_pct
-     - energy_pj
-     - Periods
-   * - tt
-     - 81.85
-     - 175.54
-     - 177.51
-     - −1.11
-     - 8.30
-     - 20
-   * - ss_cold
-     - 50.26
-     - 101.75
-     - 99.27
-     - +2.50
-     - 8.40
-     - 11
-   * - ff_hot
-     - 119.52
-     - 272.77
-     - 285.00
-     - −4.29
-     - 8.21
-     - 31
-
-The figures are those of R10. The row spike_rate (within ±30 %) is met at the three corners. Most of the
-shortfall at ff_hot is the reset: SPIKE is high for 64 to 69 ns of each 3.67 µs period there (read from the
+The row spike_rate (within ±30 %) is met at the three corners in R16. Most of the shortfall at ff_hot is
+the reset: SPIKE is high for 64 to 69 ns of each 3.67 µs period there (read from the
 rate waveform of R10 at its 10 ns step), which is 1.8 % of the period, within the plan's 2 %. At tt and
 ss_cold the pulses are 71 to 76 and 75 to 81 ns, 1.3 % and 0.8 % of the period.
 
 The stretch row energy_per_spike (2 pJ or less) is missed at every corner, as the design review expected
 (finding 10). The energy is the column's whole supply current over a period: at tt 8.30 pJ over 5.70 µs at 1.8
-V is a mean of 0.81 µA. From the design values, the two core branches carry about 197 nA each (UT·ln 8/R with
+V (R10) is a mean of 0.81 µA. From the design values, the two core branches carry about 197 nA each (UT·ln 8/R with
 R = 273 kΩ), the half-size copy into NREF and the PSYN diode about 100 nA each, and the synapses 82 nA, which
 is 0.68 µA or 6.93 pJ per period. The remaining 0.13 µA, found by difference, is drawn by the neuron's
 detector and delay. The plan's 5.9 pJ left out the NREF copy and the sink of PSYN. The low-power rival of
@@ -360,42 +270,25 @@ and low for the rest of a 300 µs window (gear, maximum step 10 ns), and adds an
 altaxon/measure/frame.py prints idd_mean_ua, the window's charge plus the disabled current for the remaining
 4.7 ms, over the 5 ms frame, and charge_nc, the window's charge.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 16 20 20 20
+The mean current of each corner is given in the datasheet (doc/datasheet.rst, sections 2 and 7), with the
+supply current over the enabled window. The window's charge was 0.308, 0.177 and 0.483 nC at tt, ss_cold
+and ff_hot (R10).
 
-   * - Corner
-     - idd_mean_ua (R10)
-     - charge_nc (R10)
-     - Disabled current (nA)
-   * - tt
-     - 0.0617
-     - 0.308
-     - 0.141
-   * - ss_cold
-     - 0.0356
-     - 0.177
-     - 0.133
-   * - ff_hot
-     - 0.0974
-     - 0.483
-     - 0.807
-
-The row frame_current (0.5 µA or less) is met at the three corners. ``make frame-full`` (R11) simulates the
+The row frame_current (0.5 µA or less) is met at the three corners in R16. ``make frame-full`` (R11) simulates the
 whole 5 ms frame at tt with the same bench (window=5m) and fails when its mean differs from the split
 bench's by more than 2 % (finding 4). In R11 both gave 0.061738 µA (a difference of 0.000 %), since the
 transient of the disabled column draws the current of its operating point. The whole frame took 30 min of
-simulation on one core. The split bench of R11 came out 0.06 % above the figure of R10. Each run extracts the
-layout anew, and the two netlists name the net pieces differently.
+simulation on one core. The split bench of R11 came out 0.06 % above the 0.0617 µA of R10. Each run
+extracts the layout anew, and the two netlists name the net pieces differently.
 
 9. Trip voltage
 ===============
 
 The bench benches/trip.sp holds EN high and every code at 0 and ramps VMEM with a source at 0.1 V/µs from
 0.4 V, and vtrip_mv is VMEM at the first rising edge of SPIKE (gear, maximum step 5 ns). On the extracted column
-at the three corners it gives the corner table's V_trip (R12). Over the 40 fixed-seed mismatch samples at tt
-of R10 the trip voltage had a mean of 753.06 mV, a range of 748.18 to 756.58 mV and a sigma of 2.24 mV, so the
-stretch row trip_spread (sigma 5 mV or less) is met.
+at the three corners it gives the corner table's V_trip (R12). The mean, range and sigma of the trip voltage
+over the 40 fixed-seed mismatch samples at tt, with their histogram, are given in the datasheet
+(doc/datasheet.rst, sections 2 and 8). The stretch row trip_spread (sigma 5 mV or less) is met in R16.
 
 10. Faults
 ==========

@@ -354,9 +354,10 @@ finding 20 on the Monte Carlo of step 7.
      - t_reset_ns is a column of the corner table, measured by ``make characterise`` as the SPIKE pulse of
        benches/pulse.sp. ``make build`` runs ``make models`` and ``make views``. The model bench reads the
        built cards and osdi file, and model_doubled rebuilds with ``make column models``.
-     - [[rebuilt]] entries of models/neuron_corners.spice and lef/column_1x4.lef in signoff/column.toml, the
-       fault model_doubled caught by spec:model_rate, and the clean-clone CI run of README section 5 (R14 of
-       doc/column.rst). The xschem symbols come with issue 14.
+     - [[rebuilt]] entries of models/neuron_corners.spice, lef/column_1x4.lef and xschem/column_1x4.sym in
+       signoff/column.toml, the fault model_doubled caught by spec:model_rate, and the clean-clone CI run of
+       README section 5 (R14 and R16 of doc/column.rst). The tiles' symbols come with the tiles (issue 15).
+       ``make handover`` makes only the datasheet, after ``make signoff``.
      - 5
    * - 18
      - Fed 81.85 nA at DC, the behavioural neuron's capacitor is open, so the operating point passes the

@@ -141,12 +141,10 @@ guard ring, as its primitive has none.
 ==========
 
 The neuron measures 54.39 × 17.04 µm (926.81 µm², R10) and passes drc, lvs and pex with parasitics = "rc" in
-R10. Its figures on the extracted column are those of doc/column.rst: the corner table (section 3), the rates
-and the energy per spike (section 7), the frame current (section 8) and the trip voltage (section 9). The runs
-are listed in doc/column.rst, section 2.
-
-The corner table's V_trip, C_int and t_reset are those of doc/column.rst, section 3 (R15): 754.0, 730.3 and
-781.5 mV, 603.4, 693.7 and 537.7 fF, and 76.05, 81.45 and 68.30 ns at tt, ss_cold and ff_hot.
+R10. Its figures on the extracted column, the corner table with its V_trip, C_int and t_reset, the rates, the
+energy per spike, the frame current and the spread of the trip voltage, are given in the datasheet
+(doc/datasheet.rst), and the benches behind them in doc/column.rst. The runs are listed in doc/column.rst,
+section 2.
 
 The reset pulse is the time R spends above VDD/2 from the second firing, with the neuron alone fed 80 nA
 (8 LSB at tt) from VDD and EN rising at 1 µs, the deck of tests/test_neuron.py (gear, maximum step 5 ns). The
@@ -179,8 +177,8 @@ The last column was read from the rate waveforms of R10, sampled at the bench's 
 form of the neuron gave 72 ns on the schematic but 165 ns on the extracted neuron and 176 to 178 ns of SPIKE in
 R8 at tt (section 1 and doc/design_review.rst, Issue 8, case 5).
 
-While EN is low the column with its neuron draws 0.141 nA at tt and 27 °C and 0.807 nA at ff_hot and 85 °C
-(R10, doc/column.rst, section 5).
+The current of the column with its neuron while EN is low is given in the datasheet (doc/datasheet.rst,
+section 2, disabled_current).
 
 4. Behavioural model
 ====================
@@ -221,38 +219,34 @@ model_neuron.sp, run by altaxon/measure/model.py). The extracted column starts f
 point with VMEM held at V_trip/2, which gives i_na, the current into VMEM, and the hold is released 1 ns into
 the transient. The model is fed i_na by a bench source and starts from reset, with EN low until 1 µs (design
 review, finding 18). Each run ends six whole periods after its first spike (finding 19), and each rate is the
-count of periods between the first and the last rising edge of SPIKE over their time. The figures of R14 of
-doc/column.rst are listed below.
+count of periods between the first and the last rising edge of SPIKE over their time. The rates of R14 of
+doc/column.rst are listed below, and the row's figure model.error_pct at each corner is given in the
+datasheet (doc/datasheet.rst, section 2).
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 16 20 20 20
+   :widths: 16 16 20 20
 
    * - Corner
      - i_na (nA)
      - Extracted column (kHz)
      - Model (kHz)
-     - error_pct
    * - tt
      - 81.85
      - 175.55
      - 177.49
-     - +1.10
    * - ss_cold
      - 50.26
      - 101.73
      - 98.44
-     - −3.24
    * - ff_hot
      - 119.52
      - 272.78
      - 278.96
-     - +2.27
 
 The row's band is ±30 %, and the model stays within the project's aim of ±5 % at the three corners. The model
 follows its hand value within 0.1 %, so what remains is the extracted column's own departure from
-I/(C_int·V_trip), which the row spike_rate shows as well (−2.42, +2.54 and −4.11 % at tt, ss_cold and ff_hot
-in R14).
+I/(C_int·V_trip), which the row spike_rate shows as well.
 The fault model_doubled writes twice c_int into every card and must fail the row.
 
 The model draws no supply current but SPIKE's, so supply current and energy per spike come from the

@@ -97,9 +97,9 @@ edge of SPIKE and t_reset the width of the SPIKE pulse.
 4. Start-up
 ===========
 
-EN rises at 10 µs with every code at 7 and VMEM held at V_trip/2. The plot gives the bias current, a
-twenty-eighth of the current into VMEM, after EN rises. The current at the end of the 100 µs window is
-listed below.
+EN rises at 10 µs with every code at 7 and VMEM held at V_trip/2. The 28 units then carry 2.8 times the
+current of the PSYN diode, so the bias current is the current into VMEM over 2.8. The plot gives it after EN
+rises, and the current at the end of the 100 µs window is listed below.
 
 .. list-table::
    :header-rows: 1

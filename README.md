@@ -8,17 +8,18 @@ schematic with the kit's device names.
 ## 1. Status
 
 The layout kernel, the netlister, the tiler, the seven primitives, the structure check, the synapse, the
-bias, the neuron, the 1x4 column with its neuron, and the column's LEF and behavioural neuron are built.
+bias, the neuron, the 1x4 column with its neuron, and the column's LEF, behavioural neuron, xschem symbol
+and generated datasheet are built.
 `signoff run signoff/primitives.toml` ends in SIGNOFF PASS: the seven primitives pass DRC, LVS and
 extraction, the rows bank_dnl and pnp_delta_vbe are met at tt, ss_cold and ff_hot, and the three faults of
 the primitives are caught. `signoff run signoff/column.toml` ends in SIGNOFF PASS (R14, doc/column.rst):
 synapse, bias_control, psyn, neuron, bias and column_1x4 pass DRC, LVS and extraction with parasitics = "rc",
 the lef item of column_1x4 passes, the eight binding rows bias_settle, disabled_current, dnl, dnl_yield,
 spike_rate, frame_current, area and model_rate are met on the extracted column at the three corners and over
-the mismatch samples, the corner table, the model cards and the LEF are rebuilt equal, and the faults
+the mismatch samples, the corner table, the model cards, the LEF and the xschem symbol are rebuilt equal, and the faults
 pnp_ratio_1to1, msb_as_lsb, mim_halved, integration_short and the project's switches_inverted (for dnl and
 for spike_rate) and model_doubled are caught. The stretch row energy_per_spike is missed (8.40 pJ at ss_cold
-against 2 pJ, doc/column.rst). `signoff run signoff/tile.toml` ends in SIGNOFF OPEN, as the tiles are not
+against 2 pJ, doc/datasheet.rst). `signoff run signoff/tile.toml` ends in SIGNOFF OPEN, as the tiles are not
 built yet. Everything that is not built or not met yet is a row of signoff/pending, and test cases that fail
 are listed in tests/misses.txt.
 
@@ -30,11 +31,12 @@ The library is laid out in folders by layer, as the table below shows.
 | altaxon/primitives/ | mos, guard_ring, mirror, pair, bank, res_array, mim_array, pnp_centroid |
 | altaxon/cells/ | synapse, bias_control, psyn, bias, neuron, column (column_1x4) and the strip drawer of loose devices |
 | altaxon/measure/ | bench post-processors, ngspice figures and the structure check |
-| altaxon/handover/ | hand-over views: the LEF writer and the card writer of the behavioural neuron |
+| altaxon/handover/ | hand-over views: the LEF writer, the card writer of the behavioural neuron, the xschem symbol writer and the datasheet renderer with its template |
 | benches/ | ngspice decks that signoff runs |
 | models/ | the behavioural neuron in Verilog-A and the committed copy of its cards |
 | lef/ | the committed LEF of column_1x4 |
-| doc/ | datasheet sections and the design review table |
+| xschem/ | the committed xschem symbol of column_1x4 |
+| doc/ | datasheet sections, the design review table, and the generated datasheet with its plots in doc/figures/ |
 
 The built parts and where they are signed off are listed below.
 
@@ -62,6 +64,8 @@ The built parts and where they are signed off are listed below.
 | LEF writer | altaxon/handover/lef.py | signoff/column.toml, lef check and [[rebuilt]] of lef/column_1x4.lef, refusals and OpenROAD placement held by tests/test_lef.py |
 | behavioural neuron | models/neuron.va, altaxon/handover/cards.py | signoff/column.toml, row model_rate and [[rebuilt]] of models/neuron_corners.spice, hand rates held by tests/test_model.py (doc/neuron.rst) |
 | model figure | altaxon/measure/model.py, benches/model.sp, model_neuron.sp | signoff/column.toml, row model_rate, held by tests/test_model_figure.py |
+| xschem symbol writer | altaxon/handover/symbol.py | signoff/column.toml, [[rebuilt]] of xschem/column_1x4.sym, pin order in an xschem netlist of tests/cases/column_tb.sch and refusals held by tests/test_symbol.py |
+| datasheet renderer | altaxon/handover/datasheet.py, datasheet.rst.j2 | `make datasheet` from a named run, refusals, figures against values.csv and plots held by tests/test_datasheet.py |
 | fault patches | tests/faults/*.patch | signoff's faults check, marks and patching held by tests/test_faults.py |
 
 Every device, the pnp_05v5 included, is drawn by the library in Python on klayout.db. No kit cell is
@@ -71,8 +75,8 @@ rather than the planned 11.85 µm, because the models that `signoff` simulates g
 
 ## 2. Set-up on a fresh machine
 
-The machine needs Python 3.11, ngspice, Magic, Netgen, KLayout, OpenVAF, OpenROAD and the sky130A kit in
-$PDK_ROOT.
+The machine needs Python 3.11, ngspice, Magic, Netgen, KLayout, OpenVAF, OpenROAD, xschem and the sky130A
+kit in $PDK_ROOT.
 
 Build the layouts and netlists of every cell into build/ (the main job):
 
@@ -82,9 +86,11 @@ Pass the tests:
 
     pip install ".[test]" && make test
 
-The plan names numpy, scipy, gdstk and jinja2 for CI as well. None of them is imported by the library
-or its tests yet, so they are not installed. klayout is taken from PyPI as the `klayout` package. The tests
-build the primitives and call `signoff extract` and ngspice, so the tools of section 3 must be on PATH.
+The datasheet renderer imports jinja2 and matplotlib, which the extra `handover` installs and the extra
+`test` installs as well, since the tests render a datasheet. The plan also names numpy, scipy and gdstk for
+CI. None of them is imported by the library or its tests, so they are not asked for (matplotlib brings numpy
+in as its own dependency). klayout is taken from PyPI as the `klayout` package. The tests build the
+primitives, call `signoff extract`, ngspice and xschem, so those tools must be on PATH.
 
 `make characterise` extracts the column and writes the corner table (I_LSB, C_int, V_trip and the reset
 pulse t_reset at tt, ss_cold and ff_hot) into build/datasheet/column_corners.csv. Each corner's decks and logs
@@ -92,8 +98,9 @@ are kept in build/characterise/CORNER/. The committed datasheet/column_corners.c
 so it is copied from build/ and committed whenever the column changes. `make models` compiles
 models/neuron.va with OpenVAF into build/models/neuron.osdi and writes the neuron's cards from the committed
 table into build/models/neuron_corners.spice, and `make views` writes build/lef/column_1x4.lef from the
-drawn column. The committed models/neuron_corners.spice and lef/column_1x4.lef must equal the built ones in
-the same way. `make build` includes all three steps.
+drawn column and build/xschem/column_1x4.sym from its circuit description. The committed
+models/neuron_corners.spice, lef/column_1x4.lef and xschem/column_1x4.sym must equal the built ones in the
+same way. `make build` includes all three steps.
 
 `make check-structure` rebuilds every cell and runs the structure check on each GDS. `make assist-study`
 simulates the start-up of the column schematic at ss_cold without the PSYN slew assist (doc/bias.rst,
@@ -118,7 +125,8 @@ Benches that feed no binding row are run with `signoff sim` on the extracted cel
 ## 4. Hand-over
 
 A designer who places the column in a larger chip gets its GDS and schematic from `make build`, its LEF
-abstract lef/column_1x4.lef and a behavioural model of its neuron. The LEF has CLASS BLOCK, the bounding box
+abstract lef/column_1x4.lef, a behavioural model of its neuron, an xschem symbol xschem/column_1x4.sym and a
+datasheet doc/datasheet.rst generated from a named sign-off run. The LEF has CLASS BLOCK, the bounding box
 as SIZE, each port's labelled metal as a PIN with its direction and use (POWER for VDD, GROUND for VSS,
 ANALOG for VMEM) and all other metal as OBS. It keeps the layout's own coordinates, whose bounding box starts
 0.47 µm above the origin, so its ORIGIN is (0, −0.47). OpenROAD reads it after the kit's technology LEF. In
@@ -151,6 +159,29 @@ the operating point, the capacitor is open and the current flows through a half-
 of a working neuron (doc/design_review.rst, finding 18). The model draws no supply current of its own, so
 supply current and energy per spike come from the transistor-level column. The row model_rate holds its rate
 within ±30 % of the extracted column's at 8 LSB, and doc/neuron.rst, section 4, gives how close it comes.
+
+The xschem symbol has the column's ports in the order of its subcircuit, each pin with its direction (in for
+EN and the code bits, out for SPIKE, inout for VMEM and the supplies). VDD is on top, VSS below, the inputs
+on the left and VMEM and SPIKE on the right. The symbol's spice_sym_def holds only a comment, so xschem
+writes the instance line and no subcircuit of its own. The deck that simulates the schematic must include
+the column's netlist, build/spice/column_1x4.spice for the schematic or the extracted netlist for the layout.
+The symbol is found like any other by xschem's library path, for example:
+
+    xschem --tcl 'append XSCHEM_LIBRARY_PATH :/path/to/altaxon/xschem' top.sch
+
+The datasheet doc/datasheet.rst holds the ports and pins, every binding and stretch row at each corner
+against its limit, the corner table and five plots in doc/figures/: the bias current after EN rises, each
+synapse's current against its code, the rate against the total code, the supply current over the enabled
+window of the frame and the spread of |DNL| and V_trip over the mismatch samples. It is rendered by
+`make datasheet` from the folder of a `signoff run signoff/column.toml` (build/signoff/column, or
+RUN=FOLDER) through the template altaxon/handover/datasheet.rst.j2. The commit of the run is read from the
+file commit in that folder, which `make signoff` writes, and a run made from uncommitted changes is refused.
+`make handover` runs `make signoff` and then `make datasheet`:
+
+    pip install ".[handover]" && make handover
+
+The figures of the column's rows at each corner are kept only in the generated datasheet. The sections in
+doc/ describe the benches and point to it.
 
 ## 5. CI
 
