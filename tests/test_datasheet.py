@@ -202,6 +202,12 @@ def test_an_unknown_corner_fails(run):
         datasheet.gather(run)
 
 
+def test_an_unreadable_where_fails(run):
+    edit_values(run, lambda text: text.replace("dnl,tt,0.0022", "dnl,(tt),0.0022"))
+    with pytest.raises(datasheet.DatasheetError, match=r"can't read the corner of dnl in '\(tt\)'"):
+        datasheet.gather(run)
+
+
 def test_an_unknown_row_fails(run):
     edit_values(run, lambda text: text + "gain,tt,40,dB,layout\n")
     with pytest.raises(datasheet.DatasheetError, match="'gain' is no row of the specification"):

@@ -39,6 +39,7 @@ EN_RISES = 10e-6           # s, startup bench
 WINDOW = 250e-6            # s, enabled part of the frame bench
 CODE = 8                   # LSB of the rate bench
 BIN = 2e-6                 # s, averaging of the frame's supply current
+AREA = ".area_um2"
 
 # function of each port, for the ports table
 FUNCTIONS = {
@@ -136,11 +137,11 @@ def values(run, rows, corner_names=corners.CORNERS):
         raise DatasheetError(f"can't read {path}: {error}") from None
     if not lines or set(lines[0]) != {"row", "where", "value", "unit", "netlist"}:
         raise DatasheetError(f"{path}: the header must be row,where,value,unit,netlist")
-    names = {row["name"] for row in rows}
+    by_name = {row["name"]: row for row in rows}
     found = {}
     for number, line in enumerate(lines, 2):
-        name, where = line["row"], line["where"]
-        if name not in names:
+        name, where = line["row"], line["where"] or ""
+        if name not in by_name:
             raise DatasheetError(f"{path}, line {number}: {name!r} is no row of the specification")
         try:
             value = float(line["value"])
@@ -148,9 +149,14 @@ def values(run, rows, corner_names=corners.CORNERS):
             raise DatasheetError(f"{path}, line {number}: garbled value {line['value']!r} of {name}") from None
         if not math.isfinite(value):
             raise DatasheetError(f"{path}, line {number}: the value of {name} is {line['value']}")
-        corner, condition = None, where
-        match = WHERE.match(where or "")
-        if match and not where.startswith("the "):
+
+        # an area holds for every corner; any other row names its corner first
+        if by_name[name]["figure"].endswith(AREA):
+            corner, condition = None, where
+        else:
+            match = WHERE.match(where)
+            if not match:
+                raise DatasheetError(f"{path}, line {number}: can't read the corner of {name} in {where!r}")
             corner = match["corner"]
             if corner not in corner_names:
                 raise DatasheetError(f"{path}, line {number}: unknown corner {corner!r} of {name}; "
@@ -171,7 +177,7 @@ def values(run, rows, corner_names=corners.CORNERS):
 
 def _wanted(row, corner_names):
     """(corner, condition) of every value that a row must have."""
-    if row["figure"].endswith(".area_um2"):
+    if row["figure"].endswith(AREA):
         return []
     if "samples" in row:
         return [(corner_names[0], f"{row.get('statistic', 'every one')} of {row['samples']} samples")]
