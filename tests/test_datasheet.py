@@ -131,7 +131,7 @@ def test_printed_figures_equal_values_csv(run, tmp_path):
         corner = where.split(",")[0].split()[0]
         column = header.index(corner) if corner in header else header.index(CORNERS[0])
         cell = printed[0][column].removesuffix(" (every corner)")
-        assert float(cell) == float(line["value"]), (line["row"], cell, line["value"])
+        assert float(cell) == pytest.approx(float(line["value"]), rel=5e-5), (line["row"], cell, line["value"])
 
 
 def test_limit_sense_is_the_specification_s(run, tmp_path):
@@ -359,8 +359,16 @@ def test_every_sample_void_fails(run):
         datasheet.mismatch(run)
 
 
+@pytest.mark.parametrize("value, text", [
+    (2.2755967275949973, "2.2756"), (11117.109, "11117"), (123456.7, "123457"), (0.0022, "0.0022"),
+    (1.23456e-5, "0.000012346"), (-2.4317, "-2.4317"), (1.0, "1"), (0.0, "0"), (603.4, "603.4"),
+])
+def test_numbers_keep_five_digits(value, text):
+    assert datasheet.number(value) == text
+
+
 @pytest.mark.parametrize("samples", [[748.0, 756.0, 751.0], [756.0, 751.0, 748.0]])
 def test_least_and_greatest_in_either_order(samples):
     found = datasheet._statistics(samples)
     assert (found["least"], found["greatest"]) == ("748", "756")
-    assert found["sigma"] == datasheet.number(4.041451884327381)
+    assert found["sigma"] == "4.0415"

@@ -434,13 +434,14 @@ def plot_mismatch(spread, path, run_name):
 # ---------------------------------------------------------------- datasheet
 
 def number(value):
-    """Four significant digits, never in exponent form."""
-    if value != 0 and abs(value) >= 1e4:
+    """Five significant digits, never in exponent form."""
+    if value == 0:
+        return "0"
+    if abs(value) >= 1e5:
         return f"{value:.0f}"
-    text = f"{value:.4g}"
-    if "e" in text:
-        text = f"{value:.6f}".rstrip("0")
-    return text
+    decimals = max(0, 4 - math.floor(math.log10(abs(value))))
+    text = f"{value:.{decimals}f}"
+    return text.rstrip("0").rstrip(".") if "." in text else text
 
 
 def pins(gds=GDS, kit_name="sky130"):
@@ -480,13 +481,13 @@ def row_lines(rows, found, judged, corner_names=corners.CORNERS):
         for condition in conditions:
             cells = {corner: "—" for corner in corner_names}
             every = None
-            for corner, at, _, text in entries:
+            for corner, at, value, _ in entries:
                 if at != condition:
                     continue
                 if corner is None:
-                    every = text
+                    every = number(value)
                 else:
-                    cells[corner] = text
+                    cells[corner] = number(value)
             about = row.get("about", "")
             if about not in judged:
                 raise DatasheetError(f"spec/table.md has no row {about!r} ({row['name']})")
