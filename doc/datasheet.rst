@@ -336,12 +336,14 @@ current after the 300 µs window is that of the disabled column to the end of th
 8. Mismatch
 ===========
 
-The mismatch samples run at tt with fixed seeds. Over the 40 samples of the dnl bench the
-largest \|DNL\| of the column had a mean of 0.13506 LSB, a sigma of 0.053726 LSB and a range of
+The mismatch samples run at tt with fixed seeds. Over the 39 samples of the dnl bench the
+largest \|DNL\| of the column had a mean of 0.13698 LSB, a sigma of 0.053013 LSB and a range of
 0.057979 to 0.27709 LSB. Over the 40 samples of the trip bench V_trip had a
 mean of 753.12 mV, a sigma of 2.2756 mV and a range of 748.18 to
 756.62 mV.
 No sample was void.
+Samples of the dnl bench with a synapse's full scale outside 25 % of 7 LSB, which fail the row whatever
+their DNL and are left out of the histogram: tt_sample_20.
 
 .. figure:: figures/mismatch.png
 

@@ -348,14 +348,35 @@ def test_a_void_sample_is_named_never_dropped(run, tmp_path):
     spread = datasheet.mismatch(run)
     assert spread["trip_void"] == ["tt_sample_2"]
     assert spread["dnl_void"] == ["tt_sample_3"]
+    assert len(spread["dnl"]) == 2 and len(spread["trip"]) == 2
     text, _ = render(run, tmp_path)
-    assert "Void samples, which printed no figure: tt_sample_3, tt_sample_2." in text
+    assert "printed no figure and fail their rows: tt_sample_3, tt_sample_2." in " ".join(text.split())
+
+
+def test_a_sample_off_its_full_scale_is_named_as_failing(run, tmp_path):
+    # every current of synapse 0 halved: smooth steps, but a full scale of 3.6 LSB
+    lines = []
+    for line in sample_log().splitlines():
+        name, value = line.split(" = ")
+        lines.append(f"{name} = {float(value) * (0.5 if name.startswith('i_syn0_') else 1):.6E}")
+    (run / "spec" / "dnl" / "tt_sample_2" / "run.log").write_text("\n".join(lines) + "\n")
+    spread = datasheet.mismatch(run)
+    assert spread["dnl_full_scale"] == ["tt_sample_2"]
+    assert len(spread["dnl"]) == 2
+    text, _ = render(run, tmp_path)
+    assert "left out of the histogram: tt_sample_2." in " ".join(text.split())
+
+
+def test_a_sample_of_an_unknown_corner_fails(run):
+    (run / "spec" / "dnl" / "tt_sample_2").rename(run / "spec" / "dnl" / "nokit_sample_2")
+    with pytest.raises(datasheet.DatasheetError, match="no fixed unit current for corner 'nokit'"):
+        datasheet.mismatch(run)
 
 
 def test_every_sample_void_fails(run):
     for path in (run / "spec" / "trip").glob("tt_sample_*"):
         (path / "run.log").write_text("")
-    with pytest.raises(datasheet.DatasheetError, match="every mismatch sample"):
+    with pytest.raises(datasheet.DatasheetError, match="no mismatch sample of dnl or trip"):
         datasheet.mismatch(run)
 
 

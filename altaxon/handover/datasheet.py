@@ -266,21 +266,35 @@ def samples(run, bench):
 
 
 def mismatch(run):
-    """Largest |DNL| per dnl sample and V_trip per trip sample; a sample that printed nothing is void."""
-    spread = {"dnl": [], "dnl_void": [], "trip": [], "trip_void": []}
+    """Largest |DNL| per dnl sample and V_trip per trip sample.
+
+    A sample that printed nothing is void, and a dnl sample whose full
+    scale lies outside the band of its corner's fixed unit fails the row
+    whatever its DNL; both are named apart and kept out of the histograms.
+    """
+    spread = {"dnl": [], "dnl_void": [], "dnl_full_scale": [], "trip": [], "trip_void": []}
     for path in samples(run, "dnl"):
         try:
+            unit = dnl.unit_of(path.name.split("_sample_")[0])
+        except dnl.DnlError as error:
+            raise DatasheetError(f"{path}: {error}") from None
+        try:
             synapses = dnl.read_synapses((path / "run.log").read_text(), SYNAPSES)
-            spread["dnl"].append(max(abs(step) for currents in synapses for step in dnl.steps(currents)))
-        except (OSError, dnl.DnlError):
+            worst, _ = dnl.column_dnl(synapses, unit)
+        except (OSError, UnicodeDecodeError, dnl.DnlError):
             spread["dnl_void"].append(path.name)
+            continue
+        if worst == dnl.FAILED:
+            spread["dnl_full_scale"].append(path.name)
+        else:
+            spread["dnl"].append(worst)
     for path in samples(run, "trip"):
         try:
             spread["trip"].append(figures(path / "run.log", ["vtrip_mv"])["vtrip_mv"])
         except DatasheetError:
             spread["trip_void"].append(path.name)
     if not spread["dnl"] or not spread["trip"]:
-        raise DatasheetError(f"every mismatch sample of dnl or trip in {run} is void")
+        raise DatasheetError(f"no mismatch sample of dnl or trip in {run} gives a figure")
     return spread
 
 
@@ -577,6 +591,7 @@ def render(data, out, figures_folder):
                   "line_khz": number(data["lines"][corner][1][CODE])} for corner in names],
         "dnl": _statistics(data["spread"]["dnl"]),
         "dnl_void": data["spread"]["dnl_void"],
+        "dnl_full_scale": data["spread"]["dnl_full_scale"],
         "trip": _statistics(data["spread"]["trip"]),
         "trip_void": data["spread"]["trip_void"],
         "figures": {key: path.relative_to(out.parent).as_posix() if path.is_relative_to(out.parent) else str(path)

@@ -177,9 +177,15 @@ largest \|DNL\| of the column had a mean of {{ dnl.mean }} LSB, a sigma of {{ dn
 mean of {{ trip.mean }} mV, a sigma of {{ trip.sigma }} mV and a range of {{ trip.least }} to
 {{ trip.greatest }} mV.
 {% if dnl_void or trip_void %}
-Void samples, which printed no figure: {{ (dnl_void + trip_void) | join(", ") }}.
+Void samples, which printed no figure and fail their rows: {{ (dnl_void + trip_void) | join(", ") }}.
 {% else %}
 No sample was void.
+{% endif %}
+{% if dnl_full_scale %}
+Samples of the dnl bench with a synapse's full scale outside 25 % of 7 LSB, which fail the row whatever
+their DNL and are left out of the histogram: {{ dnl_full_scale | join(", ") }}.
+{% else %}
+Every synapse's full scale lay within 25 % of 7 LSB in every sample.
 {% endif %}
 
 .. figure:: {{ figures.mismatch }}
