@@ -236,16 +236,16 @@ were read from the run logs of R10 (build/signoff/column/spec/dnl/), which print
 In R16 one sample of the 40 failed (sample 20, dnl_yield 0.975 against the limit of 0.95), with every
 synapse's current about 35 times too high (370 nA at code 1 of synapse 0). The same seed passed in R10 and
 R14, whose extractions named the rc pieces differently. Sample 20's deck, rerun once outside the run with
-scratch decks that are not in the repository, gave a solution of the DC equations that no circuit reaches. The
-inner nodes of the four res_xhigh_po segments of the bias sat near ±1e9 V, where the model's voltage
-coefficient makes the body resistance negative, so each segment passes a constant 1.6 mA. The 1 TΩ shunts
-carry that current to ground, so the solution holds only with rshunt. It pulled the bias's rt node to −1.38 V
-and its mirror to 35 times its current. With nodesets from sample 19 the same netlist converged to the normal
-state, and a transient from EN low (gear, maximum step 10 ns) settled to 10.0 nA per LSB within 10 µs. The
-post-processor counts such a sample as failing, as its full scale lies outside the band, never as passing. A
-dnl bench that starts from a nodeset of the bias chain, or from a transient's operating point, would not find
-the false state. This is left to the 200-sample Monte Carlo (signoff/pending, own:monte_carlo_200), where it
-will come more often.
+scratch decks that are not in the repository, gave a solution of the DC equations that the column does not
+reach from EN low. The inner nodes of the four res_xhigh_po segments of the bias sat near ±1e9 V, where the
+model's voltage coefficient makes the body resistance negative, so each segment passes a constant 1.6 mA. The
+1 TΩ shunts carry that current to ground, so the solution holds only with rshunt. It pulled the bias's rt node
+to −1.38 V and its mirror to 35 times its current. With nodesets from sample 19 the same netlist converged to
+the normal state, and a transient from EN low (gear, maximum step 10 ns) settled to 10.0 nA per LSB within 10
+µs. The post-processor counts such a sample as failing, as its full scale lies outside the band, never as
+passing. A dnl bench that starts from a nodeset of the bias chain, or from a transient's operating point,
+would not find the false state. This is left to the 200-sample Monte Carlo (signoff/pending,
+own:monte_carlo_200), which runs five times as many samples.
 
 7. Spike rate and energy per spike
 ==================================
