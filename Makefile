@@ -52,8 +52,9 @@ frame-full: column
 	$(SIGNOFF) sim signoff/column.toml frame --corner tt --at window=5m --out $(BUILD)/signoff/frame-full
 	$(PYTHON) -m altaxon.measure.frame --compare $(BUILD)/signoff/frame-full/spec/values.csv $(BUILD)/signoff/frame-split/spec/values.csv
 
+# one worker per core that this process may use; a file's tests stay on one worker
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(shell nproc) --dist loadfile tests
 
 # signoff empties the run's folder first, so the commit taken at the start is written after the run
 signoff: build

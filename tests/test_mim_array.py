@@ -6,6 +6,7 @@ import functools
 import pathlib
 import subprocess
 import sys
+import tempfile
 
 import pytest
 
@@ -37,7 +38,8 @@ def run(*command):
 def extracted():
     """Build and extract the default array once, from the current source."""
     run(sys.executable, "-m", "altaxon.build", "mim_array", "--out", "build")
-    run("signoff", "extract", "signoff/primitives.toml", "mim_array")
+    # logs apart from build/signoff/primitives, which another test worker may be using
+    run("signoff", "extract", "signoff/primitives.toml", "mim_array", "--out", tempfile.mkdtemp(prefix="mim_array_"))
     return EXTRACTED.read_text()
 
 

@@ -5,6 +5,7 @@
 import functools
 import pathlib
 import sys
+import tempfile
 
 import pytest
 
@@ -72,7 +73,7 @@ def test_layout_pins_and_children():
 def extracted():
     """Build the neuron from the current source and extract it with signoff, once."""
     run(sys.executable, "-m", "altaxon.build", "neuron", "--out", "build")
-    run("signoff", "extract", "signoff/column.toml", "neuron")
+    run("signoff", "extract", "signoff/column.toml", "neuron", "--out", tempfile.mkdtemp(prefix="neuron_"))
     return EXTRACTED.read_text()
 
 

@@ -4,6 +4,7 @@
 
 import pathlib
 import subprocess
+import sys
 
 import pytest
 
@@ -33,10 +34,11 @@ def command(*arguments):
 
 
 @pytest.fixture(scope="module")
-def extracted():
-    built = command("make", "primitives")
-    assert built.returncode == 0, f"make primitives failed:\n{built.stdout}{built.stderr}"
-    result = command("signoff", "extract", "signoff/primitives.toml", "res_array")
+def extracted(tmp_path_factory):
+    built = command(sys.executable, "-m", "altaxon.build", "res_array", "--out", "build")
+    assert built.returncode == 0, f"altaxon.build res_array failed:\n{built.stdout}{built.stderr}"
+    result = command("signoff", "extract", "signoff/primitives.toml", "res_array",
+                     "--out", str(tmp_path_factory.mktemp("res_array")))
     assert result.returncode == 0, f"signoff extract failed:\n{result.stdout}{result.stderr}"
     path = ROOT / "build" / "extracted" / "res_array.spice"
     assert path.is_file(), f"signoff extract wrote no {path}"

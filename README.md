@@ -86,6 +86,10 @@ Pass the tests:
 
     pip install ".[test]" && make test
 
+`make test` runs pytest with one worker for each core that it may use (pytest-xdist, `-n $(nproc)`), and
+the tests of one file stay on one worker. The tests that extract a cell keep signoff's logs in a temporary
+folder, so that no two workers share build/signoff/.
+
 The datasheet renderer imports jinja2 and matplotlib, which the extra `handover` installs and the extra
 `test` installs as well, since the tests render a datasheet. The plan also names numpy, scipy and gdstk for
 CI. None of them is imported by the library or its tests, so they are not asked for (matplotlib brings numpy
