@@ -12,7 +12,7 @@ bias, the neuron, the 1x4 column with its neuron, and the column's LEF, behaviou
 and generated datasheet are built.
 `signoff run signoff/primitives.toml` ends in SIGNOFF PASS: the seven primitives pass DRC, LVS and
 extraction, the rows bank_dnl and pnp_delta_vbe are met at tt, ss_cold and ff_hot, and the three faults of
-the primitives are caught. `signoff run signoff/column.toml` ends in SIGNOFF PASS (R14, doc/column.rst):
+the primitives are caught. `signoff run signoff/column.toml` ends in SIGNOFF PASS (R16, doc/column.rst):
 synapse, bias_control, psyn, neuron, bias and column_1x4 pass DRC, LVS and extraction with parasitics = "rc",
 the lef item of column_1x4 passes, the eight binding rows bias_settle, disabled_current, dnl, dnl_yield,
 spike_rate, frame_current, area and model_rate are met on the extracted column at the three corners and over
@@ -193,14 +193,21 @@ doc/ describe the benches and point to it.
 configuration, and prints signoff/pending, tests/misses.txt and its own wall time. It fails when a
 configuration ends in SIGNOFF FAIL or ERROR.
 
-`bash .ci/run` checks first that every tool it calls is on PATH, OpenVAF and OpenROAD among them, and fails
-with the tool's name when one is missing.
+`bash .ci/run` checks first that every tool it calls is on PATH, OpenVAF, OpenROAD and xschem among them, and
+fails with the tool's name when one is missing. It installs jinja2 and matplotlib through the package's
+extras `test` and `handover`.
 
-A full `.ci/run` on a clean clone of commit 012ea2d with an empty HOME, pinned to two cores
-(`taskset -c 0,1`), took 1228 s of wall time and ended with exit 0. The tests (656) took 183 s of it. In
-`signoff run signoff/column.toml` the benches of the column's rows took 662 s, most of it in the rate and
-frame transients and the 40 mismatch samples of the trip and dnl benches on the extracted column, of which
-the model bench took 56 s at the three corners, and the seven column faults 302 s.
-`signoff run signoff/primitives.toml` and `signoff run signoff/column.toml` ended in SIGNOFF PASS, and
-signoff/tile.toml in SIGNOFF OPEN with only rows of signoff/pending open. `make frame-full` is not part of
-CI.
+A full `.ci/run` on a clean clone of commit bbedab6 with an empty HOME, pinned to two cores
+(`taskset -c 0,1`), took 3125 s of wall time and ended with exit 0. The tests (715, on two pytest workers)
+took 257 s of it. In `signoff run signoff/column.toml` the benches of the column's rows took 1932 s, most of
+it in the frame transients (736, 582 and 901 s at tt, ss_cold and ff_hot), the rate transients and the 40
+mismatch samples of the trip bench (728 s in all), of which the model bench took 156 s at the three corners,
+and the seven column faults 722 s. `signoff run signoff/primitives.toml` and `signoff run
+signoff/column.toml` ended in SIGNOFF PASS, and signoff/tile.toml in SIGNOFF OPEN with only rows of
+signoff/pending open. `make frame-full` is not part of CI.
+
+The machine ran the same work about 2.2 times slower than at commit 012ea2d, where the whole run took
+1228 s. There the 656 tests, run one at a time, took 183 s, and here the 715 tests, run the same way in a
+first run at commit f49eb3c, took 434 s. That run took 3520 s, 59 of the 60 minutes, so the tests now run
+on two workers. With the plan's estimate of about 20 minutes on two cores for the tiles, CI at this speed
+would exceed its 60 minutes, so the tiles' step must save time elsewhere.
