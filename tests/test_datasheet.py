@@ -11,7 +11,7 @@ import shutil
 import pytest
 
 from altaxon.handover import datasheet
-from altaxon.measure import corners
+from altaxon.measure import corners, frame
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "tests" / "fixtures" / "column_run"
@@ -50,6 +50,7 @@ def run(tmp_path):
                         for t in range(0, 101)])
         write_waveform(spec / "frame" / corner / "frame.txt", ["time", "idd"],
                        [(t * 1e-6, 1e-6 if t <= 250 else 1e-10) for t in range(0, 301)])
+        (spec / "frame" / corner / "run.log").write_text("window_us = 300\n")
     for sample, scale in ((1, None), (2, (1, 1.5)), (3, (6, 1.03))):
         path = spec / "dnl" / f"tt_sample_{sample}" / "run.log"
         path.parent.mkdir(parents=True)
@@ -237,13 +238,27 @@ def test_a_missing_waveform_fails(run):
 def test_a_garbled_waveform_line_fails(run):
     path = run / "spec" / "startup" / "tt" / "startup.txt"
     path.write_text(path.read_text() + "1e-4 1.8 nan? \n")
-    with pytest.raises(datasheet.DatasheetError, match="can't read"):
+    with pytest.raises(datasheet.DatasheetError, match="startup.txt: garbled waveform line 103"):
+        datasheet.gather(run)
+
+
+def test_a_waveform_short_of_its_window_fails(run):
+    path = run / "spec" / "frame" / "tt" / "frame.txt"
+    path.write_text("\n".join(path.read_text().splitlines()[:-10]) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="not from 0 to the window of 0.0003 s"):
+        datasheet.gather(run)
+
+
+def test_a_figure_printed_twice_fails(run):
+    path = run / "spec" / "startup" / "ss_cold" / "command.log"
+    path.write_text(path.read_text() + "final_na = 1.0\n")
+    with pytest.raises(datasheet.DatasheetError, match="printed final_na 2 times"):
         datasheet.gather(run)
 
 
 def test_a_log_without_its_figure_fails(run):
     (run / "spec" / "rate" / "ff_hot" / "command.log").write_text("error_pct = 1.0\n")
-    with pytest.raises(datasheet.DatasheetError, match="prints no rate_khz, hand_khz, i_na, periods"):
+    with pytest.raises(datasheet.DatasheetError, match="ngspice printed no rate_khz"):
         datasheet.gather(run)
 
 
@@ -317,10 +332,9 @@ def test_binned_refuses_time_that_does_not_rise():
 
 
 def test_frame_plot_mean_agrees_with_the_charge(run, tmp_path):
-    time, current = datasheet.waveform(run / "spec" / "frame" / "tt" / "frame.txt", ["time", "idd"])
+    time, current = datasheet.frame_waveform(run / "spec" / "frame" / "tt")
     edges, means = datasheet.binned(time, current, 2e-6)
-    charge = sum(0.5 * (a + b) * (t1 - t0) for a, b, t0, t1 in zip(current, current[1:], time, time[1:]))
-    assert sum(means) * 2e-6 == pytest.approx(charge, rel=1e-6)
+    assert sum(means) * 2e-6 == pytest.approx(frame.charge(time, current), rel=1e-6)
 
 
 # ---------------------------------------------------------------- mismatch

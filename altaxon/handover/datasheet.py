@@ -24,7 +24,7 @@ import tomllib
 from . import lef
 from .. import tech
 from ..circuit import CircuitError
-from ..measure import corners, dnl
+from ..measure import corners, dnl, frame, settle, spice
 from ..measure.structure import StructureError, read as read_gds
 
 COMMAND = "make datasheet"
@@ -205,51 +205,41 @@ def status(run):
     return found
 
 
+def _text(path):
+    path = pathlib.Path(path)
+    try:
+        return path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"can't read {path}: {error}") from None
+
+
 def figures(path, names):
-    """{name: value} of the lines 'name = value' of a bench log; the last one counts."""
-    path = pathlib.Path(path)
+    """{name: value} of a bench log that prints each name once, as a positive number."""
+    text = _text(path)
     try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise DatasheetError(f"can't read {path}: {error}") from None
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
-        if match and match[1] in names:
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                raise DatasheetError(f"{path}: garbled {match[1]} in {line.strip()!r}") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise DatasheetError(f"{path} prints no {', '.join(missing)}")
-    return found
+        return {name: spice.value(text, name) for name in names}
+    except spice.SpiceError as error:
+        raise DatasheetError(f"{path}: {error}") from None
 
 
-def waveform(path, columns):
-    """Columns of a wrdata file written with wr_vecnames and wr_singlescale, as lists."""
-    path = pathlib.Path(path)
+def startup_waveform(folder):
+    """Time and bias current of the startup bench, read and checked as settle.py reads them."""
+    path = pathlib.Path(folder) / "startup.txt"
     try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise DatasheetError(f"can't read {path}: {error}") from None
-    if len(lines) < 3:
-        raise DatasheetError(f"{path} holds no waveform")
-    header = lines[0].split()
-    absent = [column for column in columns if column not in header]
-    if absent:
-        raise DatasheetError(f"{path} has no column {', '.join(absent)}; it has {', '.join(header)}")
-    indices = [header.index(column) for column in columns]
-    data = [[] for _ in columns]
-    for number, line in enumerate(lines[1:], 2):
-        cells = line.split()
-        try:
-            row = [float(cells[index]) for index in indices]
-        except (IndexError, ValueError):
-            raise DatasheetError(f"{path}, line {number}: can't read {line.strip()!r}") from None
-        for column, value in zip(data, row):
-            column.append(value)
-    return data
+        times, _, current = settle.waveform(_text(path))
+    except settle.SettleError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    return times, current
+
+
+def frame_waveform(folder):
+    """Time and supply current of the frame bench over the window that its log prints."""
+    path = pathlib.Path(folder) / "frame.txt"
+    window = 1e-6 * figures(pathlib.Path(folder) / "run.log", ["window_us"])["window_us"]
+    try:
+        return frame.waveform(_text(path), window)
+    except frame.FrameError as error:
+        raise DatasheetError(f"{path}: {error}") from None
 
 
 def samples(run, bench):
@@ -527,7 +517,7 @@ def gather(run, commit=None, table=TABLE, limits=LIMITS, gds=GDS):
     judged = row_lines(rows, found, status(run), names)
     spec = run / "spec"
 
-    startup = {corner: waveform(spec / "startup" / corner / "startup.txt", ["time", "bias_na"]) for corner in names}
+    startup = {corner: startup_waveform(spec / "startup" / corner) for corner in names}
     settled = {corner: figures(spec / "startup" / corner / "command.log", ["final_na"])["final_na"] for corner in names}
     synapses = {}
     for corner in names:
@@ -537,7 +527,7 @@ def gather(run, commit=None, table=TABLE, limits=LIMITS, gds=GDS):
             raise DatasheetError(f"{spec / 'dnl' / corner / 'run.log'}: {error}") from None
     rate = {corner: figures(spec / "rate" / corner / "command.log", ["rate_khz", "hand_khz", "i_na", "periods"])
             for corner in names}
-    frame = {corner: waveform(spec / "frame" / corner / "frame.txt", ["time", "idd"]) for corner in names}
+    frames = {corner: frame_waveform(spec / "frame" / corner) for corner in names}
     spread = mismatch(run)
 
     lines, transient = {}, {}
@@ -550,7 +540,7 @@ def gather(run, commit=None, table=TABLE, limits=LIMITS, gds=GDS):
     return {
         "run": run, "commit": commit, "names": names, "rows": judged,
         "table": corner_table, "startup": startup, "settled": settled, "synapses": synapses, "rate": rate,
-        "frame": frame, "spread": spread, "lines": lines, "transient": transient,
+        "frame": frames, "spread": spread, "lines": lines, "transient": transient,
         "pins": pins(gds),
     }
 
