@@ -102,6 +102,22 @@ def test_every_plot_is_a_small_png(run, tmp_path):
         assert 0 < path.stat().st_size < datasheet.BYTES, path
 
 
+@pytest.mark.parametrize("margin", [0, -1])
+def test_a_plot_of_the_limit_or_more_fails(run, tmp_path, monkeypatch, margin):
+    _, written = render(run, tmp_path / "first")
+    size = max(path.stat().st_size for path in written if path.suffix == ".png")
+    monkeypatch.setattr(datasheet, "BYTES", size + margin)
+    with pytest.raises(datasheet.DatasheetError, match=f".png is {size} bytes, not under {size + margin}"):
+        render(run, tmp_path / "second")
+
+
+def test_a_plot_just_under_the_limit_passes(run, tmp_path, monkeypatch):
+    _, written = render(run, tmp_path / "first")
+    size = max(path.stat().st_size for path in written if path.suffix == ".png")
+    monkeypatch.setattr(datasheet, "BYTES", size + 1)
+    render(run, tmp_path / "second")
+
+
 def test_first_line_names_the_command_and_the_run(run, tmp_path):
     text, _ = render(run, tmp_path)
     first = text.splitlines()[0]

@@ -18,6 +18,7 @@ import csv
 import math
 import pathlib
 import re
+import statistics
 import sys
 import tomllib
 
@@ -546,9 +547,8 @@ def gather(run, commit=None, table=TABLE, limits=LIMITS, gds=GDS):
 
 
 def _statistics(samples):
-    mean = sum(samples) / len(samples)
-    sigma = math.sqrt(sum((value - mean) ** 2 for value in samples) / (len(samples) - 1)) if len(samples) > 1 else 0.0
-    return {"count": len(samples), "mean": number(mean), "sigma": number(sigma),
+    return {"count": len(samples), "mean": number(statistics.mean(samples)),
+            "sigma": number(statistics.stdev(samples)) if len(samples) > 1 else "0",
             "least": number(min(samples)), "greatest": number(max(samples))}
 
 
