@@ -9,7 +9,7 @@ EXTRACTED := build/extracted
 RUN       ?= build/signoff/column
 BUILT      = $(shell $(PYTHON) -c 'from altaxon.build import PRIMITIVES, CELLS; print(*PRIMITIVES, *CELLS)')
 
-.PHONY: all primitives column characterise models views build check-structure assist-study frame-full test signoff \
+.PHONY: all primitives column tiles tile-times characterise models views build check-structure assist-study frame-full test signoff \
         datasheet handover clean
 
 all: build test signoff
@@ -20,10 +20,21 @@ primitives:
 column:
 	$(PYTHON) -m altaxon.build column --out $(BUILD)
 
+tiles:
+	$(PYTHON) -m altaxon.build tiles --out $(BUILD)
+
+# describe, place, route and netlist of four tile sizes (doc/tiles.rst)
+tile-times:
+	$(PYTHON) -m altaxon.cells.tile --time 1x4 2x2 4x4 8x8
+
 # signoff extract writes into build/ whatever BUILD is
-characterise: column
+characterise: column tiles
 	$(SIGNOFF) extract signoff/column.toml column_1x4
 	$(PYTHON) -m altaxon.measure.characterise $(EXTRACTED)/column_1x4.spice --out $(BUILD)/datasheet/column_corners.csv
+	$(SIGNOFF) extract signoff/tile.toml tile_2x2
+	$(PYTHON) -m altaxon.measure.characterise $(EXTRACTED)/tile_2x2.spice --tile 2x2 --out $(BUILD)/datasheet/tile_2x2_corners.csv
+	$(SIGNOFF) extract signoff/tile.toml tile_4x4
+	$(PYTHON) -m altaxon.measure.characterise $(EXTRACTED)/tile_4x4.spice --tile 4x4 --out $(BUILD)/datasheet/tile_4x4_corners.csv
 
 # cards from the committed corner table, which [[rebuilt]] holds equal to the built one
 models:
@@ -31,11 +42,15 @@ models:
 	openvaf models/neuron.va -o $(BUILD)/models/neuron.osdi
 	$(PYTHON) -m altaxon.handover.cards datasheet/column_corners.csv --out $(BUILD)/models/neuron_corners.spice
 
-views: column
+views: column tiles
 	$(PYTHON) -m altaxon.handover.lef $(BUILD)/gds/column_1x4.gds --cell column_1x4 --out $(BUILD)/lef/column_1x4.lef
 	$(PYTHON) -m altaxon.handover.symbol --cell column_1x4 --out $(BUILD)/xschem/column_1x4.sym
+	for tile in tile_2x2 tile_4x4; do \
+	    $(PYTHON) -m altaxon.handover.lef $(BUILD)/gds/$$tile.gds --cell $$tile --out $(BUILD)/lef/$$tile.lef || exit 1; \
+	    $(PYTHON) -m altaxon.handover.symbol --cell $$tile --out $(BUILD)/xschem/$$tile.sym || exit 1; \
+	done
 
-build: primitives column characterise models views
+build: primitives column tiles characterise models views
 
 check-structure: primitives column
 	$(PYTHON) -m altaxon.measure.structure $(BUILT:%=$(BUILD)/gds/%.gds)

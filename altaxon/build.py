@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------
 # build.py -- draw and netlist a set of cells
 # ----------------------------------------------------------------------
-"""python3 -m altaxon.build primitives|column|CELL [--out build]"""
+"""python3 -m altaxon.build primitives|column|tiles|CELL [--out build]"""
 
 import argparse
 import importlib
@@ -14,12 +14,16 @@ from .tech import KitError
 
 PRIMITIVES = ["mirror", "pair", "bank", "res_array", "mim_array", "pnp_centroid", "guard_ring"]
 CELLS = ["synapse", "bias_control", "psyn", "neuron", "bias", "column_1x4"]
-SETS = {"primitives": PRIMITIVES, "column": CELLS}
+TILES = ["tile_2x2", "tile_4x4"]
+SETS = {"primitives": PRIMITIVES, "column": CELLS, "tiles": TILES}
 MODULES = {"column_1x4": "column"}    # cells whose drawer has another name
 
 
 def module(name):
-    """The drawer of one cell, from altaxon.primitives or altaxon.cells."""
+    """The drawer of one cell, from altaxon.primitives or altaxon.cells; a tile takes its size from its name."""
+    if name.startswith("tile_"):
+        from .cells import tile
+        return tile.drawer(*tile.size(name))
     package = "primitives" if name in PRIMITIVES else "cells"
     return importlib.import_module(f"altaxon.{package}.{MODULES.get(name, name)}")
 
@@ -39,7 +43,7 @@ def build(drawer, out, kit_name="sky130"):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="altaxon.build", description="Draw and netlist cells.")
-    parser.add_argument("set", choices=[*SETS, *PRIMITIVES, *CELLS], help="a set of cells or one cell")
+    parser.add_argument("set", choices=[*SETS, *PRIMITIVES, *CELLS, *TILES], help="a set of cells or one cell")
     parser.add_argument("--out", default="build", type=pathlib.Path)
     parser.add_argument("--kit", default="sky130")
     args = parser.parse_args(argv)

@@ -115,14 +115,20 @@ class Cell:
             raise LayoutError(f"{self.name}: a label can't go on {layer}; label layers are {', '.join(self.kit.labels)}")
         if not any(rect.contains(x, y) for rect in self.shapes(layer)):
             raise LayoutError(f"{self.name}: label {text} at ({x}, {y}) lies on no {layer} shape")
+        self._text(layer, text, x, y)
+
+    def _text(self, layer, text, x, y):
         point = db.Trans(snap(x, self.rules.grid), snap(y, self.rules.grid))
         self.cell.shapes(self.drawing.index(self.kit.labels[layer])).insert(db.Text(text, point))
 
     def pin(self, layer, text, rect):
         """Draw a port: metal, its pin shape and its label at the centre."""
+        if layer not in self.kit.labels:
+            raise LayoutError(f"{self.name}: a label can't go on {layer}; label layers are {', '.join(self.kit.labels)}")
         self.box(layer, rect)
         self.cell.shapes(self.drawing.index(self.kit.pins[layer])).insert(_box(rect))
-        self.label(layer, text, *rect.centre)
+        # the label's own box is drawn just above, so the whole layer need not be searched
+        self._text(layer, text, *rect.centre)
         self.add_terminal(text, layer, rect)
 
     def add_terminal(self, name, layer, rect):

@@ -9,7 +9,8 @@ row and above the top one. Each pin of an instance leaves its cell by one
 straight vertical met2 stub, up or down, found clear of the cell's own
 met2, and runs to its net's met1 track in the next channel, where a via
 joins them. A net with tracks in more than one channel is joined by a
-vertical met2 spine to the right of the rows. The tile's ports are
+vertical met2 spine to the right of the rows, or, with beside set, in a
+widened gap right after its last instance. The tile's ports are
 pinned on their tracks. Nothing here knows what a cell holds: it reads
 only the cell's bounding box, terminals and met2.
 """
@@ -26,6 +27,7 @@ PITCH = 500         # nm, track to track and spine to spine
 MARGIN = 500        # nm, from a row to the nearest track
 STEP = 50           # nm, between x positions tried along a pin
 PORT_LENGTH = 3000  # nm, shortest track of a port, so the level above finds room on it
+EDGE_PIN = 1000     # nm, pin at the end of a stub that leaves by the tile's edge
 PIN_LAYERS = ("met1", "met2", "met3")
 
 
@@ -39,6 +41,22 @@ class Access:
     y: int          # where the stub starts: the via's centre, or inside a met2 pin
     up: bool
     wide: bool = False
+
+
+@dataclasses.dataclass
+class Placement:
+    """Cells in their rows, and what the router must join."""
+
+    cell: object
+    channels: list          # nets with a track, per channel bottom up
+    channel_boxes: list     # (bottom, top) of each channel
+    plan: list              # (instance, net, access, channel) of every stub to a track
+    edges: list             # (instance, net, access) of every stub to the tile's edge
+    placed: dict            # instance name -> (x, y) of its cell's origin
+    right: int              # right end of the widest row
+    top: int                # top of the tile
+    spines: dict = dataclasses.field(default_factory=dict)   # net -> x of a spine beside its last instance
+    tracks: dict = dataclasses.field(default_factory=dict)   # (channel, net) -> met1 track, once routed
 
 
 @dataclasses.dataclass
@@ -164,8 +182,9 @@ def _draw_via(cell, layer, x, y, wide):
 class Tile:
     """A description's instances in rows, with channels and spines."""
 
-    def __init__(self, drawing, description, rows, cells, gap=GAP):
+    def __init__(self, drawing, description, rows, cells, gap=GAP, edge=True, beside=False):
         self.drawing, self.description = drawing, description
+        self.edge, self.beside = edge, beside
         self.rules = drawing.kit.rules
         if description.devices:
             raise LayoutError(f"{description.name}: the tiler places instances only, "
@@ -206,6 +225,7 @@ class Tile:
                 for net in instance.nets:
                     count[net] = count.get(net, 0) + 1
         wanted = {net for net, number in count.items() if number > 1 or net in self.description.ports}
+        single = {net for net in self.description.ports if count.get(net) == 1}
         for port in self.description.ports:
             if port not in count:
                 raise LayoutError(f"{self.description.name}: port {port} reaches no instance")
@@ -215,18 +235,19 @@ class Tile:
                 cell = self.cells[instance.circuit.name]
                 if cell.name not in ways:
                     ways[cell.name] = self._accesses(cell, instance.circuit.ports)
-        return wanted, ways
+        return wanted, single, ways
 
-    # ------------------------------------------------------------ draw
+    # ------------------------------------------------------------ place
 
-    def draw(self, name=None):
-        rules = self.rules
+    def place(self, name=None):
+        """Cells in their rows with room for the channels; nothing is routed yet."""
         cell = self.drawing.cell(name or self.description.name)
-        wanted, ways = self._pins()
+        wanted, single, ways = self._pins()
+        last = len(self.rows) - 1
 
-        # channels: which nets need a track where
+        # which nets need a track in which channel, and which leave by the edge
         channels = [[] for _ in range(len(self.rows) + 1)]
-        plan = []
+        plan, edges = [], []
         for index, row in enumerate(self.rows):
             for instance in row:
                 for port, net in zip(instance.circuit.ports, instance.nets):
@@ -234,9 +255,16 @@ class Tile:
                         continue
                     way = ways[instance.circuit.name][port]
                     channel = index + 1 if way.up else index
+                    outer = (way.up and index == last) or (not way.up and index == 0)
+                    if self.edge and net in single and outer:
+                        edges.append((instance, net, way))
+                        continue
                     if net not in channels[channel]:
                         channels[channel].append(net)
                     plan.append((instance, net, way, channel))
+
+        # spines that stand in a gap of their own row rather than at its end
+        after = self._beside(plan, channels) if self.beside else {}
 
         # rows and channels upward
         heights = [max(self.cells[instance.circuit.name].bbox.height for instance in row) for row in self.rows]
@@ -251,8 +279,7 @@ class Tile:
                 bottoms.append(y)
                 y += heights[index]
 
-        # place rows
-        placed = {}
+        placed, spines = {}, {}
         right = 0
         for index, row in enumerate(self.rows):
             x = 0
@@ -263,11 +290,47 @@ class Tile:
                 cell.place(child, left, bottom)
                 placed[instance.name] = (left, bottom)
                 x += box.width + self.gap
+                nets = after.get(instance.name, [])
+                for place, net in enumerate(nets):
+                    spines[net] = x + WIRE // 2 + place * PITCH
+                if nets:
+                    x += (len(nets) - 1) * PITCH + WIRE + self.gap
             right = max(right, x - self.gap)
+        return Placement(cell, channels, channel_boxes, plan, edges, placed, right, y, spines=spines)
 
-        # stubs to the channels
+    def _beside(self, plan, channels):
+        """Instance name -> nets whose spine stands right after it, in a gap widened for them.
+
+        Only a net whose pins all lie in one row and whose last instance is not
+        the row's last gets such a spine, so it crosses no other row.
+        """
+        where = {instance.name: (index, position) for index, row in enumerate(self.rows)
+                 for position, instance in enumerate(row)}
+        rows_of, last = {}, {}
+        for instance, net, _, _ in plan:
+            index, position = where[instance.name]
+            rows_of.setdefault(net, set()).add(index)
+            if position > last.get(net, (index, -1))[1]:
+                last[net] = (index, position)
+        after = {}
+        for net in self._spine_nets(channels):
+            if len(rows_of[net]) != 1:
+                continue
+            index, position = last[net]
+            if position == len(self.rows[index]) - 1:
+                continue
+            after.setdefault(self.rows[index][position].name, []).append(net)
+        return after
+
+    # ------------------------------------------------------------ route
+
+    def route(self, placement):
+        """Stubs, tracks, spines and port pins of a placement; returns the cell."""
+        rules = self.rules
+        cell, channels, placed = placement.cell, placement.channels, placement.placed
+
         stubs = []
-        for instance, net, way, channel in plan:
+        for instance, net, way, channel in placement.plan:
             dx, dy = placed[instance.name]
             stubs.append(Stub(net, way.x + dx, way.y + dy, channel, way.up))
             if way.layer != "met2":
@@ -280,15 +343,20 @@ class Tile:
             if not nets:
                 continue
             order = self._order(index, [stub for stub in stubs if stub.channel == index], nets)
-            low, _ = channel_boxes[index]
+            low, _ = placement.channel_boxes[index]
             for place, net in enumerate(order):
                 centre = low + MARGIN + WIRE // 2 + place * PITCH
                 tracks[index, net] = centre
 
-        spine_x = {net: right + self.gap + WIRE // 2 + place * PITCH for place, net in enumerate(spines)}
+        ending = [net for net in spines if net not in placement.spines]
+        spine_x = {net: placement.right + self.gap + WIRE // 2 + place * PITCH for place, net in enumerate(ending)}
+        spine_x.update(placement.spines)
+        reaching = {}
+        for stub in stubs:
+            reaching.setdefault((stub.channel, stub.net), []).append(stub.x)
         track_rects = {}
         for (index, net), centre in tracks.items():
-            xs = [stub.x for stub in stubs if stub.channel == index and stub.net == net]
+            xs = list(reaching[index, net])
             if net in spine_x:
                 xs.append(spine_x[net])
             end = WIRE // 2 + rules.met1_via_end
@@ -298,6 +366,7 @@ class Tile:
                 start, stop = start - room, stop + room
             rect = Rect(start, centre - WIRE // 2, stop, centre + WIRE // 2)
             track_rects[index, net] = cell.box("met1", rect)
+        placement.tracks.update(track_rects)
 
         # a stub whose via would crowd one already on its track joins that via on met2
         vias = {}
@@ -322,13 +391,31 @@ class Tile:
             for centre in centres:
                 self._via(cell, x, centre)
 
+        # single pins straight out through the outer channel, pinned at the edge
+        for instance, net, way in placement.edges:
+            dx, dy = placed[instance.name]
+            x, y = way.x + dx, way.y + dy
+            if way.layer != "met2":
+                _draw_via(cell, way.layer, x, y, way.wide)
+            edge = placement.top if way.up else 0
+            cell.box("met2", _stub_rect(x, y, edge))
+            inner = edge - EDGE_PIN if way.up else edge + EDGE_PIN
+            if abs(inner - edge) > abs(y - edge):
+                inner = y
+            cell.pin("met2", net, _stub_rect(x, inner, edge))
+
         # ports on their lowest track
         for port in self.description.ports:
+            if any(net == port for _, net, _ in placement.edges):
+                continue
             found = sorted(index for index, net in track_rects if net == port)
             if not found:
                 raise LayoutError(f"{self.description.name}: port {port} has no track")
             cell.pin("met1", port, track_rects[found[0], port])
         return cell
+
+    def draw(self, name=None):
+        return self.route(self.place(name))
 
     def _via(self, cell, x, y):
         rules = cell.rules
@@ -376,9 +463,15 @@ class Tile:
         return order
 
 
-def tile(drawing, description, rows, cells, gap=GAP):
-    """Draw the description's instances in rows and join their nets; returns the cell."""
-    return Tile(drawing, description, rows, cells, gap).draw()
+def tile(drawing, description, rows, cells, gap=GAP, edge=True, beside=False):
+    """Draw the description's instances in rows and join their nets; returns the cell.
+
+    edge False gives every port a track, as the column was drawn before
+    single-pin ports left by the edge. beside True stands a net's spine
+    right after its last instance, so that the tracks of one column of a
+    tile don't run on over the columns after it.
+    """
+    return Tile(drawing, description, rows, cells, gap, edge, beside).draw()
 
 
 def children(drawing, description, drawers):

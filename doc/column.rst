@@ -251,9 +251,13 @@ own:monte_carlo_200), which runs five times as many samples.
 ==================================
 
 The bench benches/rate.sp sets every synapse to code 2 (8 LSB). Its operating point, with EN high and VMEM
-held at V_trip/2 through a bench switch, gives i_na, the current into VMEM. The transient of 140 µs starts
-with the switch open and EN low, raises EN at 1 µs and lets the column integrate and fire (gear, maximum step
-10 ns). altaxon/measure/rate.py takes the periods between rising edges of SPIKE after 21 µs and prints:
+held at V_trip/2 through a bench switch, gives i_na, the current into VMEM. The switch opens 1 ns into the
+transient, so the column starts from its enabled operating point and first fires after about half a period
+(design review, finding 19). The transient ends seven periods of the corner's fixed 8 LSB current into C_int
+to V_trip, plus t_reset, later (gear, maximum step 10 ns), which the bench prints as tstop. R16 and the runs
+before it used a transient of 140 µs with EN rising at 1 µs and counted periods after 21 µs.
+altaxon/measure/rate.py reads tstop, checks that the waveform ends there and takes the periods between
+rising edges of SPIKE over the whole window. It prints:
 
 - rate_khz, the mean rate, and hand_khz, i_na/(C_int·V_trip) with C_int and V_trip of the corner table.
 - error_pct, the rate against hand_khz, or 99 when i_na is not within 25 % of the fixed 80, 56 and 116 nA at

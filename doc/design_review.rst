@@ -342,9 +342,10 @@ finding 20 on the Monte Carlo of step 7.
      - High
      - The tile scales the NREF branch of the bias (MC and MR) with its columns and each column's PSYN assist
        with its synapses.
-     - Not built yet. tile_startup at ss_cold on tile_4x4 in CI comes with the tiles (issue 15), and on the
-       extracted tile_8x8 by ``make tile-8x8``, with the schematic figures beside it, with the scaled drive
-       (issue 16).
+     - Not built yet. tile_startup runs on the extracted tile_2x2 and tile_4x4 at the three corners in CI
+       (signoff/tile.toml, doc/tiles.rst, section 5), still with the column's bias and PSYN cell. The scaled
+       drive and tile_startup on the extracted tile_8x8 by ``make tile-8x8``, with the schematic figures
+       beside it, come with issue 16.
      - 6
    * - 17
      - The model, its cards and the LEF were built only by ``make handover``, which neither CI nor a fault copy
@@ -356,7 +357,8 @@ finding 20 on the Monte Carlo of step 7.
        built cards and osdi file, and model_doubled rebuilds with ``make column models``.
      - [[rebuilt]] entries of models/neuron_corners.spice, lef/column_1x4.lef and xschem/column_1x4.sym in
        signoff/column.toml, the fault model_doubled caught by spec:model_rate, and the clean-clone CI run of
-       README section 5 (R14 and R16 of doc/column.rst). The tiles' symbols come with the tiles (issue 15).
+       README section 5 (R14 and R16 of doc/column.rst). The tiles' corner tables, LEFs and symbols are
+       held the same way by [[rebuilt]] entries of signoff/tile.toml and built by ``make build``.
        ``make handover`` makes only the datasheet, after ``make signoff``.
      - 5
    * - 18
@@ -365,7 +367,7 @@ finding 20 on the Monte Carlo of step 7.
        point converges with a steeper latch.
      - High
      - models/neuron.va has the neuron cell's ports with EN and holds VMEM at VSS while EN is low. The model
-       bench raises its EN at 1 µs, as the rate bench does, so the model starts from reset.
+       bench raises its EN at 1 µs, as the rate bench of R14 did, so the model starts from reset.
      - test_held_while_en_is_low (VMEM at most 1 mV with 28 LSB on, first spike within two hand periods of EN)
        and test_quiet_without_current (direct operating point, no spike) in tests/test_model.py. The model
        bench benches/model_neuron.sp in R14.
@@ -377,8 +379,11 @@ finding 20 on the Monte Carlo of step 7.
      - tile_rate and the model bench start from the enabled operating point with the VMEM holds released at
        t = 0 and end after six periods. The 4x4 tile_rate is timed once and sets the 8x8's minutes.
      - The model bench (benches/model.sp) releases its hold 1 ns into the transient and ends seven hand
-       periods later, so six whole periods follow the first spike (R14). CI pinned to two cores is timed in
-       README section 5. tile_rate comes with issue 15 and the 8x8's timing with issue 16.
+       periods later, so six whole periods follow the first spike (R14). The column's rate bench
+       (benches/rate.sp) now starts the same way and ends seven periods of the fixed 8 LSB current later.
+       tile_rate (benches/tile_rate.sp) releases every hold 1 ns into the transient and ends six periods of
+       the tile's slowest column later; its run times are in doc/tiles.rst, section 6. CI pinned to two
+       cores is timed in README section 5. The 8x8's timing comes with issue 16.
      - 5 (model bench), 6 (tiles)
    * - 20
      - The I_LSB spread (5.3 to 6.9 % so far) is set by the shared chain (M4 and MC, MR and the sink, PSYN and
@@ -390,3 +395,18 @@ finding 20 on the Monte Carlo of step 7.
      - Not built yet: ``make monte-carlo`` and doc/monte_carlo.rst, with both comparisons as tests on a fixture
        of sample currents (row own:monte_carlo_200 of signoff/pending).
      - 7
+
+The same review found that one channel track per net would spend about 106 µm of channel on the 211 port
+nets of the 8x8. The tiler now takes a track only for a net with pins in several instances and sends each
+code net and SPIKE_k by a straight met2 stub to the tile's edge, where it is pinned. The 8x8 then has 20
+tracks in its upper channel and measures 117 734 µm² (``make tile-times``, doc/tiles.rst, section 8), still
+above the 80 000 µm² of the stretch row area_8x8, which comes with issue 16.
+
+Building the tiles showed one more weakness of the tiler. A net with tracks in both channels (PSYN_k and
+VMEM_k, whose pins point both ways) was joined by a spine at the right end of the row, so the tracks of
+column 0 ran on over every later column. On the extracted tile_4x4 this gave C_int of 1069, 955.8, 802 and
+645.3 fF at tt from column 0 to 3, and part of it was coupling to the PSYN lines of the later columns,
+which move while the bias starts. The tiler now stands such a spine in a gap widened for it right after
+the net's last instance (``beside`` in altaxon/tiler.py), and the four columns of tile_4x4 measure within
+a few femtofarads of each other (doc/tiles.rst, section 4). The column keeps its spines at the row's end,
+so its layout is unchanged.

@@ -35,13 +35,27 @@ def setting(tmp_path, monkeypatch):
 
 # ---------------------------------------------------------------- composition
 
+ROW = {"i_lsb_na": 6.283, "c_int_ff": 707.4, "v_trip_mv": 730.1, "t_reset_ns": 77.8}
+
+
 def test_order_and_parameters():
-    text = deck.compose(BENCH, "/run/header.spice", "/run/cells.spice",
-                        {"i_lsb_na": 6.283, "c_int_ff": 707.4, "v_trip_mv": 730.1})
+    text = deck.compose(BENCH, "/run/header.spice", "/run/cells.spice", ROW, "ss_cold")
     lines = text.splitlines()
     assert lines[:4] == ["* probe.sp -- a bench", '.include "/run/header.spice"', '.include "/run/cells.spice"',
-                         ".param vtrip=0.7301 cint=7.074e-13 ilsb=6.283e-09"]
+                         ".param vtrip=0.7301 cint=7.074e-13 ilsb=6.283e-09 treset=7.78e-08 ifixed=5.6e-08"]
     assert lines[4:] == BENCH.splitlines()[1:]
+
+
+@pytest.mark.parametrize("corner, ifixed", [("tt", "8e-08"), ("ss_cold", "5.6e-08"), ("ff_hot", "1.16e-07")])
+def test_fixed_current_of_each_corner(corner, ifixed):
+    text = deck.compose(BENCH, "h", "n", ROW, corner)
+    assert f" ifixed={ifixed}" in text.splitlines()[3]
+
+
+@pytest.mark.parametrize("corner", [None, "", "typical"])
+def test_corner_without_fixed_current_refused(corner):
+    with pytest.raises(deck.DeckError, match="not set|no fixed 8 LSB current"):
+        deck.compose(BENCH, "h", "n", ROW, corner)
 
 
 @pytest.mark.parametrize("bench, message", [
@@ -51,7 +65,7 @@ def test_order_and_parameters():
 ])
 def test_bad_bench_refused(bench, message):
     with pytest.raises(deck.DeckError, match=message):
-        deck.compose(bench, "h", "n", {"i_lsb_na": 1, "c_int_ff": 1, "v_trip_mv": 1})
+        deck.compose(bench, "h", "n", {"i_lsb_na": 1, "c_int_ff": 1, "v_trip_mv": 1, "t_reset_ns": 1}, "tt")
 
 
 # ---------------------------------------------------------------- runs
@@ -59,7 +73,8 @@ def test_bad_bench_refused(bench, message):
 def test_run_at_the_corner(setting):
     folder, bench, table = setting
     assert deck.main([str(bench), "--table", str(table)]) == 0
-    assert ".param vtrip=0.7301" in (folder / "run.sp").read_text()
+    assert ".param vtrip=0.7301 cint=7.074e-13 ilsb=6.283e-09 treset=7.78e-08 ifixed=5.6e-08" in \
+        (folder / "run.sp").read_text().splitlines()
     (line,) = [line for line in (folder / "run.log").read_text().splitlines() if line.startswith("v(a) =")]
     assert float(line.split("=")[1]) == pytest.approx(0.73010 / 2)
 

@@ -13,7 +13,7 @@ import klayout.db as db
 import pytest
 
 from altaxon import build, tech
-from altaxon.cells import column
+from altaxon.cells import column, tile
 from altaxon.handover import lef
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -261,3 +261,148 @@ def test_openroad_places_the_column(written, layout, tmp_path):
         for _, polygon in found:
             expected += polygon.bbox().moved(PLACED_AT[0] - box.left, PLACED_AT[1] - box.bottom)
         assert placed[port] == (expected.left, expected.bottom, expected.right, expected.top), port
+
+
+# ---------------------------------------------------------------- tiles
+
+TILES = ["tile_2x2", "tile_4x4"]
+
+TILE_2X2 = ["VDD", "VSS", "EN",
+            "VMEM_0", "S0_0_D1", "S0_0_D2", "S0_0_D3", "S0_1_D1", "S0_1_D2", "S0_1_D3", "SPIKE_0",
+            "VMEM_1", "S1_0_D1", "S1_0_D2", "S1_0_D3", "S1_1_D1", "S1_1_D2", "S1_1_D3", "SPIKE_1"]
+
+
+def tile_expected(port):
+    if port in ("VDD", "VSS", "EN"):
+        return {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"), "EN": ("INPUT", "SIGNAL")}[port]
+    if port.startswith("VMEM_"):
+        return ("INOUT", "ANALOG")
+    if port.startswith("SPIKE_"):
+        return ("OUTPUT", "SIGNAL")
+    assert re.fullmatch(r"S\d+_\d+_D[123]", port), port
+    return ("INPUT", "SIGNAL")
+
+
+def run_cell(cell, gds, out):
+    return subprocess.run([sys.executable, "-m", "altaxon.handover.lef", str(gds), "--cell", cell, "--out", str(out)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=120)
+
+
+@pytest.fixture(scope="module")
+def tiles(tmp_path_factory):
+    """{tile: (GDS drawn afresh, LEF written from it)}."""
+    root = tmp_path_factory.mktemp("tiles")
+    found = {}
+    for cell in TILES:
+        gds, _ = build.build(build.module(cell), root)
+        out = root / "lef" / f"{cell}.lef"
+        result = run_cell(cell, gds, out)
+        assert result.returncode == 0, result.stderr
+        found[cell] = (gds, out)
+    return found
+
+
+def outline(text):
+    """(left, bottom, right, top) in um of the block that ORIGIN and SIZE give."""
+    origin = re.search(r"^  ORIGIN (\S+) (\S+) ;$", text, re.M)
+    size = re.search(r"^  SIZE (\S+) BY (\S+) ;$", text, re.M)
+    assert origin and size, "no ORIGIN or SIZE"
+    left, bottom = -float(origin[1]), -float(origin[2])
+    return left, bottom, left + float(size[1]), bottom + float(size[2])
+
+
+def pin_layers(text):
+    """{pin: [(layer, [x, y, ...])]} of every PIN's shapes."""
+    found = {}
+    for name, body in re.findall(r"^  PIN (\S+)\n(.*?)^  END \1$", text, re.M | re.S):
+        layer = None
+        for line in body.splitlines():
+            words = line.split()
+            if words[:1] == ["LAYER"]:
+                layer = words[1]
+            elif words[:1] in (["RECT"], ["POLYGON"]):
+                found.setdefault(name, []).append((layer, [float(word) for word in words[1:-1]]))
+    return found
+
+
+def outside(text):
+    """Pins with a corner off the block's outline."""
+    left, bottom, right, top = outline(text)
+    found = []
+    for name, shapes in pin_layers(text).items():
+        for _, values in shapes:
+            xs, ys = values[0::2], values[1::2]
+            if min(xs) < left - 5e-4 or max(xs) > right + 5e-4 or min(ys) < bottom - 5e-4 or max(ys) > top + 5e-4:
+                found.append(name)
+                break
+    return found
+
+
+def test_tile_2x2_ports_in_order():
+    assert [port for port, _ in lef.ports("tile_2x2")] == TILE_2X2
+
+
+@pytest.mark.parametrize("cell", TILES)
+def test_tile_pins_in_port_order_with_their_directions(tiles, cell):
+    found = pins_of(tiles[cell][1].read_text())
+    columns, synapses = tile.size(cell)
+    assert [name for name, _, _ in found] == tile.ports(columns, synapses) == tile.circuit(columns, synapses).ports
+    assert len(found) == 3 + columns * (2 + 3 * synapses)
+    assert {name: (direction, use) for name, direction, use in found} == {
+        name: tile_expected(name) for name, _, _ in found}
+
+
+@pytest.mark.parametrize("cell", TILES)
+def test_every_tile_pin_inside_the_outline(tiles, cell):
+    text = tiles[cell][1].read_text()
+    assert set(pin_layers(text)) == set(tile.ports(*tile.size(cell)))
+    assert outside(text) == []
+
+
+@pytest.mark.parametrize("step, expected", [(0.001, ["VDD"]), (0.0, [])])
+def test_a_pin_just_past_the_outline_is_found(tiles, step, expected):
+    text = tiles["tile_2x2"][1].read_text()
+    left, bottom, right, top = outline(text)
+    rect = re.search(r"^  PIN VDD\n.*?^        RECT (\S+) (\S+) (\S+) (\S+) ;$", text, re.M | re.S)
+    moved = text[:rect.start(3)] + f"{right + step:.3f}" + text[rect.end(3):]
+    assert outside(moved) == expected
+
+
+@pytest.mark.parametrize("cell", TILES)
+def test_tile_codes_and_spikes_leave_on_met2_at_an_edge(tiles, cell):
+    text = tiles[cell][1].read_text()
+    _, bottom, _, top = outline(text)
+    columns, synapses = tile.size(cell)
+    leaving = [name for name in pin_layers(text) if re.fullmatch(r"S\d+_\d+_D\d|SPIKE_\d+", name)]
+    assert len(leaving) == columns * (1 + 3 * synapses)
+    for name, shapes in pin_layers(text).items():
+        if name in leaving:
+            assert [layer for layer, _ in shapes] == ["met2"], name
+            ys = shapes[0][1][1::2]
+            assert min(ys) == pytest.approx(bottom, abs=5e-4) or max(ys) == pytest.approx(top, abs=5e-4), name
+
+
+@pytest.mark.parametrize("cell", TILES)
+def test_committed_tile_lef_is_a_fresh_generation(tiles, cell):
+    committed = ROOT / "lef" / f"{cell}.lef"
+    assert committed.is_file(), f"{committed} is missing"
+    assert committed.read_bytes() == tiles[cell][1].read_bytes()
+    assert committed.read_text().startswith(f"# {cell}.lef -- written by make views; do not edit\n")
+
+
+@pytest.mark.parametrize("cell, message", [
+    ("tile_0x2",   "no tile tile_0x2: a tile needs at least one of its columns, not 0"),
+    ("tile_2x0",   "no tile tile_2x0: a tile needs at least one of its synapses, not 0"),
+    ("tile_2.5x2", "no tile tile_2.5x2: 'tile_2.5x2' names no tile"),
+    ("tile_2x",    "no tile tile_2x: 'tile_2x' names no tile"),
+    ("tile_02x2",  "no tile tile_02x2: write it as tile_2x2"),
+])
+def test_wrong_tile_name_refused(tiles, tmp_path, cell, message):
+    out = tmp_path / "out.lef"
+    out.write_text("stale\n")
+    refused(run_cell(cell, tiles["tile_2x2"][0], out), out, message)
+
+
+def test_smallest_tile_has_ports():
+    assert [port for port, _ in lef.ports("tile_1x1")] == ["VDD", "VSS", "EN", "VMEM_0", "S0_0_D1", "S0_0_D2",
+                                                           "S0_0_D3", "SPIKE_0"]

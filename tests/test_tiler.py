@@ -186,3 +186,100 @@ def test_near_stubs_of_one_net_keep_via_spacing(offset):
                 assert abs(first.left - second.left) >= rules.via + rules.via_space
     track = [rect for rect in cell.shapes("met2") if rect.height == tiler.WIRE]
     assert len(track) == (1 if 0 < offset < rules.via + rules.via_space else 0)
+
+
+# ---------------------------------------------------------------- edge stubs
+
+def edge_case(drawing, edge=True):
+    """L holds A (shared with R) and its own port C going up; R holds its own port D going down."""
+    left = pad_cell(drawing, "left", [("A", 1000, True), ("C", 3000, True)])
+    right = pad_cell(drawing, "right", [("A", 1000, True), ("D", 3000, False)])
+    description = Circuit("top", ["A", "C", "D"])
+    description.instance("L", Circuit("left", ["A", "C"]), {"A": "A", "C": "C"})
+    description.instance("R", Circuit("right", ["A", "D"]), {"A": "A", "D": "D"})
+    return tiler.tile(drawing, description, [["L", "R"]], {"left": left, "right": right}, edge=edge)
+
+
+def test_single_pin_ports_leave_by_the_edge():
+    cell = edge_case(Drawing())
+    box = cell.bbox
+    assert texts(cell, (69, 5)) == ["C", "D"]
+    assert texts(cell) == ["A"]
+    pins = {name: rects for name, rects in cell.terminals.items()}
+    (layer_c, up), = pins["C"]
+    (layer_d, down), = pins["D"]
+    assert layer_c == layer_d == "met2"
+    assert up.top == box.top and down.bottom == box.bottom == 0
+    # only A takes a track; a port's pin box lies over its track
+    tracks = {rect for rect in cell.shapes("met1") if rect.height == tiler.WIRE}
+    assert len(tracks) == 1
+
+
+def test_edge_off_gives_every_port_a_track():
+    cell = edge_case(Drawing(), edge=False)
+    assert texts(cell) == ["A", "C", "D"]
+    assert texts(cell, (69, 5)) == []
+
+
+def test_single_pin_between_rows_keeps_a_track():
+    """A port pin that points into the channel between two rows can't reach the edge."""
+    drawing = Drawing()
+    lower = pad_cell(drawing, "lower", [("A", 1000, True), ("C", 3000, True)])
+    upper = pad_cell(drawing, "upper", [("A", 1000, False)])
+    description = Circuit("top", ["A", "C"])
+    description.instance("D", Circuit("lower", ["A", "C"]), {"A": "A", "C": "C"})
+    description.instance("U", Circuit("upper", ["A"]), {"A": "A"})
+    cell = tiler.tile(drawing, description, [["D"], ["U"]], {"lower": lower, "upper": upper})
+    assert texts(cell) == ["A", "C"]
+
+
+def test_placement_before_routing():
+    drawing = Drawing()
+    left = pad_cell(drawing, "left", [("A", 1000, True), ("C", 3000, True)])
+    right = pad_cell(drawing, "right", [("A", 1000, True), ("D", 3000, False)])
+    description = Circuit("top", ["A", "C", "D"])
+    description.instance("L", Circuit("left", ["A", "C"]), {"A": "A", "C": "C"})
+    description.instance("R", Circuit("right", ["A", "D"]), {"A": "A", "D": "D"})
+    router = tiler.Tile(drawing, description, [["L", "R"]], {"left": left, "right": right})
+    placement = router.place()
+    assert placement.placed == {"L": (0, placement.placed["L"][1]), "R": (SIZE + tiler.GAP, placement.placed["L"][1])}
+    assert placement.channels[1] == ["A"] and placement.channels[0] == []
+    assert sorted(net for _, net, _ in placement.edges) == ["C", "D"]
+    assert not placement.tracks and not placement.cell.shapes("met1")[4:]
+    router.route(placement)
+    assert list(placement.tracks) == [(1, "A")]
+
+
+# ---------------------------------------------------------------- spines beside their net
+
+def three_in_a_row(drawing, beside):
+    """B joins L and M through both channels; A joins all three on top."""
+    left = pad_cell(drawing, "left", [("A", 1000, True), ("B", 3000, True)])
+    middle = pad_cell(drawing, "middle", [("A", 1000, True), ("B", 3000, False)])
+    right = pad_cell(drawing, "right", [("A", 1000, True)])
+    description = Circuit("top", ["A"])
+    description.instance("L", Circuit("left", ["A", "B"]), {"A": "A", "B": "B"})
+    description.instance("M", Circuit("middle", ["A", "B"]), {"A": "A", "B": "B"})
+    description.instance("R", Circuit("right", ["A"]), {"A": "A"})
+    cells = {"left": left, "middle": middle, "right": right}
+    return tiler.Tile(drawing, description, [["L", "M", "R"]], cells, beside=beside)
+
+
+def test_spine_stands_right_after_its_last_instance():
+    router = three_in_a_row(Drawing(), beside=True)
+    placement = router.place()
+    gap_start = SIZE + tiler.GAP + SIZE + tiler.GAP
+    assert placement.spines == {"B": gap_start + tiler.WIRE // 2}
+    assert placement.placed["R"][0] == gap_start + tiler.WIRE + tiler.GAP
+    router.route(placement)
+    assert placement.tracks[0, "B"].right < placement.placed["R"][0]
+    assert placement.tracks[1, "B"].right < placement.placed["R"][0]
+
+
+def test_spine_at_the_row_end_unless_beside():
+    router = three_in_a_row(Drawing(), beside=False)
+    placement = router.place()
+    assert placement.spines == {}
+    assert placement.placed["R"][0] == 2 * (SIZE + tiler.GAP)
+    router.route(placement)
+    assert placement.tracks[0, "B"].right > placement.placed["R"][0] + SIZE

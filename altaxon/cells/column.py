@@ -44,5 +44,6 @@ def circuit(kit_name="sky130", assist=True):
 
 
 def layout(drawing, description=None):
+    """The column as signed off, every port on a channel track."""
     description = description or circuit(drawing.kit.name)
-    return tiler.tile(drawing, description, ROWS, tiler.children(drawing, description, DRAWERS))
+    return tiler.tile(drawing, description, ROWS, tiler.children(drawing, description, DRAWERS), edge=False)

@@ -16,7 +16,9 @@ import sys
 import klayout.db as db
 
 from .. import build, tech
+from ..cells import tile
 from ..circuit import CircuitError
+from ..layout import LayoutError
 from ..measure.structure import StructureError, read
 
 COMMAND = "make views"
@@ -47,22 +49,45 @@ class LefError(ValueError):
 
 # ---------------------------------------------------------------- ports
 
-def ports(name):
-    """(port, direction) of every port of a cell, in its circuit's order."""
+def tile_size(name):
+    """(columns, synapses) of a tile's name, which must be the tile's own."""
+    try:
+        columns, synapses = tile.size(name)
+    except LayoutError as error:
+        raise LefError(f"no tile {name}: {error}") from None
+
+    # size() reads tile_02x2 as 2x2, so a name that is not the tile's own is refused
+    if tile.name(columns, synapses) != name:
+        raise LefError(f"no tile {name}: write it as {tile.name(columns, synapses)}")
+    return columns, synapses
+
+
+def _tile(name):
+    """Source, directions and port order of a tile, sized by its name."""
+    columns, synapses = tile_size(name)
+    return tile.__name__, tile.directions(columns, synapses), tile.ports(columns, synapses)
+
+
+def _cell(name):
+    """Source, directions and port order of a cell from its drawer."""
     try:
         drawer = build.module(name)
     except ModuleNotFoundError as error:
         raise LefError(f"no drawer for cell {name} ({error})") from None
     if not callable(getattr(drawer, "directions", None)):
         raise LefError(f"{drawer.__name__} has no directions(), so the ports of {name} have no direction")
-    directions = drawer.directions()
-    order = drawer.circuit().ports
+    return drawer.__name__, drawer.directions(), drawer.circuit().ports
+
+
+def ports(name):
+    """(port, direction) of every port of a cell, in its circuit's order."""
+    source, directions, order = _tile(name) if name.startswith("tile_") else _cell(name)
     missing = [port for port in order if port not in directions]
     if missing:
-        raise LefError(f"{drawer.__name__}.directions() gives no direction to {', '.join(missing)}")
+        raise LefError(f"{source}.directions() gives no direction to {', '.join(missing)}")
     extra = [port for port in directions if port not in order]
     if extra:
-        raise LefError(f"{drawer.__name__}.directions() names {', '.join(extra)}, which {name} has no port of")
+        raise LefError(f"{source}.directions() names {', '.join(extra)}, which {name} has no port of")
     return [(port, directions[port]) for port in order]
 
 
@@ -222,13 +247,14 @@ def abstract(layout, name, pins, kit_name="sky130", command=COMMAND):
 
 
 def write(gds, name, out, kit_name="sky130"):
-    """Read the GDS, take the ports from the cell's drawer and write the LEF."""
+    """Take the ports from the cell's drawer, read the GDS and write the LEF."""
+    pins = ports(name)
     try:
         layout = read(gds)
     except StructureError as error:
         raise LefError(str(error)) from None
     _has(layout, name, gds)
-    text = abstract(layout, name, ports(name), kit_name)
+    text = abstract(layout, name, pins, kit_name)
     out = pathlib.Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)

@@ -6,7 +6,9 @@
 The pins are written in the order of the cell's subcircuit ports, which
 is the order in which xschem lists an instance's nets. Power is drawn on
 top, ground below, inputs on the left and outputs and analog nodes on
-the right.
+the right. The pins of a tile's column k are drawn as one group, its
+codes on the left and VMEM_k and SPIKE_k on the right, level with them,
+and a blank row stands between the groups.
 
 The symbol carries a comment as its spice_sym_def, so that xschem writes
 no empty .subckt for a cell that has no schematic of its own, which
@@ -18,8 +20,9 @@ import pathlib
 import sys
 
 from .. import tech
+from ..cells import tile
 from ..circuit import CircuitError
-from .lef import LefError, ports
+from .lef import LefError, ports, tile_size
 
 COMMAND = "make views"
 VERSION = "xschem version=3.4.7 file_version=1.2"
@@ -53,10 +56,46 @@ class SymbolError(ValueError):
     """A cell whose ports give no symbol."""
 
 
-def _sides(pins):
+def _groups(name):
+    """Ports of each column of a tile, none for any other cell."""
+    if not name.startswith("tile_"):
+        return []
+    try:
+        columns, synapses = tile_size(name)
+    except LefError as error:
+        raise SymbolError(str(error)) from None
+    return [{f"VMEM_{column}", f"SPIKE_{column}", *tile.code_ports(column, synapses)} for column in range(columns)]
+
+
+def _centred(ports, rows):
+    before = (rows - len(ports)) // 2
+    return [None] * before + ports + [None] * (rows - len(ports) - before)
+
+
+def _sides(pins, groups=()):
+    """Ports of each side in drawing order; None holds a blank row."""
     sides = {side: [] for side in ("left", "right", "top", "bottom")}
+    grouped = set().union(*groups)
     for port, direction in pins:
-        sides[SIDES[direction]].append(port)
+        if port not in grouped:
+            sides[SIDES[direction]].append(port)
+    if not groups:
+        return sides
+
+    # left and right rows kept level, so that a column's outputs face its codes
+    rows = max(len(sides["left"]), len(sides["right"]))
+    sides["left"], sides["right"] = _centred(sides["left"], rows), _centred(sides["right"], rows)
+    for group in groups:
+        found = {side: [] for side in sides}
+        for port, direction in pins:
+            if port in group:
+                found[SIDES[direction]].append(port)
+        rows = max(len(found["left"]), len(found["right"]))
+        gap = [None] if sides["left"] else []
+        sides["left"] += [*gap, *_centred(found["left"], rows)]
+        sides["right"] += [*gap, *_centred(found["right"], rows)]
+        sides["top"] += found["top"]
+        sides["bottom"] += found["bottom"]
     return sides
 
 
@@ -66,7 +105,7 @@ def _grid(value):
 
 def _body(name, sides):
     """Half width and half height of the body, with room for the pin names and the cell name between them."""
-    longest = max(len(port) for port in sides["left"] + sides["right"] + [""])
+    longest = max((len(port) for port in sides["left"] + sides["right"] if port), default=0)
     across = max(len(sides["top"]), len(sides["bottom"]), 1)
     width = max(longest * PIN_TEXT + len(name) * NAME_TEXT // 2 + PITCH, across * PITCH)
     rows = max(len(sides["left"]), len(sides["right"]), 1)
@@ -80,14 +119,15 @@ def _number(value):
 
 def positions(name, pins):
     """{port: (x, y)} of every pin's connection point."""
-    sides = _sides(pins)
+    sides = _sides(pins, _groups(name))
     width, height = _body(name, sides)
     found = {}
     for side in ("left", "right"):
         x = -width - STUB if side == "left" else width + STUB
         top = -(len(sides[side]) - 1) * PITCH // 2
         for row, port in enumerate(sides[side]):
-            found[port] = (x, top + row * PITCH)
+            if port:
+                found[port] = (x, top + row * PITCH)
     for side in ("top", "bottom"):
         y = -height - STUB if side == "top" else height + STUB
         left = -(len(sides[side]) - 1) * PITCH
@@ -108,7 +148,7 @@ def text(name, pins, command=COMMAND):
     if twice:
         raise SymbolError(f"{name}: port {', '.join(twice)} is given twice")
 
-    width, height = _body(name, _sides(pins))
+    width, height = _body(name, _sides(pins, _groups(name)))
     where = positions(name, pins)
     lines = [
         f"v {{{VERSION} -- {name}.sym written by {command}; do not edit}}",

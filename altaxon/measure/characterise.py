@@ -1,11 +1,16 @@
 # ----------------------------------------------------------------------
 # characterise.py -- corner table of the column from its netlist
 # ----------------------------------------------------------------------
-"""python3 -m altaxon.measure.characterise NETLIST --out CSV
+"""python3 -m altaxon.measure.characterise NETLIST --out CSV [--tile NxM]
 
 Runs the trip, ramp, ilsb and pulse benches on NETLIST at every corner of
 the column's limits file, each corner in its own folder under --work, and
 writes I_LSB, C_int, V_trip and t_reset as the corner table.
+
+With --tile NxM the netlist is that tile's, the benches are tile_trip,
+tile_ramp, tile_ilsb and tile_pulse expanded by tile_deck for its N
+columns, every column measured in the same run, and the table holds one
+row per corner and column. The corners run under --work/tile_NxM.
 """
 
 import argparse
@@ -15,7 +20,9 @@ import shutil
 import sys
 import tomllib
 
-from . import corners, spice
+from ..cells import tile
+from ..layout import LayoutError
+from . import corners, spice, tile_deck
 
 LIMITS = pathlib.Path("signoff/column.limits.toml")
 BENCHES = pathlib.Path("benches")
@@ -200,15 +207,20 @@ def reset_pulse(folder, header_path, netlist_path, vtrip):
     return simulate(folder, "pulse", header_path, netlist_path, "t_reset_ns", {"vtrip": vtrip}) * 1e-9
 
 
-def prepare(netlist, corner, work):
-    """A fresh run folder with the corner's header; the folder and the netlist's absolute path."""
-    netlist_path = pathlib.Path(netlist).resolve()
-    spice.ports(spice.read(netlist_path), CELL, PORTS)
+def fresh_folder(corner, work):
+    """An empty run folder of the corner holding only its header."""
     folder = pathlib.Path(work).resolve() / corner["name"]
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     (folder / "header.spice").write_text(header(corner, spice.library_path().parent))
-    return folder, netlist_path
+    return folder
+
+
+def prepare(netlist, corner, work):
+    """A fresh run folder with the corner's header; the folder and the netlist's absolute path."""
+    netlist_path = pathlib.Path(netlist).resolve()
+    spice.ports(spice.read(netlist_path), CELL, PORTS)
+    return fresh_folder(corner, work), netlist_path
 
 
 def measure(netlist, corner, work=WORK):
@@ -225,13 +237,108 @@ def measure(netlist, corner, work=WORK):
     return {"i_lsb_na": ilsb * 1e9, "c_int_ff": cint * 1e15, "v_trip_mv": vtrip * 1e3, "t_reset_ns": treset * 1e9}
 
 
+# ---------------------------------------------------------------- tiles
+
+# benches of a tile, the figure that each prints per column, and its code
+TILE_BENCHES = {"trip":  ("tile_trip",  "vtrip_mv"),
+                "ramp":  ("tile_ramp",  "cint_ff"),
+                "ilsb":  ("tile_ilsb",  "i_lsb_na"),
+                "pulse": ("tile_pulse", "t_reset_ns")}
+EIGHT_LSB = ("ilsb", "pulse")
+
+
+def tile_size(text):
+    """(columns, synapses) of a tile name such as 2x2, refused unless its benches can drive it."""
+    try:
+        columns, synapses = tile.size(str(text))
+        tile_deck.eight_lsb(synapses)
+    except (LayoutError, tile_deck.TileDeckError) as error:
+        raise CharacteriseError(f"tile {text}: {error}") from None
+    return columns, synapses
+
+
+def tile_code(kind, synapses):
+    """The code on every synapse of a tile bench: 0, or the code that gives 8 LSB per column."""
+    return tile_deck.eight_lsb(synapses) if kind in EIGHT_LSB else 0
+
+
+def tile_ports(netlist_path, size):
+    """Refuses a netlist whose tile subcircuit has other ports than tile.ports(), or in another order."""
+    cell = tile.name(*size)
+    found = spice.ports(spice.read(netlist_path), cell)
+    expected = tile.ports(*size)
+    if found == expected:
+        return
+    missing = [port for port in expected if port not in found]
+    extra = [port for port in found if port not in expected]
+    if missing or extra:
+        raise CharacteriseError(f"subcircuit {cell} lacks {', '.join(missing) or 'no port'} "
+                                f"and has {', '.join(extra) or 'no'} other ports")
+    if len(found) != len(expected):
+        raise CharacteriseError(f"subcircuit {cell} has {len(found)} ports, not the {len(expected)} of tile.ports()")
+    place = next(index for index, (port, wanted) in enumerate(zip(found, expected)) if port != wanted)
+    raise CharacteriseError(f"subcircuit {cell} has port {found[place]} where tile.ports() has "
+                            f"{expected[place]} (port {place + 1})")
+
+
+def tile_deck_text(kind, size, header_path, netlist_path, parameters):
+    """The deck of one tile bench, every column written out."""
+    bench, _ = TILE_BENCHES[kind]
+    try:
+        template = (BENCHES / f"{bench}.sp").read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CharacteriseError(f"can't read the bench: {error}") from None
+    try:
+        expanded = tile_deck.expand(template, *size, tile_code(kind, size[1]))
+    except (LayoutError, tile_deck.TileDeckError) as error:
+        raise CharacteriseError(f"{bench}: {error}") from None
+    return compose(expanded, header_path, netlist_path, parameters)
+
+
+def column_figures(log_path, name, columns):
+    """NAME_0, NAME_1 ... of a run's log, one positive figure per column."""
+    return [figure(log_path, f"{name}_{column}") for column in range(columns)]
+
+
+def tile_simulate(folder, kind, size, header_path, netlist_path, parameters):
+    """Figures of every column from one run of a tile bench in folder."""
+    bench, name = TILE_BENCHES[kind]
+    deck = tile_deck_text(kind, size, header_path, netlist_path, parameters)
+    try:
+        spice.run_in(folder, bench, deck, TIMEOUT)
+    except spice.SpiceError as error:
+        raise CharacteriseError(f"{bench}: {error}; see {pathlib.Path(folder) / bench}.log") from None
+    return column_figures(pathlib.Path(folder) / f"{bench}.log", name, size[0])
+
+
+def measure_tile(netlist, size, corner, work):
+    """Table rows of every column of the tile at one corner."""
+    try:
+        netlist_path = pathlib.Path(netlist).resolve()
+        tile_ports(netlist_path, size)
+        folder = fresh_folder(corner, work)
+        header_path = folder / "header.spice"
+
+        def run(kind, parameters=None):
+            return tile_simulate(folder, kind, size, header_path, netlist_path, parameters)
+
+        vtrips = run("trip")
+        held = {f"vtrip{column}": value * 1e-3 for column, value in enumerate(vtrips)}
+        cints = run("ramp", {**held, "iramp": RAMP_CURRENT})
+        ilsbs = run("ilsb", held)
+        tresets = run("pulse", held)
+    except (spice.SpiceError, CharacteriseError, OSError) as error:
+        raise CharacteriseError(f"{corner['name']}: {error}") from None
+    return [{"i_lsb_na": ilsb, "c_int_ff": cint, "v_trip_mv": vtrip, "t_reset_ns": treset}
+            for ilsb, cint, vtrip, treset in zip(ilsbs, cints, vtrips, tresets)]
+
+
 # ---------------------------------------------------------------- command
 
-def characterise(netlist, limits=LIMITS, work=WORK):
-    """Rows of every corner, the corners run side by side."""
-    listed = read_corners(limits)
+def side_by_side(job, listed):
+    """job(corner) of every corner, run in threads; every failure is reported together."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(listed)) as pool:
-        futures = {name: pool.submit(measure, netlist, corner, work) for name, corner in listed.items()}
+        futures = {name: pool.submit(job, corner) for name, corner in listed.items()}
     rows, failures = {}, []
     for name, future in futures.items():
         try:
@@ -243,16 +350,33 @@ def characterise(netlist, limits=LIMITS, work=WORK):
     return rows
 
 
+def characterise(netlist, limits=LIMITS, work=WORK):
+    """Rows of every corner, the corners run side by side."""
+    return side_by_side(lambda corner: measure(netlist, corner, work), read_corners(limits))
+
+
+def characterise_tile(netlist, size, limits=LIMITS, work=WORK):
+    """Rows of every column at every corner of a tile, the corners run side by side under work/tile_NxM."""
+    folder = pathlib.Path(work) / tile.name(*size)
+    return side_by_side(lambda corner: measure_tile(netlist, size, corner, folder), read_corners(limits))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="altaxon.measure.characterise", description=__doc__.splitlines()[0])
     parser.add_argument("netlist", type=pathlib.Path)
     parser.add_argument("--out", type=pathlib.Path, required=True)
     parser.add_argument("--limits", type=pathlib.Path, default=LIMITS)
     parser.add_argument("--work", type=pathlib.Path, default=WORK)
+    parser.add_argument("--tile", metavar="NxM", help="the netlist is tile_NxM's")
     args = parser.parse_args(argv)
     try:
         args.out.unlink(missing_ok=True)
-        table = corners.text(characterise(args.netlist, args.limits, args.work), COMMAND)
+        if args.tile is None:
+            table = corners.text(characterise(args.netlist, args.limits, args.work), COMMAND)
+        else:
+            size = tile_size(args.tile)
+            rows = characterise_tile(args.netlist, size, args.limits, args.work)
+            table = corners.tile_text(rows, COMMAND, tile.name(*size))
         args.out.parent.mkdir(parents=True, exist_ok=True)
         args.out.write_text(table)
     except (CharacteriseError, corners.CornerError, OSError) as error:

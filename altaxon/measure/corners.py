@@ -70,3 +70,70 @@ def text(rows, command):
     for corner in CORNERS:
         lines.append(",".join([corner, *(f"{rows[corner][field]:.{DIGITS}g}" for field in FIELDS[1:])]))
     return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------- tile tables
+
+TILE_FIELDS = ("corner", "column", *FIELDS[1:])
+
+
+def tile_table(name):
+    """The committed corner table of a tile, such as datasheet/tile_4x4_corners.csv."""
+    return pathlib.Path("datasheet") / f"{name}_corners.csv"
+
+
+def read_tile(path, columns):
+    """Values of every column at every corner, as {corner: [{field: float} of column 0, 1, ...]}."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CornerError(f"can't read the tile's corner table: {error}") from None
+    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
+    if not lines or tuple(lines[0].split(",")) != TILE_FIELDS:
+        raise CornerError(f"{path}: the first line after the comments must be {','.join(TILE_FIELDS)}")
+    table = {}
+    for line in lines[1:]:
+        cells = line.split(",")
+        if len(cells) != len(TILE_FIELDS):
+            raise CornerError(f"{path}: {line!r} has {len(cells)} fields, not {len(TILE_FIELDS)}")
+        corner, column = cells[0], cells[1]
+        if corner not in CORNERS:
+            raise CornerError(f"{path}: unknown corner {corner!r}; the table holds {', '.join(CORNERS)}")
+        if not (column.isascii() and column.isdecimal()) or int(column) >= columns:
+            raise CornerError(f"{path}: column {column!r} at {corner} is not one of 0 to {columns - 1}")
+        if int(column) in table.setdefault(corner, {}):
+            raise CornerError(f"{path}: column {column} at {corner} is listed twice")
+        values = {}
+        for field, cell in zip(TILE_FIELDS[2:], cells[2:]):
+            try:
+                value = float(cell)
+            except ValueError:
+                raise CornerError(f"{path}: garbled {field} = {cell!r} at {corner} column {column}") from None
+            if not math.isfinite(value) or value <= 0:
+                raise CornerError(f"{path}: {field} = {cell} at {corner} column {column} is not a positive number")
+            values[field] = value
+        table[corner][int(column)] = values
+    for corner in CORNERS:
+        missing = [str(column) for column in range(columns) if column not in table.get(corner, {})]
+        if missing:
+            raise CornerError(f"{path}: no row for column {', '.join(missing)} at {corner}")
+    return {corner: [table[corner][column] for column in range(columns)] for corner in CORNERS}
+
+
+def tile_rows(corner, path, columns):
+    """Values of every column at one corner."""
+    if corner not in CORNERS:
+        raise CornerError(f"{path} has no rows for corner {corner!r}; it holds {', '.join(CORNERS)}")
+    return read_tile(path, columns)[corner]
+
+
+def tile_text(rows, command, name):
+    """A tile's table as written; rows is {corner: [values of column 0, 1, ...]}."""
+    missing = [corner for corner in CORNERS if corner not in rows]
+    if missing:
+        raise CornerError(f"no values for corner {', '.join(missing)}")
+    lines = [f"# {name}_corners.csv -- written by {command}; do not edit", ",".join(TILE_FIELDS)]
+    for corner in CORNERS:
+        for column, values in enumerate(rows[corner]):
+            lines.append(",".join([corner, str(column), *(f"{values[field]:.{DIGITS}g}" for field in FIELDS[1:])]))
+    return "\n".join(lines) + "\n"

@@ -12,6 +12,8 @@ Parameters given to the bench:
     vtrip   V_trip of the corner, V
     cint    C_int of the corner, F
     ilsb    I_LSB of the corner, A
+    treset  t_reset of the corner, s
+    ifixed  fixed 8 LSB current of the corner (rate.FIXED), A
 """
 
 import argparse
@@ -19,7 +21,7 @@ import os
 import pathlib
 import sys
 
-from . import characterise, corners, spice
+from . import characterise, corners, rate, spice
 
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
 
@@ -28,11 +30,17 @@ class DeckError(ValueError):
     """A bench, a setting or a run that gives no log."""
 
 
-def compose(bench, header, netlist, values):
+def compose(bench, header, netlist, values, corner):
     """Text of the deck to run; bench is the bench file's text, values the corner's table row."""
-    parameters = {"vtrip": values["v_trip_mv"] * 1e-3,
-                  "cint":  values["c_int_ff"] * 1e-15,
-                  "ilsb":  values["i_lsb_na"] * 1e-9}
+    try:
+        fixed = rate.fixed_current(corner)
+    except rate.RateError as error:
+        raise DeckError(str(error)) from None
+    parameters = {"vtrip":  values["v_trip_mv"] * 1e-3,
+                  "cint":   values["c_int_ff"] * 1e-15,
+                  "ilsb":   values["i_lsb_na"] * 1e-9,
+                  "treset": values["t_reset_ns"] * 1e-9,
+                  "ifixed": fixed * 1e-9}
     try:
         return characterise.compose(bench, header, netlist, parameters)
     except characterise.CharacteriseError as error:
@@ -68,9 +76,10 @@ def main(argv=None):
             bench = args.bench.read_text()
         except (OSError, UnicodeDecodeError) as error:
             raise DeckError(f"can't read the bench: {error}") from None
-        values = corners.row(os.environ["SIGNOFF_CORNER"], args.table)
+        corner = os.environ["SIGNOFF_CORNER"]
+        values = corners.row(corner, args.table)
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        deck = compose(bench, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], values)
+        deck = compose(bench, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], values, corner)
         run(folder, deck)
     except (DeckError, corners.CornerError) as error:
         print(f"altaxon.measure.deck: {error}", file=sys.stderr)

@@ -3,11 +3,12 @@
 # ----------------------------------------------------------------------
 """python3 -m altaxon.measure.rate RUN_LOG WAVEFORM [--table CSV]
 
-RUN_LOG holds i_na, the current into VMEM held at V_trip/2 with EN high.
-WAVEFORM is the transient that the rate bench wrote with wrdata: columns
-time, v(spike), v(vdd) and idd under a header line. C_int and V_trip come
-from the corner table's row for SIGNOFF_CORNER. Prints error_pct,
-rate_khz, hand_khz, energy_pj, i_na and periods.
+RUN_LOG holds i_na, the current into VMEM held at V_trip/2 with EN high,
+and tstop, the end of the transient. WAVEFORM is the transient that the
+rate bench wrote with wrdata: columns time, v(spike), v(vdd) and idd
+under a header line, from 0 to tstop. C_int and V_trip come from the
+corner table's row for SIGNOFF_CORNER. Prints error_pct, rate_khz,
+hand_khz, energy_pj, i_na and periods.
 
 error_pct reads FAILED (99) when i_na is not within 25 % of the corner's
 fixed 8 LSB current, so that a rate which merely agrees with a wrong
@@ -23,13 +24,12 @@ import sys
 
 from . import corners
 
-WINDOW = 140e-6          # s, the transient of the rate bench
-SETTLED = 21e-6          # s, EN rises at 1 us and the bias settles within 20 us
 END_TOLERANCE = 1e-9     # s
 FAILED = 99.0            # printed in place of error_pct when the current is off
 GUARD = 0.25             # current against the corner's fixed value
 COLUMNS = ("time", "v(spike)", "v(vdd)", "idd")
 CURRENT_LINE = re.compile(r"^\s*i_na\s*=\s*(.*?)\s*$")
+STOP_LINE = re.compile(r"^\s*tstop\s*=\s*(.*?)\s*$")
 
 # 8 LSB current per corner, nA
 FIXED = {
@@ -59,8 +59,22 @@ def held_current(text):
     return value
 
 
-def waveform(text, columns=COLUMNS, window=WINDOW):
-    """The columns under the header line, time first, checked; by default time, SPIKE, VDD and VDD current."""
+def stop_time(text):
+    """tstop from the bench log, in s, the end of its transient."""
+    found = [match.group(1) for match in map(STOP_LINE.match, text.splitlines()) if match]
+    if len(found) != 1:
+        raise RateError(f"the run log prints tstop {len(found)} times, not once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise RateError(f"garbled tstop = {found[0]!r} in the run log") from None
+    if not math.isfinite(value) or value <= 0:
+        raise RateError(f"tstop = {found[0]} is not a positive number")
+    return value
+
+
+def waveform(text, columns, window):
+    """The columns under the header line, time first, checked to run from 0 to window in s."""
     lines = [line.split() for line in text.splitlines() if line.strip()]
     if not lines:
         raise RateError("the waveform is empty")
@@ -100,7 +114,7 @@ def fixed_current(corner):
 
 # ---------------------------------------------------------------- figures
 
-def rising_edges(times, spike, supply, after=SETTLED):
+def rising_edges(times, spike, supply, after=0.0):
     """Times at which SPIKE rises through half of VDD, from after on."""
     edges = []
     for index in range(1, len(times)):
@@ -134,10 +148,11 @@ def figures(log_text, waveform_text, corner, values):
     """Figures by name and the reasons for a failing error_pct; values is the corner's table row."""
     fixed = fixed_current(corner)
     held = held_current(log_text)
-    times, spike, supply, current = waveform(waveform_text)
+    stop = stop_time(log_text)
+    times, spike, supply, current = waveform(waveform_text, COLUMNS, stop)
     edges = rising_edges(times, spike, supply)
     if len(edges) < 2:
-        raise RateError(f"{len(edges)} rising SPIKE edges after {SETTLED * 1e6:g} us, at least 2 needed")
+        raise RateError(f"{len(edges)} rising SPIKE edges, at least 2 needed")
 
     periods = len(edges) - 1
     rate = periods / (edges[-1] - edges[0])

@@ -52,17 +52,18 @@ def operating_point(text):
     return value
 
 
-def waveform(text):
-    """Time, EN and bias current columns, checked."""
+def waveform(text, columns=COLUMNS):
+    """The columns under the header line, checked; by default time, EN and bias current."""
+    columns = tuple(columns)
     lines = [line.split() for line in text.splitlines() if line.strip()]
     if not lines:
         raise SettleError("the waveform is empty")
-    if tuple(lines[0]) != COLUMNS:
-        raise SettleError(f"waveform header is {' '.join(lines[0])!r}, not {' '.join(COLUMNS)!r}")
+    if tuple(lines[0]) != columns:
+        raise SettleError(f"waveform header is {' '.join(lines[0])!r}, not {' '.join(columns)!r}")
     rows = []
     for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(COLUMNS):
-            raise SettleError(f"waveform line {number} has {len(fields)} columns, not {len(COLUMNS)}")
+        if len(fields) != len(columns):
+            raise SettleError(f"waveform line {number} has {len(fields)} columns, not {len(columns)}")
         try:
             row = [float(field) for field in fields]
         except ValueError:
@@ -74,11 +75,12 @@ def waveform(text):
         rows.append(row)
     if len(rows) < 2:
         raise SettleError("the waveform holds fewer than two points")
-    times, enable, current = (list(column) for column in zip(*rows))
+    found = tuple(list(column) for column in zip(*rows))
+    times = found[0]
     if abs(times[0]) > END_TOLERANCE or abs(times[-1] - WINDOW) > END_TOLERANCE:
         raise SettleError(f"the waveform runs from {times[0]:.4g} s to {times[-1]:.4g} s, "
                           f"not from 0 to {WINDOW:g} s")
-    return times, enable, current
+    return found
 
 
 def fixed_current(corner):
@@ -121,11 +123,9 @@ def settle_time(times, current, rise, target, band=BAND):
     return max(crossing - rise, 0.0)
 
 
-def figures(log_text, waveform_text, corner):
-    """(settle_us, final_na, reasons); a settle time that can't pass reads WINDOW_US."""
+def judged(target, times, enable, current, corner):
+    """(settle_us, final_na, reasons) of one current against its operating point target in nA."""
     fixed = fixed_current(corner)
-    target = operating_point(log_text)
-    times, enable, current = waveform(waveform_text)
     rise = rise_time(times, enable)
     final = current[-1]
 
@@ -142,6 +142,14 @@ def figures(log_text, waveform_text, corner):
         reasons.append(f"final {final:.4g} nA is not within {GUARD:.0%} of {fixed:g} nA at {corner}")
     settle_us = WINDOW_US if reasons else settle * 1e6
     return settle_us, final, reasons
+
+
+def figures(log_text, waveform_text, corner):
+    """(settle_us, final_na, reasons); a settle time that can't pass reads WINDOW_US."""
+    fixed_current(corner)
+    target = operating_point(log_text)
+    times, enable, current = waveform(waveform_text)
+    return judged(target, times, enable, current, corner)
 
 
 # ---------------------------------------------------------------- command

@@ -8,8 +8,9 @@ schematic with the kit's device names.
 ## 1. Status
 
 The layout kernel, the netlister, the tiler, the seven primitives, the structure check, the synapse, the
-bias, the neuron, the 1x4 column with its neuron, and the column's LEF, behavioural neuron, xschem symbol
-and generated datasheet are built.
+bias, the neuron, the 1x4 column with its neuron, the column's LEF, behavioural neuron, xschem symbol
+and generated datasheet, and the tiles tile_2x2 and tile_4x4 with their corner tables, LEFs and symbols are
+built.
 `signoff run signoff/primitives.toml` ends in SIGNOFF PASS: the seven primitives pass DRC, LVS and
 extraction, the rows bank_dnl and pnp_delta_vbe are met at tt, ss_cold and ff_hot, and the three faults of
 the primitives are caught. `signoff run signoff/column.toml` ends in SIGNOFF PASS (R16, doc/column.rst):
@@ -19,8 +20,11 @@ spike_rate, frame_current, area and model_rate are met on the extracted column a
 the mismatch samples, the corner table, the model cards, the LEF and the xschem symbol are rebuilt equal, and the faults
 pnp_ratio_1to1, msb_as_lsb, mim_halved, integration_short and the project's switches_inverted (for dnl and
 for spike_rate) and model_doubled are caught. The stretch row energy_per_spike is missed (8.40 pJ at ss_cold
-against 2 pJ, doc/datasheet.rst). `signoff run signoff/tile.toml` ends in SIGNOFF OPEN, as the tiles are not
-built yet. Everything that is not built or not met yet is a row of signoff/pending, and test cases that fail
+against 2 pJ, doc/datasheet.rst). `signoff run signoff/tile.toml` ends in SIGNOFF PASS (doc/tiles.rst):
+tile_2x2 and tile_4x4 pass DRC, LVS, extraction with parasitics = "rc" and the lef item, the rows
+tile_bias_settle and tile_spike_rate are met on every column of both extracted tiles at the three corners,
+their corner tables, LEFs and symbols are rebuilt equal, and the project's fault nref_open is caught. The
+8x8 tile and its stretch row area_8x8 are not built yet. Everything that is not built or not met yet is a row of signoff/pending, and test cases that fail
 are listed in tests/misses.txt.
 
 The library is laid out in folders by layer, as the table below shows.
@@ -29,13 +33,13 @@ The library is laid out in folders by layer, as the table below shows.
 |---|---|
 | altaxon/ | kernel (tech, geometry, layout, circuit, wires), the tiler and build |
 | altaxon/primitives/ | mos, guard_ring, mirror, pair, bank, res_array, mim_array, pnp_centroid |
-| altaxon/cells/ | synapse, bias_control, psyn, bias, neuron, column (column_1x4) and the strip drawer of loose devices |
+| altaxon/cells/ | synapse, bias_control, psyn, bias, neuron, column (column_1x4), tile (tile_NxM) and the strip drawer of loose devices |
 | altaxon/measure/ | bench post-processors, ngspice figures and the structure check |
 | altaxon/handover/ | hand-over views: the LEF writer, the card writer of the behavioural neuron, the xschem symbol writer and the datasheet renderer with its template |
 | benches/ | ngspice decks that signoff runs |
 | models/ | the behavioural neuron in Verilog-A and the committed copy of its cards |
-| lef/ | the committed LEF of column_1x4 |
-| xschem/ | the committed xschem symbol of column_1x4 |
+| lef/ | the committed LEFs of column_1x4, tile_2x2 and tile_4x4 |
+| xschem/ | the committed xschem symbols of column_1x4, tile_2x2 and tile_4x4 |
 | doc/ | datasheet sections, the design review table, and the generated datasheet with its plots in doc/figures/ |
 
 The built parts and where they are signed off are listed below.
@@ -54,18 +58,21 @@ The built parts and where they are signed off are listed below.
 | synapse | altaxon/cells/synapse.py, benches/synapse.sp | signoff/column.toml, characterised with `signoff sim` (doc/synapse.rst) |
 | bias_control | altaxon/cells/bias_control.py, altaxon/cells/loose.py | signoff/column.toml, pins held by tests/test_cells.py |
 | psyn | altaxon/cells/psyn.py, altaxon/cells/loose.py | signoff/column.toml, pins held by tests/test_cells.py |
-| tiler | altaxon/tiler.py | through bias and column_1x4, refusals and track order held by tests/test_tiler.py |
+| tiler | altaxon/tiler.py | through bias, column_1x4 and the tiles, refusals, track order, edge stubs and spines held by tests/test_tiler.py |
 | bias | altaxon/cells/bias.py | signoff/column.toml, operating points held by tests/test_bias.py (doc/bias.rst) |
 | neuron | altaxon/cells/neuron.py, altaxon/cells/loose.py | signoff/column.toml, reset pulse held by tests/test_neuron.py on the schematic and the extracted neuron (doc/neuron.rst) |
 | column_1x4 | altaxon/cells/column.py, benches/startup.sp, disabled.sp, dnl.sp, rate.sp, frame.sp, trip.sp | signoff/column.toml, rows bias_settle, disabled_current, dnl, dnl_yield, spike_rate, frame_current, area and the stretch rows energy_per_spike and trip_spread (doc/column.rst) |
 | deck runner | altaxon/measure/deck.py | runs the startup, dnl and rate decks with the corner's row of the table, held by tests/test_deck.py |
 | rate and frame figures | altaxon/measure/rate.py, altaxon/measure/frame.py | signoff/column.toml, rows spike_rate and frame_current, and `make frame-full`, held by tests/test_rate.py and tests/test_frame.py |
 | corner table | altaxon/measure/characterise.py, benches/trip.sp, ramp.sp, ilsb.sp | signoff/column.toml, [[rebuilt]] of datasheet/column_corners.csv, C_int and V_trip held by tests/test_characterise.py |
-| LEF writer | altaxon/handover/lef.py | signoff/column.toml, lef check and [[rebuilt]] of lef/column_1x4.lef, refusals and OpenROAD placement held by tests/test_lef.py |
+| LEF writer | altaxon/handover/lef.py | signoff/column.toml and signoff/tile.toml, lef check and [[rebuilt]] of lef/column_1x4.lef and the tiles' LEFs, refusals and OpenROAD placement held by tests/test_lef.py |
 | behavioural neuron | models/neuron.va, altaxon/handover/cards.py | signoff/column.toml, row model_rate and [[rebuilt]] of models/neuron_corners.spice, hand rates held by tests/test_model.py (doc/neuron.rst) |
 | model figure | altaxon/measure/model.py, benches/model.sp, model_neuron.sp | signoff/column.toml, row model_rate, held by tests/test_model_figure.py |
-| xschem symbol writer | altaxon/handover/symbol.py | signoff/column.toml, [[rebuilt]] of xschem/column_1x4.sym, pin order in an xschem netlist of tests/cases/column_tb.sch and refusals held by tests/test_symbol.py |
+| xschem symbol writer | altaxon/handover/symbol.py | signoff/column.toml and signoff/tile.toml, [[rebuilt]] of xschem/column_1x4.sym and the tiles' symbols, pin order in xschem netlists of tests/cases/column_tb.sch and tile_2x2_tb.sch and refusals held by tests/test_symbol.py |
 | datasheet renderer | altaxon/handover/datasheet.py, datasheet.rst.j2 | `make datasheet` from a named run, refusals, figures against values.csv and plots held by tests/test_datasheet.py |
+| tile_2x2, tile_4x4 | altaxon/cells/tile.py, altaxon/measure/tile_deck.py, benches/tile_*.sp | signoff/tile.toml, rows tile_bias_settle and tile_spike_rate, fault nref_open (doc/tiles.rst) |
+| tile benches | altaxon/measure/tile_bench.py | signoff/tile.toml, slowest column and worst neuron held by tests/test_tile_bench.py |
+| tile corner tables | altaxon/measure/characterise.py --tile, benches/tile_trip.sp, tile_ramp.sp, tile_ilsb.sp, tile_pulse.sp | signoff/tile.toml, [[rebuilt]] of datasheet/tile_2x2_corners.csv and tile_4x4_corners.csv, I_LSB and C_int held by tests/test_tile_characterise.py |
 | fault patches | tests/faults/*.patch | signoff's faults check, marks and patching held by tests/test_faults.py |
 
 Every device, the pnp_05v5 included, is drawn by the library in Python on klayout.db. No kit cell is
@@ -104,7 +111,11 @@ models/neuron.va with OpenVAF into build/models/neuron.osdi and writes the neuro
 table into build/models/neuron_corners.spice, and `make views` writes build/lef/column_1x4.lef from the
 drawn column and build/xschem/column_1x4.sym from its circuit description. The committed
 models/neuron_corners.spice, lef/column_1x4.lef and xschem/column_1x4.sym must equal the built ones in the
-same way. `make build` includes all three steps.
+same way. `make build` includes all three steps. For the tiles, `make characterise` also extracts
+tile_2x2 and tile_4x4 and writes one row per column and corner into build/datasheet/tile_2x2_corners.csv
+and tile_4x4_corners.csv (decks in build/characterise/tile_NxM/CORNER/), and `make views` writes their LEFs
+and symbols into build/lef/ and build/xschem/. The committed copies in datasheet/, lef/ and xschem/ must
+equal them. `make tile-times` prints the compile time of a 1x4, 2x2, 4x4 and 8x8 tile (doc/tiles.rst).
 
 `make check-structure` rebuilds every cell and runs the structure check on each GDS. `make assist-study`
 simulates the start-up of the column schematic at ss_cold without the PSYN slew assist (doc/bias.rst,
