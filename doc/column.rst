@@ -267,7 +267,9 @@ rising edges of SPIKE over the whole window. It prints:
 The figures of each corner are given in the datasheet (doc/datasheet.rst, sections 2 and 6), with the
 rate against the total code.
 
-The row spike_rate (within ±30 %) is met at the three corners in R16. Most of the shortfall at ff_hot is
+The row spike_rate (within ±30 %) is met at the three corners in R16, and with the shortened bench at
+−2.43, +2.51 and −4.08 % at tt, ss_cold and ff_hot in the CI run of commit c9b8f0b (README, section 5),
+where energy_per_spike read 8.31, 8.41 and 8.22 pJ. Most of the shortfall at ff_hot is
 the reset: SPIKE is high for 64 to 69 ns of each 3.67 µs period there (read from the
 rate waveform of R10 at its 10 ns step), which is 1.8 % of the period, within the plan's 2 %. At tt and
 ss_cold the pulses are 71 to 76 and 75 to 81 ns, 1.3 % and 0.8 % of the period.

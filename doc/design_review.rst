@@ -98,7 +98,9 @@ The ten findings are listed in the table below.
        extraction erodes the margin.
      - Startup bench at ss_cold on the extracted column: 9.19 µs in R5. The slew assist was built in step 3,
        as the schematic without it settles in 13.38 µs at ss_cold (R7, ``make assist-study``) and with it in
-       8.10 µs (R6), as doc/bias.rst, section 2.2 gives. tile_startup on tile_4x4 in CI and on tile_8x8 by make.
+       8.10 µs (R6), as doc/bias.rst, section 2.2 gives. tile_startup runs on tile_2x2 and tile_4x4 in CI,
+       where every column of tile_4x4 settles within 12.63 µs at ss_cold (T1 of doc/tiles.rst). tile_8x8
+       by make comes with issue 16.
      - 3 and 6
    * - 6
      - Extraction renumbers the devices, so a startup bench that probes a device current cannot run and

@@ -283,3 +283,20 @@ def test_spine_at_the_row_end_unless_beside():
     assert placement.placed["R"][0] == 2 * (SIZE + tiler.GAP)
     router.route(placement)
     assert placement.tracks[0, "B"].right > placement.placed["R"][0] + SIZE
+
+
+def test_spine_of_a_net_over_two_rows_stays_at_the_end():
+    drawing = Drawing()
+    lower = pad_cell(drawing, "lower", [("A", 1000, True), ("B", 3000, False)])
+    upper = pad_cell(drawing, "upper", [("B", 1000, True)])
+    last = pad_cell(drawing, "last", [("A", 1000, True)])
+    description = Circuit("top", ["A"])
+    description.instance("D", Circuit("lower", ["A", "B"]), {"A": "A", "B": "B"})
+    description.instance("E", Circuit("last", ["A"]), {"A": "A"})
+    description.instance("U", Circuit("upper", ["B"]), {"B": "B"})
+    cells = {"lower": lower, "upper": upper, "last": last}
+    router = tiler.Tile(drawing, description, [["D", "E"], ["U"]], cells, beside=True)
+    placement = router.place()
+    assert placement.spines == {}
+    router.route(placement)
+    assert placement.tracks[0, "B"].right > placement.placed["E"][0] + SIZE

@@ -24,8 +24,8 @@ against 2 pJ, doc/datasheet.rst). `signoff run signoff/tile.toml` ends in SIGNOF
 tile_2x2 and tile_4x4 pass DRC, LVS, extraction with parasitics = "rc" and the lef item, the rows
 tile_bias_settle and tile_spike_rate are met on every column of both extracted tiles at the three corners,
 their corner tables, LEFs and symbols are rebuilt equal, and the project's fault nref_open is caught. The
-8x8 tile and its stretch row area_8x8 are not built yet. Everything that is not built or not met yet is a row of signoff/pending, and test cases that fail
-are listed in tests/misses.txt.
+8x8 tile and its stretch row area_8x8 are not built yet. Everything that is not built or not met yet is a
+row of signoff/pending, and test cases that fail are listed in tests/misses.txt.
 
 The library is laid out in folders by layer, as the table below shows.
 
@@ -208,17 +208,18 @@ configuration ends in SIGNOFF FAIL or ERROR.
 fails with the tool's name when one is missing. It installs jinja2 and matplotlib through the package's
 extras `test` and `handover`.
 
-A full `.ci/run` on a clean clone of commit bbedab6 with an empty HOME, pinned to two cores
-(`taskset -c 0,1`), took 3125 s of wall time and ended with exit 0. The tests (715, on two pytest workers)
-took 257 s of it. In `signoff run signoff/column.toml` the benches of the column's rows took 1932 s, most of
-it in the frame transients (736, 582 and 901 s at tt, ss_cold and ff_hot), the rate transients and the 40
-mismatch samples of the trip bench (728 s in all), of which the model bench took 156 s at the three corners,
-and the seven column faults 722 s. `signoff run signoff/primitives.toml` and `signoff run
-signoff/column.toml` ended in SIGNOFF PASS, and signoff/tile.toml in SIGNOFF OPEN with only rows of
-signoff/pending open. `make frame-full` is not part of CI.
+A full `.ci/run` on a clean clone of commit c9b8f0b with an empty HOME, pinned to two cores
+(`taskset -c 0,1`), took 2211 s of wall time and ended with exit 0, with the tiles in it. `make build` took
+about 640 s, of which the tiles' corner tables took about 540 s (125 s for tile_2x2 and 418 s for
+tile_4x4, read from the times of the files it wrote). The tests (948, on two pytest workers) took 137 s. In
+`signoff run signoff/column.toml` the benches of the column's rows took 918 s and the seven column faults
+196 s. `signoff run signoff/tile.toml` took 305 s, of which the tile benches, tile_startup and tile_rate at
+the three corners on both tiles, took 300 s. All three configurations ended in SIGNOFF PASS.
+`make frame-full` is not part of CI.
 
-The machine ran the same work about 2.2 times slower than at commit 012ea2d, where the whole run took
-1228 s. There the 656 tests, run one at a time, took 183 s, and here the 715 tests, run the same way in a
-first run at commit f49eb3c, took 434 s. That run took 3520 s, 59 of the 60 minutes, so the tests now run
-on two workers. With the plan's estimate of about 20 minutes on two cores for the tiles, CI at this speed
-would exceed its 60 minutes, so the tiles' step must save time elsewhere.
+The previous timing, at commit bbedab6, took 3125 s, with 1932 s for the column's benches and 722 s for its
+faults. Between the two runs the column's rate bench was shortened (finding 19 of doc/design_review.rst):
+it starts from the enabled operating point and ends seven periods later, where it ran 140 µs before. The
+machine itself was faster this time, so the two totals do not measure the saving alone. CI time has varied
+by more than a factor of two between machines of this kind, and the tiles' tables and benches, about 14
+minutes here, are the first place to look for time if a run comes near its 60 minutes.
