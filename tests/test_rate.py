@@ -234,8 +234,8 @@ def test_waveform_starting_late_fails():
     ("i_na = 80\ntstop = \n", "garbled tstop"),
     ("i_na = 80\ntstop = 0\n", "not a positive"),
     ("i_na = 80\ntstop = -4.034e-05\n", "not a positive"),
-    ("i_na = 80\ntstop = inf\n", "not a positive"),
-    ("i_na = 80\ntstop = nan\n", "not a positive"),
+    ("i_na = 80\ntstop = inf\n", "not a finite"),
+    ("i_na = 80\ntstop = nan\n", "not a finite"),
 ])
 def test_bad_log_fails(text, message):
     with pytest.raises(rate.RateError, match=message):

@@ -63,6 +63,24 @@ def test_bad_log_fails(log, message):
         spice.value(log, "cap_f")
 
 
+@pytest.mark.parametrize("log, expected", [("x = -2.5\n", -2.5), ("  x =  0  \n", 0.0), ("x_1 = 7\nx = 3e-9\n", 3e-9)])
+def test_logged_keeps_any_finite_value(log, expected):
+    assert spice.logged(log, "x") == expected
+
+
+@pytest.mark.parametrize("log, message", [
+    ("", "prints x 0 times"),
+    ("x = 1\nx = 1\n", "prints x 2 times"),
+    ("x = 1.0.0\n", "garbled x"),
+    ("x = \n", "garbled x"),
+    ("x = nan\n", "not a finite"),
+    ("x = -inf\n", "not a finite"),
+])
+def test_logged_refuses_a_bad_log(log, message):
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.logged(log, "x")
+
+
 def test_callers_catch_the_shared_error():
     with pytest.raises(resistance.ResistanceError, match="not a positive"):
         resistance.current("i_ab = -4e-6\n")

@@ -58,6 +58,13 @@ def test_bad_names_are_refused(text):
         tile.size(text)
 
 
+@pytest.mark.parametrize("text", ["tile_02x2", "2x2", "tile_2x2 ", "tile_0x2"])
+def test_other_spellings_of_a_name_refused(text):
+    with pytest.raises(LayoutError):
+        tile.named(text)
+    assert tile.named("tile_2x4") == (2, 4)
+
+
 def test_names_read_back():
     assert tile.size("tile_4x4") == (4, 4)
     assert tile.size("2x8") == (2, 8)

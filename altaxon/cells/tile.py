@@ -59,6 +59,14 @@ def size(text):
     return counts(int(parts[0]), int(parts[1]))
 
 
+def named(text):
+    """(columns, synapses) of a tile's own name, such as tile_4x4; any other spelling is refused."""
+    columns, synapses = size(text)
+    if name(columns, synapses) != text:
+        raise LayoutError(f"write it as {name(columns, synapses)}")
+    return columns, synapses
+
+
 # ---------------------------------------------------------------- ports
 
 def code_ports(column, synapses):

@@ -52,14 +52,9 @@ class LefError(ValueError):
 def tile_size(name):
     """(columns, synapses) of a tile's name, which must be the tile's own."""
     try:
-        columns, synapses = tile.size(name)
+        return tile.named(name)
     except LayoutError as error:
         raise LefError(f"no tile {name}: {error}") from None
-
-    # size() reads tile_02x2 as 2x2, so a name that is not the tile's own is refused
-    if tile.name(columns, synapses) != name:
-        raise LefError(f"no tile {name}: write it as {tile.name(columns, synapses)}")
-    return columns, synapses
 
 
 def _tile(name):

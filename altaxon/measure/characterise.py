@@ -170,18 +170,27 @@ def figure(log_path, name):
         raise CharacteriseError(f"{error} in {log_path}") from None
 
 
-def simulate(folder, bench, header_path, netlist_path, name, parameters=None):
-    """Figure NAME of one run of benches/BENCH.sp in folder."""
+def template(bench):
+    """Text of benches/BENCH.sp."""
     try:
-        text = (BENCHES / f"{bench}.sp").read_text()
+        return (BENCHES / f"{bench}.sp").read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise CharacteriseError(f"can't read the bench: {error}") from None
-    deck = compose(text, header_path, netlist_path, parameters)
+
+
+def run_deck(folder, bench, deck):
+    """Path of the log of one run of the deck as BENCH.sp in folder."""
     try:
         spice.run_in(folder, bench, deck, TIMEOUT)
     except spice.SpiceError as error:
         raise CharacteriseError(f"{bench}: {error}; see {pathlib.Path(folder) / bench}.log") from None
-    return figure(pathlib.Path(folder) / f"{bench}.log", name)
+    return pathlib.Path(folder) / f"{bench}.log"
+
+
+def simulate(folder, bench, header_path, netlist_path, name, parameters=None):
+    """Figure NAME of one run of benches/BENCH.sp in folder."""
+    deck = compose(template(bench), header_path, netlist_path, parameters)
+    return figure(run_deck(folder, bench, deck), name)
 
 
 # ---------------------------------------------------------------- figures
@@ -284,12 +293,9 @@ def tile_ports(netlist_path, size):
 def tile_deck_text(kind, size, header_path, netlist_path, parameters):
     """The deck of one tile bench, every column written out."""
     bench, _ = TILE_BENCHES[kind]
+    text = template(bench)
     try:
-        template = (BENCHES / f"{bench}.sp").read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CharacteriseError(f"can't read the bench: {error}") from None
-    try:
-        expanded = tile_deck.expand(template, *size, tile_code(kind, size[1]))
+        expanded = tile_deck.expand(text, *size, tile_code(kind, size[1]))
     except (LayoutError, tile_deck.TileDeckError) as error:
         raise CharacteriseError(f"{bench}: {error}") from None
     return compose(expanded, header_path, netlist_path, parameters)
@@ -304,11 +310,7 @@ def tile_simulate(folder, kind, size, header_path, netlist_path, parameters):
     """Figures of every column from one run of a tile bench in folder."""
     bench, name = TILE_BENCHES[kind]
     deck = tile_deck_text(kind, size, header_path, netlist_path, parameters)
-    try:
-        spice.run_in(folder, bench, deck, TIMEOUT)
-    except spice.SpiceError as error:
-        raise CharacteriseError(f"{bench}: {error}; see {pathlib.Path(folder) / bench}.log") from None
-    return column_figures(pathlib.Path(folder) / f"{bench}.log", name, size[0])
+    return column_figures(run_deck(folder, bench, deck), name, size[0])
 
 
 def measure_tile(netlist, size, corner, work):

@@ -21,33 +21,46 @@ class CornerError(ValueError):
     """A table or a corner that gives no values."""
 
 
-def read(path=TABLE):
-    """Values of every corner, as {corner: {field: float}}."""
+def _rows(path, fields, what):
+    """The fields of every line after the header, each line checked for its count."""
     try:
         text = pathlib.Path(path).read_text()
     except (OSError, UnicodeDecodeError) as error:
-        raise CornerError(f"can't read the corner table: {error}") from None
+        raise CornerError(f"can't read {what}: {error}") from None
     lines = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
-    if not lines or tuple(lines[0].split(",")) != FIELDS:
-        raise CornerError(f"{path}: the first line after the comments must be {','.join(FIELDS)}")
-    table = {}
+    if not lines or tuple(lines[0].split(",")) != fields:
+        raise CornerError(f"{path}: the first line after the comments must be {','.join(fields)}")
+    rows = []
     for line in lines[1:]:
         cells = line.split(",")
-        if len(cells) != len(FIELDS):
-            raise CornerError(f"{path}: {line!r} has {len(cells)} fields, not {len(FIELDS)}")
+        if len(cells) != len(fields):
+            raise CornerError(f"{path}: {line!r} has {len(cells)} fields, not {len(fields)}")
+        rows.append(cells)
+    return rows
+
+
+def _values(path, cells, where):
+    """I_LSB, C_int, V_trip and t_reset of one line, each a positive number."""
+    values = {}
+    for field, cell in zip(FIELDS[1:], cells):
+        try:
+            value = float(cell)
+        except ValueError:
+            raise CornerError(f"{path}: garbled {field} = {cell!r} at {where}") from None
+        if not math.isfinite(value) or value <= 0:
+            raise CornerError(f"{path}: {field} = {cell} at {where} is not a positive number")
+        values[field] = value
+    return values
+
+
+def read(path=TABLE):
+    """Values of every corner, as {corner: {field: float}}."""
+    table = {}
+    for cells in _rows(path, FIELDS, "the corner table"):
         corner = cells[0]
         if corner in table:
             raise CornerError(f"{path}: corner {corner} is listed twice")
-        values = {}
-        for field, cell in zip(FIELDS[1:], cells[1:]):
-            try:
-                value = float(cell)
-            except ValueError:
-                raise CornerError(f"{path}: garbled {field} = {cell!r} at {corner}") from None
-            if not math.isfinite(value) or value <= 0:
-                raise CornerError(f"{path}: {field} = {cell} at {corner} is not a positive number")
-            values[field] = value
-        table[corner] = values
+        table[corner] = _values(path, cells[1:], corner)
     if set(table) != set(CORNERS):
         raise CornerError(f"{path}: the corners are {', '.join(table) or 'none'}, not {', '.join(CORNERS)}")
     return table
@@ -84,18 +97,8 @@ def tile_table(name):
 
 def read_tile(path, columns):
     """Values of every column at every corner, as {corner: [{field: float} of column 0, 1, ...]}."""
-    try:
-        text = pathlib.Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CornerError(f"can't read the tile's corner table: {error}") from None
-    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
-    if not lines or tuple(lines[0].split(",")) != TILE_FIELDS:
-        raise CornerError(f"{path}: the first line after the comments must be {','.join(TILE_FIELDS)}")
     table = {}
-    for line in lines[1:]:
-        cells = line.split(",")
-        if len(cells) != len(TILE_FIELDS):
-            raise CornerError(f"{path}: {line!r} has {len(cells)} fields, not {len(TILE_FIELDS)}")
+    for cells in _rows(path, TILE_FIELDS, "the tile's corner table"):
         corner, column = cells[0], cells[1]
         if corner not in CORNERS:
             raise CornerError(f"{path}: unknown corner {corner!r}; the table holds {', '.join(CORNERS)}")
@@ -103,16 +106,7 @@ def read_tile(path, columns):
             raise CornerError(f"{path}: column {column!r} at {corner} is not one of 0 to {columns - 1}")
         if int(column) in table.setdefault(corner, {}):
             raise CornerError(f"{path}: column {column} at {corner} is listed twice")
-        values = {}
-        for field, cell in zip(TILE_FIELDS[2:], cells[2:]):
-            try:
-                value = float(cell)
-            except ValueError:
-                raise CornerError(f"{path}: garbled {field} = {cell!r} at {corner} column {column}") from None
-            if not math.isfinite(value) or value <= 0:
-                raise CornerError(f"{path}: {field} = {cell} at {corner} column {column} is not a positive number")
-            values[field] = value
-        table[corner][int(column)] = values
+        table[corner][int(column)] = _values(path, cells[2:], f"{corner} column {column}")
     for corner in CORNERS:
         missing = [str(column) for column in range(columns) if column not in table.get(corner, {})]
         if missing:

@@ -19,8 +19,9 @@ means and fails when they differ by more than 2 %.
 import argparse
 import csv
 import math
-import re
 import sys
+
+from . import spice
 
 FRAME = 5e-3             # s
 END_TOLERANCE = 1e-9     # s
@@ -37,17 +38,10 @@ class FrameError(ValueError):
 
 def logged(text, name):
     """The one finite number that the log prints as NAME = VALUE."""
-    line = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(.*?)\s*$")
-    found = [match.group(1) for match in map(line.match, text.splitlines()) if match]
-    if len(found) != 1:
-        raise FrameError(f"the run log prints {name} {len(found)} times, not once")
     try:
-        value = float(found[0])
-    except ValueError:
-        raise FrameError(f"garbled {name} = {found[0]!r} in the run log") from None
-    if not math.isfinite(value):
-        raise FrameError(f"{name} = {found[0]} is not a finite number")
-    return value
+        return spice.logged(text, name)
+    except spice.SpiceError as error:
+        raise FrameError(str(error)) from None
 
 
 def waveform(text, window):

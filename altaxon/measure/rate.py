@@ -19,17 +19,14 @@ import argparse
 import math
 import os
 import pathlib
-import re
 import sys
 
-from . import corners
+from . import corners, spice
 
 END_TOLERANCE = 1e-9     # s
 FAILED = 99.0            # printed in place of error_pct when the current is off
 GUARD = 0.25             # current against the corner's fixed value
 COLUMNS = ("time", "v(spike)", "v(vdd)", "idd")
-CURRENT_LINE = re.compile(r"^\s*i_na\s*=\s*(.*?)\s*$")
-STOP_LINE = re.compile(r"^\s*tstop\s*=\s*(.*?)\s*$")
 
 # 8 LSB current per corner, nA
 FIXED = {
@@ -45,31 +42,23 @@ class RateError(ValueError):
 
 # ---------------------------------------------------------------- inputs
 
+def logged(text, name):
+    try:
+        return spice.logged(text, name)
+    except spice.SpiceError as error:
+        raise RateError(str(error)) from None
+
+
 def held_current(text):
     """i_na from the bench log, in nA; a dead column may print zero or less."""
-    found = [match.group(1) for match in map(CURRENT_LINE.match, text.splitlines()) if match]
-    if len(found) != 1:
-        raise RateError(f"the run log prints i_na {len(found)} times, not once")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise RateError(f"garbled i_na = {found[0]!r} in the run log") from None
-    if not math.isfinite(value):
-        raise RateError(f"i_na = {found[0]} is not a finite number")
-    return value
+    return logged(text, "i_na")
 
 
 def stop_time(text):
     """tstop from the bench log, in s, the end of its transient."""
-    found = [match.group(1) for match in map(STOP_LINE.match, text.splitlines()) if match]
-    if len(found) != 1:
-        raise RateError(f"the run log prints tstop {len(found)} times, not once")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise RateError(f"garbled tstop = {found[0]!r} in the run log") from None
-    if not math.isfinite(value) or value <= 0:
-        raise RateError(f"tstop = {found[0]} is not a positive number")
+    value = logged(text, "tstop")
+    if value <= 0:
+        raise RateError(f"tstop = {value:g} is not a positive number")
     return value
 
 
@@ -144,9 +133,25 @@ def energy(times, supply, current, start, end):
     return sum((t1 - t0) * (p0 + p1) / 2 for (t0, p0), (t1, p1) in zip(points, points[1:]))
 
 
+def judged(held, edges, values, corner, name="i_na"):
+    """(error_pct, rate, hand rate, periods, reasons) of one neuron's rising SPIKE edges, rates in Hz.
+
+    held is the current into VMEM in nA and values its column's table row.
+    """
+    fixed = fixed_current(corner)
+    periods = len(edges) - 1
+    rate = periods / (edges[-1] - edges[0])
+    hand = held * 1e-9 / (values["c_int_ff"] * 1e-15 * values["v_trip_mv"] * 1e-3)
+    reasons = []
+    if abs(held - fixed) > GUARD * fixed:
+        reasons.append(f"{name} {held:.4g} is not within {GUARD:.0%} of {fixed:g} nA at {corner}")
+    error = FAILED if reasons else 100 * (rate / hand - 1)
+    return error, rate, hand, periods, reasons
+
+
 def figures(log_text, waveform_text, corner, values):
     """Figures by name and the reasons for a failing error_pct; values is the corner's table row."""
-    fixed = fixed_current(corner)
+    fixed_current(corner)
     held = held_current(log_text)
     stop = stop_time(log_text)
     times, spike, supply, current = waveform(waveform_text, COLUMNS, stop)
@@ -154,17 +159,8 @@ def figures(log_text, waveform_text, corner, values):
     if len(edges) < 2:
         raise RateError(f"{len(edges)} rising SPIKE edges, at least 2 needed")
 
-    periods = len(edges) - 1
-    rate = periods / (edges[-1] - edges[0])
+    error, rate, hand, periods, reasons = judged(held, edges, values, corner)
     per_spike = energy(times, supply, current, edges[0], edges[-1]) / periods
-    capacitance = values["c_int_ff"] * 1e-15
-    trip = values["v_trip_mv"] * 1e-3
-    hand = held * 1e-9 / (capacitance * trip)
-
-    reasons = []
-    if abs(held - fixed) > GUARD * fixed:
-        reasons.append(f"i_na {held:.4g} is not within {GUARD:.0%} of {fixed:g} nA at {corner}")
-    error = FAILED if reasons else 100 * (rate / hand - 1)
     found = {"error_pct": f"{error:.4f}",
              "rate_khz":  f"{rate * 1e-3:.4f}",
              "hand_khz":  f"{hand * 1e-3:.4f}",

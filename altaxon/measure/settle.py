@@ -12,8 +12,9 @@ corner is read from SIGNOFF_CORNER. Prints settle_us and final_na.
 import argparse
 import math
 import os
-import re
 import sys
+
+from . import spice
 
 WINDOW = 100e-6          # s, the transient of the startup bench
 WINDOW_US = 100.0        # printed in place of a settle time that can't pass
@@ -22,7 +23,6 @@ BAND = 0.05              # settle band around the operating point
 TAIL = 0.01              # end of window against the operating point
 GUARD = 0.25             # final current against the corner's fixed value
 COLUMNS = ("time", "v(en)", "bias_na")
-OP_LINE = re.compile(r"^\s*op_na\s*=\s*(.*?)\s*$")
 
 # bias current per corner, nA
 FIXED = {
@@ -38,18 +38,16 @@ class SettleError(ValueError):
 
 # ---------------------------------------------------------------- inputs
 
+def logged(text, name):
+    try:
+        return spice.logged(text, name)
+    except spice.SpiceError as error:
+        raise SettleError(str(error)) from None
+
+
 def operating_point(text):
     """op_na from the bench log; a collapsed reference may print zero or less."""
-    found = [match.group(1) for match in map(OP_LINE.match, text.splitlines()) if match]
-    if len(found) != 1:
-        raise SettleError(f"the run log prints op_na {len(found)} times, not once")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise SettleError(f"garbled op_na = {found[0]!r} in the run log") from None
-    if not math.isfinite(value):
-        raise SettleError(f"op_na = {found[0]} is not a finite number")
-    return value
+    return logged(text, "op_na")
 
 
 def waveform(text, columns=COLUMNS):

@@ -102,6 +102,21 @@ def run_in(folder, name, deck, timeout, init=True):
 
 # ---------------------------------------------------------------- output
 
+def logged(text, name):
+    """The one finite number that a run log prints as NAME = VALUE; its sign is left to the caller."""
+    line = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(.*?)\s*$")
+    found = [match.group(1) for match in map(line.match, text.splitlines()) if match]
+    if len(found) != 1:
+        raise SpiceError(f"the run log prints {name} {len(found)} times, not once")
+    try:
+        number = float(found[0])
+    except ValueError:
+        raise SpiceError(f"garbled {name} = {found[0]!r} in the run log") from None
+    if not math.isfinite(number):
+        raise SpiceError(f"{name} = {found[0]} is not a finite number")
+    return number
+
+
 def value(log, name):
     """The one positive number that the log prints as NAME = VALUE."""
     line = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(.*?)\s*$")

@@ -20,7 +20,6 @@ import argparse
 import math
 import os
 import pathlib
-import re
 import sys
 
 from ..cells import tile
@@ -45,28 +44,18 @@ class TileBenchError(ValueError):
 
 def logged(text, name):
     """The one finite NAME = VALUE of a run log; zero or less is left to the guards."""
-    line = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(.*?)\s*$")
-    found = [match.group(1) for match in map(line.match, text.splitlines()) if match]
-    if len(found) != 1:
-        raise TileBenchError(f"the run log prints {name} {len(found)} times, not once")
     try:
-        value = float(found[0])
-    except ValueError:
-        raise TileBenchError(f"garbled {name} = {found[0]!r} in the run log") from None
-    if not math.isfinite(value):
-        raise TileBenchError(f"{name} = {found[0]} is not a finite number")
-    return value
+        return spice.logged(text, name)
+    except spice.SpiceError as error:
+        raise TileBenchError(str(error)) from None
 
 
 def size(name):
     """(columns, synapses) of a tile named as tile_NxM."""
     try:
-        columns, synapses = tile.size(name)
+        return tile.named(name)
     except LayoutError as error:
         raise TileBenchError(str(error)) from None
-    if tile.name(columns, synapses) != name:
-        raise TileBenchError(f"{name!r} is not written as {tile.name(columns, synapses)}")
-    return columns, synapses
 
 
 def table_rows(name, corner, tables=None):
@@ -125,12 +114,9 @@ def composed(bench, name, rows, corner, header, netlist):
 def simulate(bench, name, rows, corner, header, netlist, folder):
     """One ngspice run of the tile's deck as run.sp in folder, which is made empty first."""
     try:
-        found = spice.ports(spice.read(netlist), name)
-    except spice.SpiceError as error:
+        characterise.tile_ports(netlist, size(name))
+    except (spice.SpiceError, characterise.CharacteriseError) as error:
         raise TileBenchError(str(error)) from None
-    wanted = tile.ports(*size(name))
-    if found != wanted:
-        raise TileBenchError(f"subcircuit {name} has ports {' '.join(found)}, not {' '.join(wanted)}")
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("run.log", WAVEFORMS[bench]):
@@ -162,7 +148,7 @@ def rate_neurons(log_text, waveform_text, rows, corner, window):
     """Per neuron: error_pct, rate_khz, hand_khz, i_na, periods and the reasons for a failing error_pct."""
     names = [f"v(spike{column})" for column in range(len(rows))]
     try:
-        fixed = rate.fixed_current(corner)
+        rate.fixed_current(corner)
         times, supply, *spikes = rate.waveform(waveform_text, ("time", "v(vdd)", *names), window)
     except rate.RateError as error:
         raise TileBenchError(str(error)) from None
@@ -173,13 +159,7 @@ def rate_neurons(log_text, waveform_text, rows, corner, window):
         if len(edges) < 2:
             raise TileBenchError(f"neuron {column} fires {len(edges)} times in {window * 1e6:.4g} us; "
                                  f"at least 2 rising SPIKE edges are needed")
-        periods = len(edges) - 1
-        measured = periods / (edges[-1] - edges[0])
-        hand = held * 1e-9 / (values["c_int_ff"] * 1e-15 * values["v_trip_mv"] * 1e-3)
-        reasons = []
-        if abs(held - fixed) > rate.GUARD * fixed:
-            reasons.append(f"i_na_{column} {held:.4g} is not within {rate.GUARD:.0%} of {fixed:g} nA at {corner}")
-        error = rate.FAILED if reasons else 100 * (measured / hand - 1)
+        error, measured, hand, periods, reasons = rate.judged(held, edges, values, corner, f"i_na_{column}")
         found.append({"error_pct": error, "rate_khz": measured * 1e-3, "hand_khz": hand * 1e-3,
                       "i_na": held, "periods": periods, "reasons": reasons})
     return found
