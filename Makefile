@@ -7,10 +7,12 @@ SIGNOFF   ?= signoff
 BUILD     := build
 EXTRACTED := build/extracted
 RUN       ?= build/signoff/column
+TILES     ?= tile_2x2 tile_4x4
+TILE_8X8  := -D variant=-8x8 -D tiles=tile_8x8 -D first=tile_8x8 -D last=tile_8x8 -D views=build/
 BUILT      = $(shell $(PYTHON) -c 'from altaxon.build import PRIMITIVES, CELLS; print(*PRIMITIVES, *CELLS)')
 
-.PHONY: all primitives column tiles tile-times characterise models views build check-structure assist-study frame-full test signoff \
-        datasheet handover clean
+.PHONY: all primitives column tiles tile-times tile-8x8 characterise models views build check-structure assist-study \
+        frame-full test signoff datasheet handover clean
 
 all: build test signoff
 
@@ -21,7 +23,7 @@ column:
 	$(PYTHON) -m altaxon.build column --out $(BUILD)
 
 tiles:
-	$(PYTHON) -m altaxon.build tiles --out $(BUILD)
+	$(PYTHON) -m altaxon.build $(TILES) --out $(BUILD)
 
 # describe, place, route and netlist of four tile sizes (doc/tiles.rst)
 tile-times:
@@ -51,6 +53,19 @@ views: column tiles
 	done
 
 build: primitives column tiles characterise models views
+
+# the 8x8 after make build: drawn, characterised, its schematic start-up, then signed off as tile-8x8
+tile-8x8:
+	$(PYTHON) -m altaxon.cells.tile --time 8x8
+	$(PYTHON) -m altaxon.build tile_8x8 --out $(BUILD)
+	$(SIGNOFF) extract signoff/tile.toml $(TILE_8X8) tile_8x8
+	$(PYTHON) -m altaxon.measure.characterise $(EXTRACTED)/tile_8x8.spice --tile 8x8 --out $(BUILD)/datasheet/tile_8x8_corners.csv
+	$(PYTHON) -m altaxon.handover.lef $(BUILD)/gds/tile_8x8.gds --cell tile_8x8 --out $(BUILD)/lef/tile_8x8.lef
+	$(PYTHON) -m altaxon.handover.symbol --cell tile_8x8 --out $(BUILD)/xschem/tile_8x8.sym
+	$(SIGNOFF) sim signoff/tile.toml tile_startup --schematic --corner ss_cold $(TILE_8X8) --out $(BUILD)/signoff/tile-8x8-schematic
+	$(SIGNOFF) run signoff/tile.toml $(TILE_8X8); status=$$?; \
+	    $(PYTHON) -m altaxon.handover.tile_report $(BUILD)/signoff/tile-8x8 $(BUILD)/signoff/tile-8x8-schematic || status=1; \
+	    exit $$status
 
 check-structure: primitives column
 	$(PYTHON) -m altaxon.measure.structure $(BUILT:%=$(BUILD)/gds/%.gds)

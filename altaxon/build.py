@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------
 # build.py -- draw and netlist a set of cells
 # ----------------------------------------------------------------------
-"""python3 -m altaxon.build primitives|column|tiles|CELL [--out build]"""
+"""python3 -m altaxon.build primitives|column|tiles|CELL|tile_NxM ... [--out build]"""
 
 import argparse
 import importlib
@@ -41,20 +41,37 @@ def build(drawer, out, kit_name="sky130"):
     return gds, spice
 
 
+def names(targets):
+    """The cells of each set or cell named, in order; a tile of any size is named as tile_NxM."""
+    found = []
+    for target in targets:
+        if target in SETS:
+            found += SETS[target]
+        elif target in PRIMITIVES or target in CELLS:
+            found.append(target)
+        elif target.startswith("tile_"):
+            from .cells import tile
+            tile.named(target)
+            found.append(target)
+        else:
+            raise LayoutError(f"{target!r} is no set or cell; name one of {', '.join([*SETS, *PRIMITIVES, *CELLS])} "
+                              f"or a tile as tile_NxM")
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="altaxon.build", description="Draw and netlist cells.")
-    parser.add_argument("set", choices=[*SETS, *PRIMITIVES, *CELLS, *TILES], help="a set of cells or one cell")
+    parser.add_argument("targets", nargs="+", metavar="set", help="a set of cells, one cell or a tile_NxM")
     parser.add_argument("--out", default="build", type=pathlib.Path)
     parser.add_argument("--kit", default="sky130")
     args = parser.parse_args(argv)
-    for name in SETS.get(args.set, [args.set]):
-        try:
-            paths = build(module(name), args.out, args.kit)
-        except (CircuitError, KitError, LayoutError) as error:
-            print(f"altaxon.build: {error}", file=sys.stderr)
-            return 1
-        for path in paths:
-            print(f"wrote {path}")
+    try:
+        for name in names(args.targets):
+            for path in build(module(name), args.out, args.kit):
+                print(f"wrote {path}")
+    except (CircuitError, KitError, LayoutError) as error:
+        print(f"altaxon.build: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -15,6 +15,13 @@ class CircuitError(ValueError):
     """A device or connection that the kit or the netlist can't take."""
 
 
+def units(value, what):
+    """A whole count of parallel units, 1 or more."""
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise CircuitError(f"{what} must be a whole number of 1 or more, not {value!r}")
+    return value
+
+
 @dataclasses.dataclass(frozen=True)
 class Mos:
     name: str

@@ -412,3 +412,68 @@ which move while the bias starts. The tiler now stands such a spine in a gap wid
 the net's last instance (``beside`` in altaxon/tiler.py), and the four columns of tile_4x4 measure within
 a few femtofarads of each other (doc/tiles.rst, section 4). The column keeps its spines at the row's end,
 so its layout is unchanged.
+
+5. Findings of the review of steps 7 to 12
+==========================================
+
+A fourth review read the requirements, the plan, the device notes and the signed-off column and tiles before
+steps 7 to 12 were handed out, and raised the five findings below. The plan was changed for each of them and
+no requirement was eased. None of them is built yet, and each waits for the step named in its last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Step
+   * - 21
+     - Extraction added 1.3 µs to the 1x4 and 1.6 µs to the 4x4 at ss_cold with the core, NREF and PSYN sink
+       at 131, 65 and 65 nA. A low-energy design at 16.6, 8.3 and 13 nA takes five to eight times as long on
+       the same wiring, and the small-signal tail of PSYN (τ = C·n·UT/I, 2.4 µs at 13 nA against 0.47 µs
+       today) is not shortened by a slew assist, so 14 µs on the schematic lands at 20 to 27 µs extracted.
+     - High
+     - NREF and the PSYN diode keep their 100 nA. A candidate that lowers them is judged by the startup
+       bench on its extracted 1x4 and 4x4 at ss_cold, never on a schematic bound.
+     - Not built yet: startup and tile_startup at ss_cold on the extracted candidates.
+     - 10, 11
+   * - 22
+     - The crossing guard UT·ln 8/(2R) holds only while 10 LSB equals I_core/2. With a 25 nA core and NREF at
+       100 nA it reads 12.5 nA against 100 nA, so every crossing would print the whole window or 99.
+     - Medium
+     - The guard is k·UT·ln 8/R with k = 10·I_LSB/I_core from the circuit description, 1/2 for the signed-off
+       column, and the operating-point test of finding 11 likewise.
+     - Not built yet: the guard's test at one crossing against the PSYN current of the schematic (row
+       own:corner_crossings of signoff/pending).
+     - 9, 11
+   * - 23
+     - The frame bench runs the whole 250 µs window, so its cost doubles when C_int is halved (about 317, 175
+       and 500 spikes at 300 fF, the ff_hot run from 414 s to about 840 s).
+     - Medium
+     - The frame bench simulates the start-up and a whole number of periods after settling and scales the
+       charge of one period to the rest of the window, before C_int changes. ``make frame-full`` keeps its
+       2 % cross-check.
+     - Not built yet: the frame bench against ``make frame-full`` within 2 %, and CI timed on two cores.
+     - 10
+   * - 24
+     - The plan left met5 open over the block but failed any top-level wire inside the outline, so a route test
+       either fails on met5 or never tries it. A met5 wire across VMEM's met4 strap adds about 4 fF, and a
+       1.8 V edge on it moves a 300 fF VMEM by about 25 mV.
+     - Medium
+     - li1 to met4 are obstructed over the whole outline and met5 over the neurons and the bias. The route
+       test checks li1 to met4 inside the outline except over the pin shape that a wire lands on.
+     - Not built yet: the OpenROAD route test in CI.
+     - 7
+   * - 25
+     - With the 1 TΩ shunts about one mismatch sample in 120 of the dnl bench converged to a false state with
+       res_xhigh_po inner nodes near ±1e9 V (R10, R14, R16). A resistor of 16 to 32 segments would fail 3 to 7 %
+       of samples, and dnl_yield would fall below 0.95 in 15 to 50 % of runs.
+     - Medium
+     - The dnl bench starts its sweep from a settled state, before the resistor is lengthened, and a longer
+       resistor is drawn with longer segments rather than more of them.
+     - Not built yet: the dnl bench with the false state's case. The state itself is recorded in
+       doc/column.rst, section 6.
+     - 9

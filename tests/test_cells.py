@@ -9,17 +9,19 @@ import itertools
 import pytest
 
 from altaxon.cells import bias_control, psyn
+from altaxon.circuit import CircuitError
 from altaxon.layout import Drawing, LayoutError
 
 CELLS = {"bias_control": bias_control, "psyn": psyn}
 AREA = {"bias_control": 400, "psyn": 700}   # um2, the aims of the issue
+DRAWN = [("bias_control", 1), ("bias_control", 2), ("bias_control", 3), ("psyn", 1), ("psyn", 2), ("psyn", 3)]
 
 
-@pytest.fixture(scope="module", params=sorted(CELLS))
+@pytest.fixture(scope="module", params=DRAWN, ids=lambda case: f"{case[0]}_{case[1]}")
 def drawn(request):
-    module = CELLS[request.param]
-    description = module.circuit()
-    return description, module.layout(Drawing(), description)
+    name, units = request.param
+    description = CELLS[name].circuit(units=units)
+    return description, CELLS[name].layout(Drawing(), description)
 
 
 def test_every_device_placed(drawn):
@@ -30,9 +32,10 @@ def test_every_device_placed(drawn):
     assert placed == wanted
 
 
-def test_area(drawn):
-    description, cell = drawn
-    assert cell.bbox.area < AREA[description.name] * 1000 ** 2
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_area(name):
+    cell = CELLS[name].layout(Drawing(), CELLS[name].circuit())
+    assert cell.bbox.area < AREA[name] * 1000 ** 2
 
 
 # ---------------------------------------------------------------- pins
@@ -98,3 +101,44 @@ def test_psyn_without_assist_keeps_the_diode():
     diodes = [device for device in description.devices if device.d == device.g == "PSYN"]
     assert len(diodes) == psyn.DIODE_UNITS
     assert "X" not in description.nets
+
+
+# ---------------------------------------------------------------- units
+
+@pytest.mark.parametrize("name, units", [("bias_control", 2), ("psyn", 3)])
+def test_units_repeat_the_scaled_devices_at_the_column_s_size(name, units):
+    module = CELLS[name]
+    column = {device.name: device for device in module.circuit().devices}
+    scaled = module.circuit(units=units)
+    assert scaled.name == f"{name}_{'nref' if name == 'bias_control' else 'assist'}{units}"
+    for device in scaled.devices:
+        base = device.name.rsplit("_", 1)[0] if device.name not in column else device.name
+        assert base in column, device.name
+        assert dataclasses.replace(device, name=base) == column[base], device.name
+    repeated = collections.Counter(device.name.rsplit("_", 1)[0] for device in scaled.devices
+                                   if device.name not in column)
+    assert repeated == {name: units - 1 for name in module.SCALED}
+
+
+def test_one_unit_is_the_column_s_cell():
+    assert bias_control.circuit(units=1).spice() == bias_control.circuit().spice()
+    assert psyn.circuit(units=1).spice() == psyn.circuit().spice()
+
+
+@pytest.mark.parametrize("units", [0, -1, 1.5, 2.0, "2", True, None])
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_bad_units_refused(name, units):
+    with pytest.raises(CircuitError, match="whole number of 1 or more"):
+        CELLS[name].circuit(units=units)
+
+
+def test_nref_gate_area_by_hand():
+    """Sink 4/4, detector load 0.5/10 and the assist 4/2 per unit, in um2."""
+    assert psyn.nref_gate_area() == (16 + 5 + 8) * 1000 ** 2
+    assert psyn.nref_gate_area(2) == (16 + 5 + 2 * 8) * 1000 ** 2
+
+
+def test_psyn_takes_three_assist_units_at_most():
+    """A fourth unit moves the detector load's drop off the row's X bus."""
+    with pytest.raises(LayoutError, match="misses"):
+        psyn.layout(Drawing(), psyn.circuit(units=4))

@@ -138,3 +138,30 @@ def test_missing_and_doubled_pins():
         loose.check_pins(pinned(("A", 0, 0)), ["A", "B"])
     with pytest.raises(LayoutError, match="port A has 2 met2 pins"):
         loose.check_pins(pinned(("A", 0, 0), ("A", 2000, 0)), ["A"])
+
+
+# ---------------------------------------------------------------- repeated devices
+
+TABLE = (
+    ("MA", "nfet_01v8", "A", "G", "VSS", 4000, 4000),
+    ("MB", "nfet_01v8", "B", "G", "VSS", 1000, 500),
+    ("MC", "pfet_01v8", "C", "G", "VDD", 1000, 8000),
+)
+
+
+def test_copies_follow_their_device():
+    rows = loose.repeated(TABLE, ("MA", "MC"), 3)
+    assert [row[0] for row in rows] == ["MA", "MA_1", "MA_2", "MB", "MC", "MC_1", "MC_2"]
+    assert all(row[1:] == TABLE[0][1:] for row in rows[:3])
+
+
+def test_one_unit_is_the_table():
+    assert loose.repeated(TABLE, ("MA",), 1) == list(TABLE)
+    assert loose.copies("MA", 1) == []
+
+
+def test_units_read_back():
+    description = Circuit("cell", ["A", "B", "C", "G", "VDD", "VSS"])
+    description.transistors(loose.repeated(TABLE, ("MB",), 4))
+    assert loose.units_of(description, "MB") == 4
+    assert loose.units_of(description, "MA") == 1

@@ -5,7 +5,7 @@
 import pytest
 
 from altaxon import tiler
-from altaxon.cells import tile
+from altaxon.cells import bias, psyn, tile
 from altaxon.layout import Drawing, LayoutError
 
 
@@ -68,6 +68,56 @@ def test_other_spellings_of_a_name_refused(text):
 def test_names_read_back():
     assert tile.size("tile_4x4") == (4, 4)
     assert tile.size("2x8") == (2, 8)
+
+
+# ---------------------------------------------------------------- drive
+
+def test_1x4_gets_the_column_s_sizes():
+    assert tile.drive(1, 4) == (1, 1)
+    description = tile.circuit(1, 4)
+    cells = {instance.name: instance.circuit for instance in description.instances}
+    assert cells["bias"].spice() == bias.circuit().spice()
+    assert cells["psyn0"].spice() == psyn.circuit().spice()
+
+
+@pytest.mark.parametrize("columns, synapses", [(2, 2), (4, 4)])
+def test_ci_tiles_keep_the_column_s_cells(columns, synapses):
+    assert tile.drive(columns, synapses) == (1, 1)
+    names = {instance.circuit.name for instance in tile.circuit(columns, synapses).instances}
+    assert {"bias", "psyn"} <= names
+
+
+def test_8x8_by_hand():
+    """Two assist units for eight synapses put 16 + 5 + 2 x 8 = 37 um2 on NREF per column, so eight
+    columns carry 296 um2 against the 4 x 29 = 116 um2 of one unit: 2.55, three units."""
+    assert tile.drive(8, 8) == (3, 2)
+    names = {instance.circuit.name for instance in tile.circuit(8, 8).instances}
+    assert {"bias_nref3", "psyn_assist2"} <= names
+
+
+@pytest.mark.parametrize("columns, synapses, wanted", [
+    (4, 4, (1, 1)),     # 116 um2, one unit exactly
+    (5, 4, (2, 1)),     # 145 um2, just past it
+    (4, 5, (2, 2)),     # a fifth synapse takes a second assist unit, 148 um2
+    (3, 5, (1, 2)),     # 111 um2
+    (12, 4, (3, 1)),    # 348 um2, three units exactly
+    (13, 4, (4, 1)),
+])
+def test_units_around_each_step(columns, synapses, wanted):
+    assert tile.drive(columns, synapses) == wanted
+
+
+@pytest.mark.parametrize("columns, synapses, message", [
+    (0, 4, "at least one of its columns"),
+    (4, 0, "at least one of its synapses"),
+    (2.5, 4, "whole number"),
+    (4, 7.5, "whole number"),
+    ("8", 8, "whole number"),
+    (8, None, "whole number"),
+])
+def test_drive_refuses_bad_counts(columns, synapses, message):
+    with pytest.raises(LayoutError, match=message):
+        tile.drive(columns, synapses)
 
 
 # ---------------------------------------------------------------- circuit
@@ -134,7 +184,7 @@ def test_8x8_takes_no_track_for_a_code_net():
 
 def test_a_column_s_tracks_end_before_the_next_column():
     drawing, description = Drawing(), tile.circuit(4, 4)
-    cells = tiler.children(drawing, description, tile.DRAWERS)
+    cells = tiler.children(drawing, description, tile.drawers(4, 4))
     router = tiler.Tile(drawing, description, tile.rows(4, 4), cells, beside=True)
     placement = router.place()
     router.route(placement)

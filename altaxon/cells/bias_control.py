@@ -4,7 +4,9 @@
 """The devices of the bias outside its primitives.
 
 MC, the half-size lvt copy of M4, feeds the NMOS diode MR, whose gate
-line NREF is shared with every column's sink. While EN is low, MPB holds
+line NREF is shared with every column's sink. A tile repeats MC and MR
+by its count of NREF units, so that NREF keeps its voltage and charges
+that many times faster (tile.py). While EN is low, MPB holds
 PBIAS at VDD, MNB and MNR hold NBIAS and NREF at VSS, MSE cuts the
 start-up path and MPY charges Y. Once EN rises, MSU pulls PBIAS down
 until NBIAS turns MDT on, which empties Y; at the operating point Y
@@ -13,11 +15,12 @@ is high, but with the core off only MPY's leakage acts on it, so the
 zero-current state is no DC solution.
 """
 
-from ..circuit import Circuit
+from ..circuit import Circuit, units as whole
 from ..geometry import Rect
+from ..primitives import mos
 from ..primitives.bank import BUS_SPACE, CLEARANCE
 from ..primitives.guard_ring import WIDTH, ring
-from .loose import Strip, check_pins, drop, named, supply_side
+from .loose import GAP, Strip, check_pins, copies, drop, named, repeated, supply_side, units_of
 
 PORTS = ["VDD", "VSS", "EN", "PBIAS", "NBIAS", "NREF"]
 
@@ -37,9 +40,18 @@ DEVICES = (
 )
 
 
-def circuit(kit_name="sky130"):
-    description = Circuit("bias_control", PORTS, kit_name)
-    description.transistors(DEVICES)
+SCALED = ("MC", "MR")    # repeated for each NREF unit
+
+
+def name(units=1):
+    units = whole(units, "the NREF units")
+    return "bias_control" if units == 1 else f"bias_control_nref{units}"
+
+
+def circuit(kit_name="sky130", units=1):
+    """The cell with MC and MR each repeated units times."""
+    description = Circuit(name(units), PORTS, kit_name)
+    description.transistors(repeated(DEVICES, SCALED, units))
     return description
 
 
@@ -52,14 +64,18 @@ SUPPLY_PINS = {"VSS": 1500, "VDD": 13500}                 # nm, from the nfets' 
 
 def layout(drawing, description=None):
     description = description or circuit()
-    devices = named(description, [*LOWER, *UPPER])
+    units = units_of(description, "MR")
+    lower_names = ["MR", *copies("MR", units), *LOWER[1:]]
+    upper_names = [*reversed(copies("MC", units)), *UPPER]
+    devices = named(description, [*lower_names, *upper_names])
     cell, rules = drawing.cell(description.name), drawing.kit.rules
 
-    # nfets at the bottom, pfets with their drains on the drops
-    lower = Strip(cell, [devices[name] for name in LOWER], 0)
+    # nfets at the bottom, MR's copies beside it; pfets with their drains on the drops, MC's copies to its left
+    lower = Strip(cell, [devices[name] for name in lower_names], 0)
     places = _places(lower)
-    upper = Strip.aligned(cell, [devices[name] for name in UPPER], [places[net][0] for net in UPPER.values()],
-                          supply="VDD")
+    drains = [places["NREF"][0] - _pitch(drawing, devices["MC"]) * index for index in range(units - 1, 0, -1)]
+    upper = Strip.aligned(cell, [devices[name] for name in upper_names],
+                          [*drains, *(places[net][0] for net in UPPER.values())], supply="VDD")
     lower.plan(places)
     upper.plan(places)
     left = min(lower.extent[0], upper.extent[0]) - CLEARANCE
@@ -89,10 +105,16 @@ def layout(drawing, description=None):
     for net in ("NREF", "PBIAS", "EN", "NBIAS"):
         x = places[net][0]
         drop(cell, x, [*upper.landings(net, x), *lower.landings(net, x)], top, net)
+    shift = {"VSS": 0, "VDD": _pitch(drawing, devices["MR"]) * (units - 1)}    # VDD stays right of MR's copies
     for net, offset in SUPPLY_PINS.items():
-        drop(cell, lower.left + offset, [supply_side(cell, net)], top, net)
+        drop(cell, lower.left + offset + shift[net], [supply_side(cell, net)], top, net)
     check_pins(cell, description.ports)
     return cell
+
+
+def _pitch(drawing, device):
+    """Diffusion width of a device and the gap to the next."""
+    return mos.draw(drawing, device.kind, device.w, device.l).terminal("diff", "diff")[0][1].width + GAP
 
 
 def _places(lower):

@@ -39,6 +39,36 @@ def named(description, names):
     return found
 
 
+def copies(name, units):
+    """Names of the copies of a device repeated units times, the first being the device itself."""
+    return [f"{name}_{index}" for index in range(1, units)]
+
+
+def units_of(description, name):
+    """How many times a device is repeated in a description: the device and its copies."""
+    found = {device.name for device in description.devices}
+    units = 1
+    while f"{name}_{units}" in found:
+        units += 1
+    return units
+
+
+def repeated(table, names, units):
+    """Rows of a device table with each named device repeated units times, its copies right after it.
+
+    A scaled device is repeated rather than widened, because a wider device
+    falls into another bin of the kit's models and no longer matches its
+    mirror partner. On the 8x8's schematic at ss_cold, MR drawn as one 8/4
+    device in place of two 4/4 lowered every PSYN current by 12.8 %.
+    """
+    found = []
+    for row in table:
+        found.append(row)
+        if row[0] in names:
+            found += [(copy, *row[1:]) for copy in copies(row[0], units)]
+    return found
+
+
 # ---------------------------------------------------------------- strip
 
 class Strip:

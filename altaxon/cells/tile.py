@@ -9,6 +9,12 @@ only NREF, which every column's PSYN cell takes. All cells stand in one
 row, so that every code pin and SPIKE_k leaves by a straight stub to the
 tile's edge.
 
+The start-up slows with the gate load on NREF and on each PSYN line, so
+each PSYN assist takes one unit of the column's size for every four
+synapses, and the bias's NREF branch one unit for every 4x4's worth of
+gate area on NREF, the assist's units included. A tile of up to four
+columns of four synapses keeps the column's cells.
+
 python3 -m altaxon.cells.tile --time 1x4 2x2 4x4 8x8   compile times
 """
 
@@ -25,8 +31,10 @@ from ..layout import Drawing, LayoutError
 from . import bias, neuron, psyn, synapse
 
 BITS = 3
-DRAWERS = {"bias": bias, "psyn": psyn, "synapse": synapse, "neuron": neuron}
+DRAWERS = {"synapse": synapse, "neuron": neuron}
 SIZES = ((2, 2), (4, 4))    # the tiles of make tiles
+COLUMNS_PER_BRANCH = 4      # columns of the column's PSYN cell on one NREF unit
+SYNAPSES_PER_ASSIST = 4     # synapses on one PSYN assist unit
 
 
 # ---------------------------------------------------------------- counts
@@ -44,6 +52,14 @@ def count(value, what):
 
 def counts(columns, synapses):
     return count(columns, "columns"), count(synapses, "synapses")
+
+
+def drive(columns, synapses):
+    """Units of the bias's NREF branch and of each column's PSYN assist, each of the column's size."""
+    columns, synapses = counts(columns, synapses)
+    assists = -(-synapses // SYNAPSES_PER_ASSIST)
+    load = columns * psyn.nref_gate_area(assists)
+    return -(-load // (COLUMNS_PER_BRANCH * psyn.nref_gate_area())), assists
 
 
 def name(columns, synapses):
@@ -95,9 +111,12 @@ def directions(columns, synapses):
 
 def circuit(columns, synapses, kit_name="sky130"):
     columns, synapses = counts(columns, synapses)
+    branches, assists = drive(columns, synapses)
     description = Circuit(name(columns, synapses), ports(columns, synapses), kit_name)
-    description.instance("bias", bias.circuit(kit_name), {"VDD": "VDD", "VSS": "VSS", "EN": "EN", "NREF": "NREF"})
-    branch, unit, detector = psyn.circuit(kit_name), synapse.circuit(kit_name), neuron.circuit(kit_name)
+    description.instance("bias", bias.circuit(kit_name, branches),
+                         {"VDD": "VDD", "VSS": "VSS", "EN": "EN", "NREF": "NREF"})
+    branch = psyn.circuit(kit_name, units=assists)
+    unit, detector = synapse.circuit(kit_name), neuron.circuit(kit_name)
     for column in range(columns):
         description.instance(f"psyn{column}", branch, {"VDD": "VDD", "VSS": "VSS", "EN": "EN", "NREF": "NREF",
                                                        "PSYN": f"PSYN_{column}"})
@@ -120,15 +139,21 @@ def rows(columns, synapses):
 
 # ---------------------------------------------------------------- layout
 
+def drawers(columns, synapses):
+    """The drawer of every cell of the tile, by the cell's name."""
+    branches, assists = drive(columns, synapses)
+    return DRAWERS | {bias.name(branches): bias, psyn.name(assists): psyn}
+
+
 def placement(drawing, description, columns, synapses):
     """The tiler's placement of the tile, not yet routed."""
-    cells = tiler.children(drawing, description, DRAWERS)
+    cells = tiler.children(drawing, description, drawers(columns, synapses))
     return tiler.Tile(drawing, description, rows(columns, synapses), cells, beside=True).place()
 
 
 def layout(drawing, description, columns, synapses):
-    router = tiler.Tile(drawing, description, rows(columns, synapses), tiler.children(drawing, description, DRAWERS),
-                        beside=True)
+    cells = tiler.children(drawing, description, drawers(columns, synapses))
+    router = tiler.Tile(drawing, description, rows(columns, synapses), cells, beside=True)
     return router.route(router.place())
 
 
@@ -150,7 +175,7 @@ def compile_time(columns, synapses, kit_name="sky130"):
     marks = [time.perf_counter()]
     drawing = Drawing(kit_name)
     description = circuit(columns, synapses, kit_name)
-    cells = tiler.children(drawing, description, DRAWERS)
+    cells = tiler.children(drawing, description, drawers(columns, synapses))
     marks.append(time.perf_counter())
     router = tiler.Tile(drawing, description, rows(columns, synapses), cells, beside=True)
     placed = router.place()
