@@ -99,8 +99,9 @@ The ten findings are listed in the table below.
      - Startup bench at ss_cold on the extracted column: 9.19 µs in R5. The slew assist was built in step 3,
        as the schematic without it settles in 13.38 µs at ss_cold (R7, ``make assist-study``) and with it in
        8.10 µs (R6), as doc/bias.rst, section 2.2 gives. tile_startup runs on tile_2x2 and tile_4x4 in CI,
-       where every column of tile_4x4 settles within 12.63 µs at ss_cold (T1 of doc/tiles.rst). tile_8x8
-       by make comes with issue 16.
+       where every column of tile_4x4 settles within 12.63 µs at ss_cold (T1 of doc/tiles.rst). The
+       extracted tile_8x8 of ``make tile-8x8``, with its NREF branch and assists repeated, settles within
+       13.96 µs (T5 of doc/tiles.rst).
      - 3 and 6
    * - 6
      - Extraction renumbers the devices, so a startup bench that probes a device current cannot run and
@@ -342,12 +343,14 @@ finding 20 on the Monte Carlo of step 7.
        on NREF, 14.85 µs with eight and 20.49 µs with eight columns of eight synapses, before extraction added
        about 1.1 µs, so the 8x8 tile misses tile_bias_settle with the column's bias and PSYN cell.
      - High
-     - The tile scales the NREF branch of the bias (MC and MR) with its columns and each column's PSYN assist
-       with its synapses.
-     - Not built yet. tile_startup runs on the extracted tile_2x2 and tile_4x4 at the three corners in CI
-       (signoff/tile.toml, doc/tiles.rst, section 5), still with the column's bias and PSYN cell. The scaled
-       drive and tile_startup on the extracted tile_8x8 by ``make tile-8x8``, with the schematic figures
-       beside it, come with issue 16.
+     - The tile repeats the NREF branch of the bias (MC and MR) once for every 116 µm² of gate on NREF, and
+       each column's PSYN assist (MAS and MAW) once for every four synapses, with units of the column's
+       sizes. The 8x8 takes three NREF units and two assist units, and the 1x4, 2x2 and 4x4 keep the
+       column's cells.
+     - The counts by ``drive`` in altaxon/cells/tile.py, held by tests/test_tile.py. tile_startup on the
+       extracted tile_2x2 and tile_4x4 in CI (signoff/tile.toml), and on the extracted tile_8x8 by ``make
+       tile-8x8``: 13.96 µs at ss_cold against 12.61 µs on its schematic, which settled in 19.78 µs with the
+       column's cells (T5 and S1 of doc/tiles.rst, sections 7 and 8).
      - 6
    * - 17
      - The model, its cards and the LEF were built only by ``make handover``, which neither CI nor a fault copy
@@ -385,7 +388,9 @@ finding 20 on the Monte Carlo of step 7.
        (benches/rate.sp) now starts the same way and ends seven periods of the fixed 8 LSB current later.
        tile_rate (benches/tile_rate.sp) releases every hold 1 ns into the transient and ends six periods of
        the tile's slowest column later; its run times are in doc/tiles.rst, section 6. CI pinned to two
-       cores is timed in README section 5. The 8x8's timing comes with issue 16.
+       cores is timed in README section 5. The 4x4's tile_rate took 70 s at ff_hot (T6 of doc/tiles.rst),
+       and both tile benches have minutes = 40 from it. The 8x8's took 7.7 to 9.9 min per corner in
+       ``make tile-8x8`` (T5, section 8).
      - 5 (model bench), 6 (tiles)
    * - 20
      - The I_LSB spread (5.3 to 6.9 % so far) is set by the shared chain (M4 and MC, MR and the sink, PSYN and
@@ -401,8 +406,9 @@ finding 20 on the Monte Carlo of step 7.
 The same review found that one channel track per net would spend about 106 µm of channel on the 211 port
 nets of the 8x8. The tiler now takes a track only for a net with pins in several instances and sends each
 code net and SPIKE_k by a straight met2 stub to the tile's edge, where it is pinned. The 8x8 then has 20
-tracks in its upper channel and measures 117 734 µm² (``make tile-times``, doc/tiles.rst, section 8), still
-above the 80 000 µm² of the stretch row area_8x8, which comes with issue 16.
+tracks in its upper channel and measures 121 379 µm² with its repeated NREF branch and assists (``make
+tile-8x8``, doc/tiles.rst, section 8). It misses the stretch row area_8x8 of 80 000 µm², and the row
+own:area_8x8 of signoff/pending records the figure.
 
 Building the tiles showed one more weakness of the tiler. A net with tracks in both channels (PSYN_k and
 VMEM_k, whose pins point both ways) was joined by a spine at the right end of the row, so the tracks of

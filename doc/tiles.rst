@@ -8,7 +8,9 @@ A tile_NxM holds N columns of M synapses side by side with one shared bias (arch
 5.1). Column k has its own PSYN cell, M synapses whose outputs join on VMEM_k, and an integrate-and-fire
 neuron on VMEM_k that fires on SPIKE_k. The bias drives only NREF, which the sink of every column's PSYN
 cell takes, so each column settles on its own PSYN line (design review, finding 5). The cells are those of
-the 1x4 column (doc/column.rst), and tiles of any size differ only in their counts N and M.
+the 1x4 column (doc/column.rst). A tile of more than four columns or four synapses repeats the NREF branch
+of its bias and the slew assist of its PSYN cells, so that its start-up keeps the 4x4's pace (section 7).
+tile_2x2 and tile_4x4 are signed off in CI, and tile_8x8 by ``make tile-8x8`` (section 8).
 
 The tile is compiled by the tiler (altaxon/tiler.py) from its circuit description (altaxon/cells/tile.py).
 All instances stand in one row: the bias, then for each column its PSYN cell, its synapses and its neuron.
@@ -59,7 +61,7 @@ synapses and SPIKE_k. A 2x2 has 19 ports, a 4x4 59 and an 8x8 211.
 3. Areas
 ========
 
-The sizes of the tiles of ``make build`` are given in the table below, with the areas that T1 prints.
+The sizes of the tiles are given in the table below, with the areas that T1 and T5 print.
 
 .. list-table::
    :header-rows: 1
@@ -77,9 +79,16 @@ The sizes of the tiles of ``make build`` are given in the table below, with the 
      - 710.48
      - 51.36
      - 36 490
+   * - tile_8x8
+     - 2044.80
+     - 59.36
+     - 121 379
 
-The height grows with the tracks of the upper channel, four shared nets and two per column. The 8x8 measures
-117 734 µm² (T3), above the 80 000 µm² of the stretch row area_8x8, which is not built yet (issue 16).
+The height grows with the tracks of the upper channel, four shared nets and two per column. The 8x8 misses
+the stretch row area_8x8 (80 000 µm²) by 52 %, which the row own:area_8x8 of signoff/pending records. Its
+one row is 2045 µm long, and the columns stand at a pitch of 245.2 µm. A denser floorplan would stack the
+synapses of a column. With the column's cells the 8x8 measured 117 734 µm², and the repeated NREF branch
+and assists add 2.4 % (section 7).
 
 4. Corner tables
 ================
@@ -88,10 +97,12 @@ The height grows with the tracks of the upper channel, four shared nets and two 
 tile_ramp.sp, tile_ilsb.sp and tile_pulse.sp on it at each corner. Each deck is written for one column and
 expanded by altaxon/measure/tile_deck.py for every column of the tile, so one run measures all columns at
 once, each through its own bench sources. The figures are defined as for the column (doc/column.rst,
-section 3), with 8 LSB per column as codes 4 and 4 on the 2x2 and code 2 on every synapse of the 4x4. The
-tables datasheet/tile_2x2_corners.csv and datasheet/tile_4x4_corners.csv hold one row per corner and column.
-The [[rebuilt]] entries of signoff/tile.toml hold them equal to the tables rebuilt from the current layout,
-and the tile benches read V_trip, C_int and t_reset of each column from them.
+section 3), with 8 LSB per column as codes 4 and 4 on the 2x2, code 2 on every synapse of the 4x4 and code 1
+on every synapse of the 8x8. The tables datasheet/tile_2x2_corners.csv and datasheet/tile_4x4_corners.csv
+hold one row per corner and column. The [[rebuilt]] entries of signoff/tile.toml hold them equal to the
+tables rebuilt from the current layout, and the tile benches read V_trip, C_int and t_reset of each column
+from them. ``make tile-8x8`` writes the 8x8's table into build/datasheet/tile_8x8_corners.csv, which is
+not committed, and its run of the tile benches reads it from there (section 8).
 
 The table of tile_2x2 is given below (T2).
 
@@ -170,9 +181,9 @@ its operating point. The settle time grows with the columns on NREF, as finding 
 expects. tile_4x4 at ss_cold, the row's worst case, takes 12.62 µs against 11.04 µs of the column schematic
 with four columns on NREF, while the extracted 1x4 column settles in 9.46 µs there (doc/datasheet.rst,
 section 2). tile_2x2 settles faster than the column, which fits each of its PSYN lines carrying two
-synapses, not four.
-The tiles still use the column's bias and PSYN cell. The 8x8, for which the review expects 20.49 µs on the
-schematic, needs the scaled NREF drive of issue 16.
+synapses, not four. On their schematics the 2x2 and the 4x4 settle in 6.355 and 10.912 µs at ss_cold (S1),
+so their wiring adds 0.71 and 1.71 µs. The 8x8 repeats the NREF branch and the assists (section 7) and
+settles in 13.96 µs at ss_cold (section 8).
 
 6. Spike rate
 =============
@@ -209,7 +220,107 @@ The rate benches took 160 to 193 s per corner for both tiles together, and the s
 each on one core with its extraction (``signoff sim signoff/tile.toml`` at each corner, on the tree that
 became commit c9b8f0b). The tile benches' share of CI on two cores is given in README section 5.
 
-7. Hand-over views
+7. Start-up drive of larger tiles
+=================================
+
+NREF carries the gates of every column's sink, detector load and assist, 29 µm² per column, and is charged
+by the bias's copy MC into its diode MR with about 100 nA at tt. PSYN_k carries the gates of its ten diode
+units and of the seven units of each synapse. Both lines therefore settle more slowly as a tile grows, and
+with the column's cells the 8x8's schematic settled in 19.78 µs at ss_cold, 0.22 µs inside the row before
+any wiring (S1). A tile therefore repeats both drives by counts that its size gives (``drive`` in
+altaxon/cells/tile.py). Each PSYN cell takes one assist unit (MAS with its switch MAW) for every four
+synapses on its line. The bias takes one NREF unit (MC with MR) for every 116 µm² of gate on NREF, which
+is the load of four columns of the column's PSYN cell. An assist unit puts 8 µm² of its own on NREF, so a
+column of eight synapses puts 37 µm² there, and the 8x8 takes two assist units per column and three NREF
+units. No line of the 8x8 then carries more gate per unit of drive than in the 4x4, while the 1x4, the 2x2
+and the 4x4 keep the column's cells and views. tests/test_tile.py holds the counts around each step, and
+the 8x8's worked by hand.
+
+A unit is repeated and never widened. The NREF branch of the 8x8 holds three devices of the column's 1/8 for
+MC and three of 4/4 for MR, and each added assist unit one more MAS of 4/2 and MAW of 1/0.5, placed beside
+the column's own. A wider device falls into another bin of the kit's models and no longer matches its
+partner. With MR drawn as one 8/4 device in place of two of 4/4, every PSYN current of the 8x8 schematic
+fell from 62.85 to 54.79 nA at ss_cold (−12.8 %), and with MC drawn as one 2/8 device in place of two of
+1/8 it fell to 58.14 nA (S2). The repeated cells are named bias_nref3, bias_control_nref3 and
+psyn_assist2 in the 8x8's GDS and netlist. The PSYN cell takes at most three assist units (12 synapses),
+because a fourth moves the detector load's drop off the row's X bus, which the drawer refuses.
+
+The start-up of the 8x8's schematic at ss_cold for several counts is given in the table below (S1).
+
+========  ==========  ============  ===============
+Tile      NREF units  Assist units  settle_us
+========  ==========  ============  ===============
+tile_2x2  1           1             6.355
+tile_4x4  1           1             10.912
+tile_8x8  1           1             19.776
+tile_8x8  1           2             19.059
+tile_8x8  2           1             15.947
+tile_8x8  2           2             14.253
+tile_8x8  3           2             12.607 (chosen)
+tile_8x8  3           3             12.036
+tile_8x8  4           2             11.730
+========  ==========  ============  ===============
+
+The NREF branch gives most of the gain, and a second assist unit takes 0.7 µs off with one NREF unit and
+1.7 µs with two. One NREF unit for every four columns, whatever their synapses, would have given two units
+and 14.25 µs, about 4 µs of margin once the wiring is added. The chosen counts settle in 12.61 µs, near the
+12 µs that finding 16 of the design review estimated by hand. At tt and ff_hot the 8x8's schematic settles
+in 11.34 and 7.71 µs with the column's cells and in 7.00 and 4.81 µs with the chosen counts (S1).
+
+An NREF unit draws its current whenever EN is high, while the assist draws nothing once PSYN has settled.
+The two added units of the 8x8 raise the supply current of its schematic, with EN high and every code 0,
+from 1361.0 to 1558.8 nA at tt, from 841.4 to 965.1 nA at ss_cold and from 1996.9 to 2283.4 nA at ff_hot
+(S3). Over a 5 ms frame enabled for 250 µs this adds 9.9, 6.2 and 14.3 nA to the 8x8's mean supply current.
+At 8 LSB on every column it adds 0.26, 0.28 and 0.24 pJ to the energy per spike, taken as the added power
+over the sum of the eight neurons' rates in T5 (1357, 787 and 2108 kHz). The 1x4 column and its row
+energy_per_spike are unchanged.
+
+8. The 8x8 tile
+===============
+
+``make tile-8x8`` builds and judges the 8x8 after ``make build``. It prints the 8x8's compile time, draws it,
+extracts it with ``signoff extract``, writes its corner table into build/datasheet/tile_8x8_corners.csv and
+its LEF and symbol into build/lef/ and build/xschem/, and runs tile_startup at ss_cold on its schematic. It
+then runs signoff/tile.toml as the variant tile-8x8, whose entries of [vars] the Makefile sets in TILE_8X8,
+with its folder in build/signoff/tile-8x8. The variant runs drc, lvs, pex and the lef check on the 8x8, both
+tile rows at the three corners on its extraction, the [[rebuilt]] entries of the CI tiles and the fault
+nref_open, rebuilt with ``make tiles TILES='tile_8x8'``. The target ends with the summary of
+altaxon/handover/tile_report.py: the drawn checks, the area with the status that signoff gave area_8x8, and
+per corner the slowest settle time beside the schematic's and the worst rate error.
+
+In T5 the variant ended in SIGNOFF PASS. The 8x8 has 1594 devices and 211 ports, its extraction holds
+7556 fF and 64 900 resistors of wiring, and nref_open was caught by lvs, which found NREF cut in two. Its
+compile time is 0.17 s (T3, section 10), and the row own:tile_8x8 has left signoff/pending. The figures of each corner are given in the table below
+(T5).
+
+=======  ===========  ===========  ========  ==============  ========
+Corner   Settle, µs   Schematic,   Slowest   Worst rate      Worst
+         extracted    µs           column    error, %        neuron
+=======  ===========  ===========  ========  ==============  ========
+tt       8.285                     0         +1.02           0
+ss_cold  13.961       12.607       0         +4.23           0
+ff_hot   5.676                     0         −3.09           6
+=======  ===========  ===========  ========  ==============  ========
+
+The wiring adds 1.35 µs at ss_cold, against 1.71 µs on the 4x4, and leaves 6.0 µs of the 20 µs row. The
+columns settle within 0.17 µs of each other, column 0 last, and every final current lies within 0.02 % of
+its operating point. The rates are 168.7 to 170.2 kHz at tt, 97.8 to 98.7 kHz at ss_cold and 262.0 to
+264.4 kHz at ff_hot, over five whole periods, and every i_k lies within 11 % of its corner's fixed current
+(50.4 nA against 56 nA at ss_cold). C_int of the 8x8's columns is 640.5 to 651.1 fF at tt, against 612.5
+to 615.7 fF on the 4x4, because each VMEM_k carries the switch drains of eight synapses.
+
+In T5, on six cores, ``make build`` took about 6.5 min and ``make tile-8x8`` 35 min 44 s. Of that, the
+extraction took 1.5 min, the corner table 21 min, the schematic start-up 1.4 min and the variant's run
+11.6 min, in which drc took 30 s, lvs 19 s, pex 90 s and the spec check 683 s with the six bench runs side
+by side. tile_startup took 2 min 48 s to 2 min 57 s per corner, and tile_rate 7 min 44 s at ff_hot, 9 min
+44 s at tt and 9 min 52 s at ss_cold. The 4x4's tile_rate had taken 70 s at ff_hot (T6), and the 8x8's
+decks of the corner table ran about six times as long as the 4x4's, so both tile benches have minutes = 40
+in signoff/tile.toml, four times the longest run of the 8x8. The 2x2 and the 4x4 run under the same time-out
+in CI. A first ``make tile-8x8`` on the same code, before it was committed and with eight free cores, took
+29 min 24 s and gave the same figures within 0.03 percentage points of rate error and 0.01 µs of settle
+time, the spread of two extractions.
+
+9. Hand-over views
 ==================
 
 ``make views`` writes lef/tile_2x2.lef and lef/tile_4x4.lef from the drawn tiles and xschem/tile_2x2.sym and
@@ -218,10 +329,11 @@ each port's labelled metal as a PIN, the code and SPIKE pins on met2 at the bott
 other ports on their met1 tracks. The symbol has the subcircuit's pins in order, VDD on top, VSS below, EN
 and the codes on the left and VMEM_k and SPIKE_k on the right. tests/cases/tile_2x2_tb.sch brings every pin
 of tile_2x2 out to a port, and tests/test_symbol.py holds the order of xschem's netlist of it to the
-subcircuit's.
+subcircuit's. ``make tile-8x8`` writes build/lef/tile_8x8.lef and build/xschem/tile_8x8.sym in the same way.
+They are not committed, and the variant's lef check judges the LEF against the drawn 8x8.
 
-8. Compile times
-================
+10. Compile times
+=================
 
 ``make tile-times`` describes, draws, places, routes and netlists a tile of each size and prints the time of
 each step. The times of one run are given in the table below (T3).
@@ -230,19 +342,20 @@ each step. The times of one run are given in the table below (T3).
 Tile      Instances  Cells,   Place,   Route,   Netlist,   Total,   Area, µm²
                      s        s        s        s          s
 ========  =========  =======  =======  =======  =========  =======  =========
-tile_1x4  7          0.097    0.028    0.003    < 0.001    0.128    9 960
-tile_2x2  9          0.092    0.028    0.003    < 0.001    0.123    14 488
-tile_4x4  25         0.092    0.028    0.008    < 0.001    0.129    36 490
-tile_8x8  81         0.094    0.030    0.032    < 0.001    0.157    117 734
+tile_1x4  7          0.172    0.051    0.005    < 0.001    0.227    9 960
+tile_2x2  9          0.100    0.028    0.003    < 0.001    0.131    14 488
+tile_4x4  25         0.096    0.029    0.009    < 0.001    0.134    36 490
+tile_8x8  81         0.107    0.032    0.035    < 0.001    0.174    121 379
 ========  =========  =======  =======  =======  =========  =======  =========
 
-Cells is the drawing of the four distinct cells, each once, and does not grow with the counts. Routing
-grows with the instances, about 0.4 ms each, and the 8x8's draw and netlist take 0.16 s. Writing the
-netlist takes less than a millisecond at every size. A second run gave the same figures within
-5 ms.
+Cells is the drawing of the four distinct cells, each once, and does not grow with the counts, although the
+8x8's bias and PSYN cell hold more devices. The 1x4 comes first and also pays for loading the kit. Routing
+grows with the instances, about 0.4 ms each, and writing the netlist takes about a millisecond at most.
+The table gives the last of four runs at that commit. The machine's speed varied between them, and the
+8x8's total ranged from 0.174 to 0.395 s.
 
-9. Runs
-=======
+11. Runs
+========
 
 The figures of this document come from the runs below.
 
@@ -261,9 +374,34 @@ The figures of this document come from the runs below.
      - ``make characterise`` on the tree that became commit c9b8f0b
      - the committed corner tables, rebuilt equal by ``make build`` at that commit and in T1
    * - T3
-     - ``make tile-times`` at commit c9b8f0b, on one core
-     - the compile times and the 8x8's area
+     - ``make tile-times`` on the clean clone of T5 after its runs, pinned to one core (``taskset -c 0``),
+       four times
+     - the compile times and the areas
    * - T4
      - the deck of test_ramp_against_small_signal in tests/test_tile_characterise.py at commit c9b8f0b, run
        once by a scratch script that prints its figures
      - the AC capacitance of VMEM_0 and VMEM_1 of the extracted tile_2x2 at tt
+   * - T5
+     - ``make build`` and ``make tile-8x8`` on a clean clone of commit d5fa568 with an empty HOME, pinned to
+       six of eight cores (``taskset -c 2-7``)
+     - the 8x8's area, drawn checks, corner table, schematic and extracted start-up, rate errors and run times
+   * - T6
+     - ``signoff sim signoff/tile.toml tile_rate --corner ff_hot -j 1`` with tiles, first and last set to
+       tile_4x4, on the tree that became commit d5fa568, while five other runs shared the eight cores
+     - the 4x4's tile_rate time at ff_hot, 70 s from its deck to its waveform and 87 s with the extraction
+   * - S1
+     - ``signoff sim signoff/tile.toml tile_startup --schematic`` at ss_cold, tt and ff_hot with the 8x8's
+       variables and spice set to a folder of 8x8 schematics, each written with the counts of the table by a
+       scratch script (not committed) that replaced ``tile.drive``, and V_trip from a scratch table that
+       repeats the 4x4's four rows for columns 4 to 7. tile_2x2 and tile_4x4 on their own schematics and
+       tables at ss_cold. All on the tree that became commit d5fa568
+     - the schematic start-up of section 7
+   * - S2
+     - as S1 at ss_cold, on the 8x8 schematic with two NREF units and one assist unit, in which a scratch
+       script replaced the two MR by one 8/4 device or the two MC by one 2/8 device
+     - the PSYN currents of a widened branch
+   * - S3
+     - a scratch ngspice deck (not committed) with the header and cells.spice of S1 at each corner, the 8x8
+       with the column's cells and with the chosen counts, EN high, every code 0 and every VMEM held at
+       0.37 V, one operating point each
+     - the static supply current of the added NREF units

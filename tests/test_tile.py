@@ -2,6 +2,9 @@
 # test_tile.py -- tiles of N columns of M synapses
 # ----------------------------------------------------------------------
 
+import json
+import pathlib
+
 import pytest
 
 from altaxon import tiler
@@ -193,3 +196,9 @@ def test_a_column_s_tracks_end_before_the_next_column():
         for net in (f"VMEM_{column}", f"PSYN_{column}"):
             ends = [rect.right for (_, found), rect in placement.tracks.items() if found == net]
             assert len(ends) == 2 and max(ends) < following, net
+
+
+def test_8x8_area_against_signoff():
+    """The tiler's bounding box of the 8x8 against the area that signoff's lvs gave in the committed run."""
+    found = json.loads((pathlib.Path(__file__).parent / "fixtures" / "tile_8x8_run" / "report.json").read_text())
+    assert tile.compile_time(8, 8)["area_um2"] == pytest.approx(found["figures"]["tile_8x8.area_um2"], abs=1)

@@ -9,8 +9,8 @@ schematic with the kit's device names.
 
 The layout kernel, the netlister, the tiler, the seven primitives, the structure check, the synapse, the
 bias, the neuron, the 1x4 column with its neuron, the column's LEF, behavioural neuron, xschem symbol
-and generated datasheet, and the tiles tile_2x2 and tile_4x4 with their corner tables, LEFs and symbols are
-built.
+and generated datasheet, the tiles tile_2x2 and tile_4x4 with their corner tables, LEFs and symbols, and the
+8x8 tile of `make tile-8x8` are built.
 `signoff run signoff/primitives.toml` ends in SIGNOFF PASS: the seven primitives pass DRC, LVS and
 extraction, the rows bank_dnl and pnp_delta_vbe are met at tt, ss_cold and ff_hot, and the three faults of
 the primitives are caught. `signoff run signoff/column.toml` ends in SIGNOFF PASS (R16, doc/column.rst):
@@ -24,8 +24,11 @@ against 2 pJ, doc/datasheet.rst). `signoff run signoff/tile.toml` ends in SIGNOF
 tile_2x2 and tile_4x4 pass DRC, LVS, extraction with parasitics = "rc" and the lef item, the rows
 tile_bias_settle and tile_spike_rate are met on every column of both extracted tiles at the three corners,
 their corner tables, LEFs and symbols are rebuilt equal, and the project's fault nref_open is caught. The
-8x8 tile and its stretch row area_8x8 are not built yet. Everything that is not built or not met yet is a
-row of signoff/pending, and test cases that fail are listed in tests/misses.txt.
+same configuration run as the variant tile-8x8 by `make tile-8x8` ends in SIGNOFF PASS on tile_8x8, whose
+bias repeats its NREF branch three times and whose PSYN cells repeat their slew assist twice (doc/tiles.rst,
+sections 7 and 8). The 8x8 misses its stretch row area_8x8 (121 379 µm² against 80 000 µm²). Everything
+that is not built or not met yet is a row of signoff/pending, and test cases that fail are listed in
+tests/misses.txt.
 
 The library is laid out in folders by layer, as the table below shows.
 
@@ -71,6 +74,8 @@ The built parts and where they are signed off are listed below.
 | xschem symbol writer | altaxon/handover/symbol.py | signoff/column.toml and signoff/tile.toml, [[rebuilt]] of xschem/column_1x4.sym and the tiles' symbols, pin order in xschem netlists of tests/cases/column_tb.sch and tile_2x2_tb.sch and refusals held by tests/test_symbol.py |
 | datasheet renderer | altaxon/handover/datasheet.py, datasheet.rst.j2 | `make datasheet` from a named run, refusals, figures against values.csv and plots held by tests/test_datasheet.py |
 | tile_2x2, tile_4x4 | altaxon/cells/tile.py, altaxon/measure/tile_deck.py, benches/tile_*.sp | signoff/tile.toml, rows tile_bias_settle and tile_spike_rate, fault nref_open (doc/tiles.rst) |
+| tile_8x8 and the scaled drive | altaxon/cells/tile.py (drive), bias.py, bias_control.py, psyn.py | `make tile-8x8`, signoff/tile.toml as the variant tile-8x8, counts held by tests/test_tile.py (doc/tiles.rst) |
+| tile summary | altaxon/handover/tile_report.py | `make tile-8x8`, refusals and the wiring share held by tests/test_tile_report.py |
 | tile benches | altaxon/measure/tile_bench.py | signoff/tile.toml, slowest column and worst neuron held by tests/test_tile_bench.py |
 | tile corner tables | altaxon/measure/characterise.py --tile, benches/tile_trip.sp, tile_ramp.sp, tile_ilsb.sp, tile_pulse.sp | signoff/tile.toml, [[rebuilt]] of datasheet/tile_2x2_corners.csv and tile_4x4_corners.csv, I_LSB and C_int held by tests/test_tile_characterise.py |
 | fault patches | tests/faults/*.patch | signoff's faults check, marks and patching held by tests/test_faults.py |
@@ -116,6 +121,14 @@ tile_2x2 and tile_4x4 and writes one row per column and corner into build/datash
 and tile_4x4_corners.csv (decks in build/characterise/tile_NxM/CORNER/), and `make views` writes their LEFs
 and symbols into build/lef/ and build/xschem/. The committed copies in datasheet/, lef/ and xschem/ must
 equal them. `make tile-times` prints the compile time of a 1x4, 2x2, 4x4 and 8x8 tile (doc/tiles.rst).
+
+`make tile-8x8`, after `make build`, draws the 8x8 tile, extracts it, writes its corner table, LEF and
+symbol into build/, runs its start-up bench at ss_cold on the schematic and then `signoff run
+signoff/tile.toml` as the variant tile-8x8, whose [vars] entries the Makefile sets in TILE_8X8. The run's
+folder is build/signoff/tile-8x8, and the target ends with a summary of the 8x8's drawn checks, its area
+and, per corner, its settle time beside the schematic's and its worst rate error. It took about 36 minutes
+on six cores (doc/tiles.rst, section 8) and is not part of CI. `make tiles TILES='tile_8x8'` draws the 8x8
+alone, which the fault nref_open of that variant uses.
 
 `make check-structure` rebuilds every cell and runs the structure check on each GDS. `make assist-study`
 simulates the start-up of the column schematic at ss_cold without the PSYN slew assist (doc/bias.rst,
@@ -208,18 +221,19 @@ configuration ends in SIGNOFF FAIL or ERROR.
 fails with the tool's name when one is missing. It installs jinja2 and matplotlib through the package's
 extras `test` and `handover`.
 
-A full `.ci/run` on a clean clone of commit c9b8f0b with an empty HOME, pinned to two cores
-(`taskset -c 0,1`), took 2211 s of wall time and ended with exit 0, with the tiles in it. `make build` took
-about 640 s, of which the tiles' corner tables took about 540 s (125 s for tile_2x2 and 418 s for
-tile_4x4, read from the times of the files it wrote). The tests (948, on two pytest workers) took 137 s. In
-`signoff run signoff/column.toml` the benches of the column's rows took 918 s and the seven column faults
-196 s. `signoff run signoff/tile.toml` took 305 s, of which the tile benches, tile_startup and tile_rate at
-the three corners on both tiles, took 300 s. All three configurations ended in SIGNOFF PASS.
-`make frame-full` is not part of CI.
+A full `.ci/run` on a clean clone of commit d5fa568 with an empty HOME, pinned to two cores
+(`taskset -c 0,1`), took 2198 s of wall time and ended with exit 0, while `make tile-8x8` ran on the other
+six cores of the machine. `make build` took about 610 s, of which the tiles' corner tables took about 500 s
+(108 s for tile_2x2 and 393 s for tile_4x4, read from the times of the files it wrote). The tests (1040, on
+two pytest workers) took 135 s. In `signoff run signoff/column.toml` the benches of the column's rows took
+947 s and the seven column faults 184 s. `signoff run signoff/tile.toml` spent 322 s on the tile benches.
+All three configurations ended in SIGNOFF PASS. `make frame-full` and `make tile-8x8` are not part of CI.
 
-The previous timing, at commit bbedab6, took 3125 s, with 1932 s for the column's benches and 722 s for its
-faults. Between the two runs the column's rate bench was shortened (finding 19 of doc/design_review.rst):
-it starts from the enabled operating point and ends seven periods later, where it ran 140 µs before. The
-machine itself was faster this time, so the two totals do not measure the saving alone. CI time has varied
-by more than a factor of two between machines of this kind, and the tiles' tables and benches, about 14
-minutes here, are the first place to look for time if a run comes near its 60 minutes.
+The timing before it, at commit c9b8f0b, took 2211 s, with 918 s for the column's benches and 305 s for
+the tiles' run. An earlier one, at commit bbedab6, took 3125 s, with 1932 s for the column's benches and
+722 s for its faults. Between those two runs the column's rate bench was shortened (finding 19 of
+doc/design_review.rst): it starts from the enabled operating point and ends seven periods later, where it
+ran 140 µs before. The machine itself was faster at c9b8f0b, so the two totals do not measure the saving
+alone. CI time has varied by more than a factor of two between machines of this kind, and the tiles' tables
+and benches, about 14 minutes at d5fa568, are the first place to look for time if a run comes near its 60
+minutes.
