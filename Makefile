@@ -7,7 +7,7 @@ SIGNOFF   ?= signoff
 BUILD     := build
 EXTRACTED := build/extracted
 RUN       ?= build/signoff/column
-TILES     ?= tile_2x2 tile_4x4
+TILES     := tiles
 TILE_8X8  := -D variant=-8x8 -D tiles=tile_8x8 -D first=tile_8x8 -D last=tile_8x8 -D views=build/
 BUILT      = $(shell $(PYTHON) -c 'from altaxon.build import PRIMITIVES, CELLS; print(*PRIMITIVES, *CELLS)')
 

@@ -170,6 +170,13 @@ def test_limits_without_the_tile_s_area_row_refused(runs, tmp_path):
         tile_report.summary(*runs, limits)
 
 
+def test_limits_without_the_settle_row_refused(runs, tmp_path):
+    limits = tmp_path / "tile.limits.toml"
+    limits.write_text(LIMITS.read_text().replace('name   = "tile_bias_settle"', 'name   = "tile_settle"'))
+    with pytest.raises(tile_report.TileReportError, match="no row tile_bias_settle"):
+        tile_report.summary(*runs, limits)
+
+
 # ---------------------------------------------------------------- command
 
 def test_main_prints_the_summary(runs, capsys):

@@ -105,10 +105,7 @@ def summary(run, schematic, limits=LIMITS):
     missing = [name for name in DRAWN if name not in checks]
     if missing:
         raise TileReportError(f"the run has no check {', '.join(missing)}; run it whole")
-    area = found["figures"][f"{tile}{AREA}"]
-    if not isinstance(area, (int, float)) or isinstance(area, bool):
-        raise TileReportError(f"the area of {tile} is {area!r}, not a number")
-
+    (_, _, area, _), = extracted[stretch["name"]]
     settle = {corner: value for corner, _, value, _ in extracted[SETTLE]}
     rate = {corner: value for corner, _, value, _ in extracted[RATE]}
     corner_names = [name for name in corners.CORNERS if name in settle]
