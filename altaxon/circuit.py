@@ -129,6 +129,19 @@ class Circuit:
             found.update(item.nets)
         return found
 
+    def flat(self, nets=None, path=""):
+        """(path, device, nets) of every kit device below this circuit, in this circuit's nets.
+
+        A net that no port carries out of an instance is named by its path,
+        such as syn0/N1.
+        """
+        nets = nets or {port: port for port in self.ports}
+        for device in self.devices:
+            yield path + device.name, device, tuple(nets.get(net, path + net) for net in device.nets)
+        for instance in self.instances:
+            inner = {port: nets.get(net, path + net) for port, net in zip(instance.circuit.ports, instance.nets)}
+            yield from instance.circuit.flat(inner, f"{path}{instance.name}/")
+
     # ------------------------------------------------------------ SPICE
 
     def subcircuits(self):

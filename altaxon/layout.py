@@ -97,11 +97,15 @@ class Cell:
     def snapped_box(self, layer, rect):
         return self.box(layer, rect.snapped(self.rules.grid))
 
-    def shapes(self, layer):
-        """Every rectangle of a drawing layer, this cell's and its children's, in this frame."""
+    def shapes(self, layer, near=None):
+        """Every rectangle of a drawing layer, this cell's and its children's, in this frame.
+
+        near, a Rect, keeps only the shapes that touch it.
+        """
         index = self.drawing.index(self.kit.layer(layer))
         found = []
-        iterator = self.cell.begin_shapes_rec(index)
+        iterator = self.cell.begin_shapes_rec(index) if near is None else \
+            self.cell.begin_shapes_rec_touching(index, _box(near))
         while not iterator.at_end():
             found.append(_rect(iterator.shape().bbox().transformed(iterator.trans())))
             iterator.next()

@@ -115,6 +115,7 @@ class Rules:
     mcon_space:        int = 190    # ct.2
     met1_width:        int = 140    # m1.1
     met1_space:        int = 140    # m1.2
+    met1_space_wide:   int = 280    # m1.3b, to met1 wider than 3 um
     met1_mcon:         int = 30     # m1.4
     met1_mcon_end:     int = 60     # m1.5, in one direction
     met1_area:         int = 83000  # m1.6, nm2
@@ -137,6 +138,7 @@ class Rules:
     met3_via2:         int = 65     # m3.4
     met3_width:        int = 300    # m3.1
     met3_space:        int = 300    # m3.2
+    met3_space_wide:   int = 400    # m3.3d, to met3 wider than 3 um
     met3_area:         int = 240000 # m3.6, nm2
     # via3 and met4
     via3:              int = 200    # via3.1
@@ -146,6 +148,7 @@ class Rules:
     met4_via3:         int = 65     # m4.3
     met4_width:        int = 300    # m4.1
     met4_space:        int = 300    # m4.2
+    met4_space_wide:   int = 400    # m4.5b, to met4 wider than 3 um
     met4_area:         int = 240000 # m4.4a, nm2
     # precision poly resistor
     res_width:         int = 350    # rpm.1b, res_xhigh_po_0p35 body

@@ -11,24 +11,36 @@ met2, and runs to its net's met1 track in the next channel, where a via
 joins them. A net with tracks in more than one channel is joined by a
 vertical met2 spine to the right of the rows, or, with beside set, in a
 widened gap right after its last instance. The tile's ports are
-pinned on their tracks. Nothing here knows what a cell holds: it reads
-only the cell's bounding box, terminals and met2.
+pinned on their tracks.
+
+With straps, the tile is drawn as a place-and-route macro. Each strap
+net gets a met4 strap over the tile's whole height at its left or right
+edge, pinned over its length, and every track of that net runs into its
+strap through a via stack. Every other port leaves by a met2 stub from
+its track to the bottom or top edge, pinned there. Nothing here knows
+what a cell holds: it reads only the cell's bounding box, terminals and
+met2.
 """
 
 import dataclasses
 
 from .geometry import Rect
 from .layout import LayoutError
-from .wires import cuts
+from .wires import cuts, met1_to_met2, met2_to_met3, met3_to_met4
 
 GAP = 1500          # nm, between cells of a row, over nwell.2a
 WIRE = 260          # nm, stubs, tracks and spines: a via with its enclosures across
 PITCH = 500         # nm, track to track and spine to spine
 MARGIN = 500        # nm, from a row to the nearest track
+EDGE_MARGIN = 1500  # nm, from a macro's edge to its outermost track, kept from top-level wires outside
 STEP = 50           # nm, between x positions tried along a pin
 PORT_LENGTH = 3000  # nm, shortest track of a port, so the level above finds room on it
 EDGE_PIN = 1000     # nm, pin at the end of a stub that leaves by the tile's edge
 PIN_LAYERS = ("met1", "met2", "met3")
+STRAP = 2000        # nm, met4 supply strap: a via4 with its met4 and met5 enclosures fits across
+STRAP_GAP = 4000    # nm, strap to row: a met5 stripe stopped short of the met5 cover still spans the strap
+STACK = 700         # nm, height of the via stack from a track to its strap
+SIDES = ("left", "right")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -57,6 +69,7 @@ class Placement:
     top: int                # top of the tile
     spines: dict = dataclasses.field(default_factory=dict)   # net -> x of a spine beside its last instance
     tracks: dict = dataclasses.field(default_factory=dict)   # (channel, net) -> met1 track, once routed
+    bands: dict = dataclasses.field(default_factory=dict)    # strap net -> (left, right) of its strap
 
 
 @dataclasses.dataclass
@@ -182,10 +195,18 @@ def _draw_via(cell, layer, x, y, wide):
 class Tile:
     """A description's instances in rows, with channels and spines."""
 
-    def __init__(self, drawing, description, rows, cells, gap=GAP, edge=True, beside=False):
+    def __init__(self, drawing, description, rows, cells, gap=GAP, edge=True, beside=False, straps=None, rank=None):
         self.drawing, self.description = drawing, description
         self.edge, self.beside = edge, beside
+        self.straps = dict(straps or {})
+        self.rank = rank or (lambda net: 0)
         self.rules = drawing.kit.rules
+        for net, side in self.straps.items():
+            if net not in description.ports:
+                raise LayoutError(f"{description.name}: strap {net} is no port")
+            if side not in SIDES:
+                raise LayoutError(f"{description.name}: strap {net} goes on the {side} edge; "
+                                  f"a strap goes on the {' or '.join(SIDES)} edge")
         if description.devices:
             raise LayoutError(f"{description.name}: the tiler places instances only, "
                               f"not the loose devices {', '.join(device.name for device in description.devices)}")
@@ -273,16 +294,22 @@ class Tile:
         for index in range(len(self.rows) + 1):
             outer = index in (0, len(self.rows))
             depth = 2 * MARGIN + (len(channels[index]) - 1) * PITCH + WIRE if channels[index] else (0 if outer else self.gap)
+            if channels[index] and outer and self.straps:
+                depth += EDGE_MARGIN - MARGIN
             channel_boxes.append((y, y + depth))
             y += depth
             if index < len(self.rows):
                 bottoms.append(y)
                 y += heights[index]
 
+        bands, start = {}, 0
+        for net in self._strapped("left"):
+            bands[net] = (start, start + STRAP)
+            start += STRAP + STRAP_GAP
         placed, spines = {}, {}
         right = 0
         for index, row in enumerate(self.rows):
-            x = 0
+            x = start
             for instance in row:
                 child = self.cells[instance.circuit.name]
                 box = child.bbox
@@ -296,7 +323,7 @@ class Tile:
                 if nets:
                     x += (len(nets) - 1) * PITCH + WIRE + self.gap
             right = max(right, x - self.gap)
-        return Placement(cell, channels, channel_boxes, plan, edges, placed, right, y, spines=spines)
+        return Placement(cell, channels, channel_boxes, plan, edges, placed, right, y, spines=spines, bands=bands)
 
     def _beside(self, plan, channels):
         """Instance name -> nets whose spine stands right after it, in a gap widened for them.
@@ -345,12 +372,16 @@ class Tile:
             order = self._order(index, [stub for stub in stubs if stub.channel == index], nets)
             low, _ = placement.channel_boxes[index]
             for place, net in enumerate(order):
-                centre = low + MARGIN + WIRE // 2 + place * PITCH
+                centre = low + WIRE // 2 + place * PITCH + (EDGE_MARGIN if index == 0 and self.straps else MARGIN)
                 tracks[index, net] = centre
 
         ending = [net for net in spines if net not in placement.spines]
         spine_x = {net: placement.right + self.gap + WIRE // 2 + place * PITCH for place, net in enumerate(ending)}
         spine_x.update(placement.spines)
+        end = max([placement.right, *(x + WIRE // 2 for x in spine_x.values())])
+        for net in self._strapped("right"):
+            placement.bands[net] = (end + STRAP_GAP, end + STRAP_GAP + STRAP)
+            end += STRAP_GAP + STRAP
         reaching = {}
         for stub in stubs:
             reaching.setdefault((stub.channel, stub.net), []).append(stub.x)
@@ -359,6 +390,8 @@ class Tile:
             xs = list(reaching[index, net])
             if net in spine_x:
                 xs.append(spine_x[net])
+            if net in placement.bands:
+                xs.append(sum(placement.bands[net]) // 2)
             end = WIRE // 2 + rules.met1_via_end
             start, stop = min(xs) - end, max(xs) + end
             if net in self.description.ports and stop - start < PORT_LENGTH:
@@ -404,15 +437,67 @@ class Tile:
                 inner = y
             cell.pin("met2", net, _stub_rect(x, inner, edge))
 
-        # ports on their lowest track
+        # straps, then the other ports on their lowest track, or by a stub from it to the edge
+        for net, (left, right) in placement.bands.items():
+            self._strap(cell, net, left, right, placement.top,
+                        [rect for (_, found), rect in track_rects.items() if found == net])
         for port in self.description.ports:
-            if any(net == port for _, net, _ in placement.edges):
+            if port in placement.bands or any(net == port for _, net, _ in placement.edges):
                 continue
             found = sorted(index for index, net in track_rects if net == port)
             if not found:
                 raise LayoutError(f"{self.description.name}: port {port} has no track")
-            cell.pin("met1", port, track_rects[found[0], port])
+            if self.straps:
+                self._to_edge(cell, placement, port, found)
+            else:
+                cell.pin("met1", port, track_rects[found[0], port])
         return cell
+
+    def _strapped(self, side):
+        return [net for net, found in self.straps.items() if found == side]
+
+    def _strap(self, cell, net, left, right, top, tracks):
+        """A met4 strap pinned over the tile's height, each of the net's tracks stacked up into it."""
+        if not tracks:
+            raise LayoutError(f"{self.description.name}: strap {net} has no track to join")
+        for track in tracks:
+            centre = (track.bottom + track.top) // 2
+            pad = Rect(left, centre - STACK // 2, right, centre + STACK // 2)
+            met1_to_met2(cell, pad)
+            met2_to_met3(cell, pad)
+            met3_to_met4(cell, pad)
+        cell.pin("met4", net, Rect(left, 0, right, top))
+
+    def _to_edge(self, cell, placement, port, channels):
+        """A met2 stub from the port's track in an outer channel straight to that edge, pinned there."""
+        rules = self.rules
+        last = len(placement.channels) - 1
+        outer = [index for index in channels if index in (0, last)]
+        if not outer:
+            raise LayoutError(f"{self.description.name}: port {port} has tracks between rows only, "
+                              f"so no stub reaches the edge")
+        index = outer[0]
+        track = placement.tracks[index, port]
+        centre = (track.bottom + track.top) // 2
+        up = index == last and index != 0
+        edge = placement.top if up else 0
+        reach = rules.via // 2 + rules.met2_via_end
+        far = centre - reach if up else centre + reach
+        low, high = sorted((edge, far))
+        space = rules.met2_space
+        others = cell.shapes("met2", Rect(track.left, low, track.right, high).grown(space))
+        half = rules.via // 2 + rules.met1_via_end
+        for x in _candidates(Rect(track.left, low, track.right, high), max(half, WIRE // 2), rules.grid):
+            stub = _stub_rect(x, low, high)
+            if any(_touch(stub.grown(space - 1), other) for other in others):
+                continue
+            cell.box("met2", stub)
+            self._via(cell, x, centre)
+            inner = edge - EDGE_PIN if up else edge + EDGE_PIN
+            cell.pin("met2", port, _stub_rect(x, inner, edge))
+            return
+        raise LayoutError(f"{self.description.name}: no clear met2 way from the track of {port} "
+                          f"to the {'top' if up else 'bottom'} edge")
 
     def draw(self, name=None):
         return self.route(self.place(name))
@@ -422,6 +507,7 @@ class Tile:
         cuts(cell, "via", Rect.centred(x, y, rules.via, rules.via, rules.grid), rules.via, rules.via_space)
 
     def _spine_nets(self, channels):
+        """Nets with tracks in more than one channel; a strap joins its own net's tracks instead."""
         seen = {}
         for nets in channels:
             for net in nets:
@@ -429,12 +515,15 @@ class Tile:
         ordered = []
         for nets in channels:
             for net in nets:
-                if seen[net] > 1 and net not in ordered:
+                if seen[net] > 1 and net not in ordered and net not in self.straps:
                     ordered.append(net)
         return ordered
 
     def _order(self, index, stubs, nets):
-        """Tracks bottom to top: a stub from above must end above a crossing stub from below."""
+        """Tracks bottom to top: a stub from above must end above a crossing stub from below.
+
+        Among the tracks free to go next, the lowest rank goes first.
+        """
         reach = WIRE + self.rules.met2_space
         above = {net: set() for net in nets}     # net -> nets whose tracks must lie below it
         for upper in stubs:
@@ -453,7 +542,7 @@ class Tile:
                                       f"meet in channel {index} at x = {first.x}")
         order, done = [], set()
         while len(order) < len(nets):
-            ready = [net for net in nets if net not in done and above[net] <= done]
+            ready = sorted((net for net in nets if net not in done and above[net] <= done), key=self.rank)
             if not ready:
                 knot = sorted(net for net in nets if net not in done)
                 raise LayoutError(f"{self.description.name}: stubs of {', '.join(knot)} cross each other "
@@ -463,15 +552,16 @@ class Tile:
         return order
 
 
-def tile(drawing, description, rows, cells, gap=GAP, edge=True, beside=False):
+def tile(drawing, description, rows, cells, gap=GAP, edge=True, beside=False, straps=None, rank=None):
     """Draw the description's instances in rows and join their nets; returns the cell.
 
-    edge False gives every port a track, as the column was drawn before
-    single-pin ports left by the edge. beside True stands a net's spine
-    right after its last instance, so that the tracks of one column of a
-    tile don't run on over the columns after it.
+    edge False gives every port a track. beside True stands a net's
+    spine right after its last instance, so that the tracks of one column
+    of a tile don't run on over the columns after it. straps maps supply
+    ports to the edge, left or right, of their strap. rank, a function of
+    a net, orders the tracks of a channel bottom up where crossings allow.
     """
-    return Tile(drawing, description, rows, cells, gap, edge, beside).draw()
+    return Tile(drawing, description, rows, cells, gap, edge, beside, straps, rank).draw()
 
 
 def children(drawing, description, drawers):

@@ -61,6 +61,15 @@ def met2_to_met3(cell, rect):
     return cuts(cell, "via2", rect.grown(-inset), rules.via2, rules.via2_space)
 
 
+def met3_to_met4(cell, rect):
+    """met3 and met4 over the same rectangle, joined by via3s."""
+    rules = cell.rules
+    inset = max(rules.met3_via3_end, rules.met4_via3)
+    cell.box("met3", rect)
+    cell.box("met4", rect)
+    return cuts(cell, "via3", rect.grown(-inset), rules.via3, rules.via3_space)
+
+
 def stack(cell, x, y):
     """li up to met2 at one point: mcon and via with their pads, centred."""
     rules = cell.rules

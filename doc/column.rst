@@ -16,8 +16,24 @@ The column is compiled by the library's tiler (altaxon/tiler.py) from its circui
 (altaxon/cells/column.py), which also writes the schematic as subcircuit instances of the library's cells.
 The tiler places the instances in one row, bias, psyn, the four synapses and the neuron, and gives each pin of an
 instance one straight vertical met2 stub, clear of the cell's own met2, to a met1 track of its net in the
-routing channel above or below the row, with a via where they meet. The ports are pinned on their tracks in
-the top cell, VMEM among them.
+routing channel above or below the row, with a via where they meet.
+
+The column is drawn as a place-and-route macro, so every port is pinned on the outline. A code bit or SPIKE,
+which has one pin in one cell, runs on its stub straight through the channel to the bottom or top edge. EN
+and VMEM, which join several cells on a track, leave their track by a met2 stub to the nearest edge, found
+clear of the channel's other met2. Each of these pins is the last 1 µm of its stub at the edge, 0.26 µm
+wide. VDD and VSS are met4 straps, 2 µm wide, over the column's whole height at its left and right edges,
+pinned over their length. Every VDD or VSS track runs on met1 into its strap and is stacked up to met4
+there. A top-level grid reaches them from met5: a horizontal met5 stripe that crosses a strap lands on it
+with via4, and a column 47.36 µm high meets at least one VDD and one VSS stripe of a met5 grid of 27.2 µm
+pitch on each strap. A met4 stripe can instead end on a strap at the edge.
+
+The tracks of a channel are stacked so that VMEM lies between supplies: PSYN, VSS, VMEM from the bottom edge
+up in the channel below the row, and EN, NREF, PSYN, VSS, VMEM, VDD in the channel above. With PSYN beside
+VMEM, as the first order put them, Magic's extraction gave 20.6 fF from VMEM to PSYN, against 6.3 fF in this
+order and 13.9 fF in the column before the pins moved. The outermost track lies 1.5 µm inside the edge, to
+keep a top-level wire that runs along the outline off the column's nets. The hand-over views, LEF included,
+are described in the README, section 4.
 
 The ports are listed in the table below.
 

@@ -424,7 +424,8 @@ so its layout is unchanged.
 
 A fourth review read the requirements, the plan, the device notes and the signed-off column and tiles before
 steps 7 to 12 were handed out, and raised the five findings below. The plan was changed for each of them and
-no requirement was eased. None of them is built yet, and each waits for the step named in its last column.
+no requirement was eased. Finding 24 is built. The others are not built yet, and each waits for the step
+named in its last column.
 
 .. list-table::
    :header-rows: 1
@@ -469,9 +470,12 @@ no requirement was eased. None of them is built yet, and each waits for the step
        either fails on met5 or never tries it. A met5 wire across VMEM's met4 strap adds about 4 fF, and a
        1.8 V edge on it moves a 300 fF VMEM by about 25 mV.
      - Medium
-     - li1 to met4 are obstructed over the whole outline and met5 over the neurons and the bias. The route
-       test checks li1 to met4 inside the outline except over the pin shape that a wire lands on.
-     - Not built yet: the OpenROAD route test in CI.
+     - li1 to met4 are obstructed over the whole outline and met5 over the neurons, the PSYN cells and the
+       bias, and every pin lies on the outline. The route test checks li1 to met4 inside the outline except
+       over the pin shape that a wire lands on, and leaves met5 to the router.
+     - tests/test_route.py in CI: test_no_wire_inside_block and test_detailed_route_clean on lef/column_1x4.lef
+       and lef/tile_2x2.lef, test_pin_moved_inside_is_caught, and the LEF's cover in tests/test_lef.py
+       (test_whole_outline_obstructed_but_for_the_pin_windows, test_met5_over_the_bias_and_neuron_only).
      - 7
    * - 25
      - With the 1 TΩ shunts about one mismatch sample in 120 of the dnl bench converged to a false state with

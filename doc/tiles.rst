@@ -21,6 +21,11 @@ have pins that point into both channels, and the met2 spine that joins their two
 widened for it right after the net's last instance. The tracks of one column therefore end before the next
 column begins, and every column sees the same wiring (section 4).
 
+The tiles are place-and-route macros drawn as the column is (doc/column.rst, section 1). EN and each VMEM_k
+leave their track by a met2 stub to the top or bottom edge, VDD and VSS are met4 straps over the tile's
+height at its left and right edge, and the tracks of each channel are stacked so that a VMEM_k track lies
+between supply tracks wherever other tracks run beside it.
+
 2. Ports
 ========
 
@@ -36,15 +41,15 @@ The ports are listed in the table below, in the order of the subcircuit.
      - Function
    * - VDD, VSS
      - supply
-     - met1 track
+     - met4 strap, left and right edge
      - 1.8 V and ground
    * - EN
      - in
-     - met1 track
+     - met2, top edge
      - enable of the bias and every neuron, high while the node is awake
    * - VMEM_k
      - inout
-     - met1 track
+     - met2, bottom edge
      - integration node of column k, held at VSS while EN is low
    * - Sk_j_D1 … Sk_j_D3
      - in
@@ -324,9 +329,11 @@ time, the spread of two extractions.
 ==================
 
 ``make views`` writes lef/tile_2x2.lef and lef/tile_4x4.lef from the drawn tiles and xschem/tile_2x2.sym and
-xschem/tile_4x4.sym from their circuit descriptions, as for the column (README, section 4). The LEF has
-each port's labelled metal as a PIN, the code and SPIKE pins on met2 at the bottom and top edge and the
-other ports on their met1 tracks. The symbol has the subcircuit's pins in order, VDD on top, VSS below, EN
+xschem/tile_4x4.sym from their circuit descriptions, as for the column (README, section 4). The LEF is
+written for a digital router: every signal pin on met2 at the bottom or top edge with its antenna areas,
+VDD and VSS on their met4 straps, li1 to met4 obstructed over the whole outline but for a window around
+each pin, and met5 over the bias, the PSYN cells and the neurons. The route test of tests/test_route.py
+places and routes tile_2x2 from its committed LEF in CI. The symbol has the subcircuit's pins in order, VDD on top, VSS below, EN
 and the codes on the left and VMEM_k and SPIKE_k on the right. tests/cases/tile_2x2_tb.sch brings every pin
 of tile_2x2 out to a port, and tests/test_symbol.py holds the order of xschem's netlist of it to the
 subcircuit's. ``make tile-8x8`` writes build/lef/tile_8x8.lef and build/xschem/tile_8x8.sym in the same way.

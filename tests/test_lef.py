@@ -102,8 +102,137 @@ def test_one_pin_per_port_in_order(written):
 def test_obstructions_on_metal_only(written):
     obstruction = written.read_text().split("  OBS\n")[1]
     layers = re.findall(r"^    LAYER (\S+) ;", obstruction, re.M)
-    assert layers and set(layers) <= {"li1", "met1", "met2", "met3", "met4"}
-    assert len(layers) == len(set(layers)), "each layer's obstructions are merged under one LAYER"
+    assert layers == ["li1", "met1", "met2", "met3", "met4", "met5"]
+
+
+def obstructions(text):
+    """{layer: Region} of the OBS rectangles, in database units."""
+    found, layer = {}, None
+    for line in text.split("  OBS\n")[1].splitlines():
+        words = line.split()
+        if words[:1] == ["LAYER"]:
+            layer = words[1]
+        elif words[:1] == ["RECT"]:
+            box = db.Box(*(round(float(word) * 1000) for word in words[1:5]))
+            found.setdefault(layer, db.Region()).insert(box)
+    return found
+
+
+def pin_regions(text):
+    """{layer: Region} of every pin shape, in database units."""
+    found = {}
+    for _, shapes in pin_layers(text).items():
+        for layer, values in shapes:
+            box = db.Box(*(round(value * 1000) for value in values))
+            found.setdefault(layer, db.Region()).insert(box)
+    return found
+
+
+SPACE = {"li1": 170, "met1": 280, "met2": 280, "met3": 400, "met4": 400}   # nm, the kit's spacings to wide metal
+
+
+@pytest.mark.parametrize("cell", [CELL, "tile_2x2", "tile_4x4"])
+def test_whole_outline_obstructed_but_for_the_pin_windows(cell, written, tiles):
+    text = (written if cell == CELL else tiles[cell][1]).read_text()
+    left, bottom, right, top = (round(value * 1000) for value in outline(text))
+    block = db.Region(db.Box(left, bottom, right, top))
+    covered, pins = obstructions(text), pin_regions(text)
+    for layer, space in SPACE.items():
+        pinned = pins.get(layer, db.Region())
+        assert (block - covered[layer] - pinned.sized(space)).is_empty(), layer
+        assert (covered[layer] & pinned).is_empty(), f"{layer}: an obstruction over a pin"
+        assert (covered[layer] - block).is_empty(), layer
+    assert pins.keys() == {"met2", "met4"}
+
+
+def test_met5_over_the_bias_and_neuron_only(written, layout):
+    covered = obstructions(written.read_text())["met5"]
+    cell = layout.cell(CELL)
+    boxes = {instance.cell.name: db.Region(instance.bbox()) for instance in cell.each_inst()}
+    assert set(column.shielded()) == {"bias", "psyn", "neuron"} <= set(boxes)
+    shielded = db.Region()
+    for name in column.shielded():
+        shielded += boxes[name]
+    assert (covered ^ shielded).is_empty()
+    synapses = db.Region([instance.bbox() for instance in cell.each_inst() if instance.cell.name == "synapse"])
+    assert synapses.count() == column.SYNAPSES and (covered & synapses).is_empty()
+
+
+def test_every_pin_on_the_outline(written):
+    text = written.read_text()
+    left, bottom, right, top = outline(text)
+    for name, shapes in pin_layers(text).items():
+        (layer, values), = shapes
+        xs, ys = values[0::2], values[1::2]
+        if name in ("VDD", "VSS"):
+            assert layer == "met4" and (min(ys), max(ys)) == pytest.approx((bottom, top)), name
+            assert (min(xs) == pytest.approx(left)) if name == "VDD" else (max(xs) == pytest.approx(right)), name
+        else:
+            assert layer == "met2", name
+            assert min(ys) == pytest.approx(bottom, abs=5e-4) or max(ys) == pytest.approx(top, abs=5e-4), name
+
+
+def test_code_pin_antenna_areas_by_hand(written):
+    """S0_D1 drives the gates of its bit's inverter, 0.5 by 0.5 um each, and no diffusion."""
+    pin = re.search(r"^  PIN S0_D1\n(.*?)^  END S0_D1$", written.read_text(), re.M | re.S)[1]
+    gate = 0.5 * 0.5 + 0.5 * 0.5
+    assert f"    ANTENNAGATEAREA {gate:.4f} ;\n" in pin
+    assert "    ANTENNADIFFAREA 0.0000 ;\n" in pin
+
+
+def test_spike_antenna_areas_by_hand(written):
+    """SPIKE is the drain of the neuron's output inverter and the gate of nothing."""
+    from altaxon.cells import neuron
+    drains = [device for _, device, nets in neuron.circuit().flat() if getattr(device, "d", None) == "SPIKE"]
+    assert drains, "no drain on SPIKE"
+    diffusion = sum(device.w for device in drains) * 0.285
+    pin = re.search(r"^  PIN SPIKE\n(.*?)^  END SPIKE$", written.read_text(), re.M | re.S)[1]
+    assert f"    ANTENNADIFFAREA {diffusion / 1000:.4f} ;\n" in pin
+    assert "    ANTENNAGATEAREA 0.0000 ;\n" in pin
+
+
+def test_power_pins_carry_no_antenna_areas(written):
+    for name in ("VDD", "VSS"):
+        pin = re.search(rf"^  PIN {name}\n(.*?)^  END {name}$", written.read_text(), re.M | re.S)[1]
+        assert "ANTENNA" not in pin, name
+
+
+def test_antenna_of_an_unknown_element_refused():
+    from altaxon.circuit import Circuit
+    description = Circuit("part", ["A", "B"])
+    description.element("Q1", "pnp_05v5", ("B", "A", "B"))
+    with pytest.raises(lef.LefError, match=r"part: Q1 \(pnp_05v5\) is on A, and its antenna area is not known"):
+        lef.antennas(description, ["A"])
+
+
+def moved_pin(layout, port, step):
+    """A copy of the column with one pin shape moved step nm up, its metal beneath it."""
+    copy = db.Layout()
+    copy.assign(layout)
+    cell = copy.cell(CELL)
+    kit = tech.kit()
+    index = copy.find_layer(db.LayerInfo(*kit.pins["met2"]))
+    labels = {text.text_string: text.text_pos for text in
+              cell.shapes(copy.find_layer(db.LayerInfo(*kit.labels["met2"]))).each(db.Shapes.STexts)}
+    shape, = [shape for shape in cell.shapes(index).each() if shape.bbox().contains(labels[port])]
+    shape.transform(db.Trans(0, step))
+    return copy
+
+
+@pytest.mark.parametrize("step", [5, 0])
+def test_a_pin_one_grid_step_inside_refused(layout, step):
+    copy = moved_pin(layout, "S0_D1", step)
+    if step == 0:
+        assert "PIN S0_D1" in lef.abstract(copy, CELL, lef.ports(CELL))
+        return
+    with pytest.raises(lef.LefError, match=r"the met2 pin shape of S0_D1 at \(\S+, 0.005\) um does not reach "
+                                           r"the outline; it lies 0.005 um inside"):
+        lef.abstract(copy, CELL, lef.ports(CELL))
+
+
+def test_missing_shielded_cell_refused(layout):
+    with pytest.raises(lef.LefError, match="places no instance of nocell, which met5 should cover"):
+        lef.abstract(layout, CELL, lef.ports(CELL), covered=["neuron", "nocell"])
 
 
 def test_deterministic(drawn, written, tmp_path):

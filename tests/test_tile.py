@@ -8,7 +8,7 @@ import pathlib
 import pytest
 
 from altaxon import tiler
-from altaxon.cells import bias, psyn, tile
+from altaxon.cells import bias, column, psyn, tile
 from altaxon.layout import Drawing, LayoutError
 
 
@@ -161,15 +161,46 @@ def test_every_port_is_pinned_once(drawn):
     assert all(len(pins) == 1 for pins in drawn.terminals.values())
 
 
-def test_codes_and_spikes_leave_by_the_edges(drawn):
+def test_every_pin_on_the_outline(drawn):
     box = drawn.bbox
     for port, ((layer, rect),) in drawn.terminals.items():
-        if port.startswith("S") and "_D" in port:
+        if (port.startswith("S") and "_D" in port) or port.startswith("VMEM_"):
             assert layer == "met2" and rect.bottom == box.bottom, port
-        elif port.startswith("SPIKE_"):
+        elif port.startswith("SPIKE_") or port == "EN":
             assert layer == "met2" and rect.top == box.top, port
         else:
-            assert layer == "met1" and box.bottom < rect.bottom and rect.top < box.top, port
+            assert layer == "met4" and (rect.bottom, rect.top) == (box.bottom, box.top), port
+            assert rect.left == box.left if port == "VDD" else rect.right == box.right, port
+
+
+def router_of(name):
+    """The column's or a tile's router, set as its layout() sets it."""
+    drawing = Drawing()
+    if name == "column_1x4":
+        description = column.circuit()
+        cells = tiler.children(drawing, description, column.DRAWERS)
+        return tiler.Tile(drawing, description, column.ROWS, cells, straps=column.STRAPS, rank=column.rank)
+    columns, synapses = tile.size(name)
+    description = tile.circuit(columns, synapses)
+    cells = tiler.children(drawing, description, tile.drawers(columns, synapses))
+    return tiler.Tile(drawing, description, tile.rows(columns, synapses), cells, beside=True,
+                      straps=tile.STRAPS, rank=column.rank)
+
+
+@pytest.mark.parametrize("name", ["column_1x4", "tile_2x2"])
+def test_vmem_tracks_lie_between_supplies(name):
+    """In each channel the tracks next to a VMEM track, where they run beside it, are VSS or VDD."""
+    router = router_of(name)
+    placement = router.place()
+    router.route(placement)
+    vmem = [(index, net, rect) for (index, net), rect in placement.tracks.items() if net.startswith("VMEM")]
+    assert len(vmem) == 2 * (1 if name == "column_1x4" else tile.size(name)[0])
+    for channel, net, rect in vmem:
+        beside = sorted((other.bottom, found) for (index, found), other in placement.tracks.items()
+                        if index == channel and found != net and other.left < rect.right and rect.left < other.right)
+        below = [found for bottom, found in beside if bottom < rect.bottom][-1:]
+        above = [found for bottom, found in beside if bottom > rect.bottom][:1]
+        assert below + above and set(below + above) <= {"VSS", "VDD"}, (net, channel, beside)
 
 
 def test_only_shared_nets_take_tracks():
@@ -188,12 +219,13 @@ def test_8x8_takes_no_track_for_a_code_net():
 def test_a_column_s_tracks_end_before_the_next_column():
     drawing, description = Drawing(), tile.circuit(4, 4)
     cells = tiler.children(drawing, description, tile.drawers(4, 4))
-    router = tiler.Tile(drawing, description, tile.rows(4, 4), cells, beside=True)
+    router = tiler.Tile(drawing, description, tile.rows(4, 4), cells, beside=True, straps=tile.STRAPS,
+                        rank=column.rank)
     placement = router.place()
     router.route(placement)
-    for column in range(3):
-        following = placement.placed[f"psyn{column + 1}"][0] + cells["psyn"].bbox.left
-        for net in (f"VMEM_{column}", f"PSYN_{column}"):
+    for index in range(3):
+        following = placement.placed[f"psyn{index + 1}"][0] + cells["psyn"].bbox.left
+        for net in (f"VMEM_{index}", f"PSYN_{index}"):
             ends = [rect.right for (_, found), rect in placement.tracks.items() if found == net]
             assert len(ends) == 2 and max(ends) < following, net
 

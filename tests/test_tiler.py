@@ -300,3 +300,71 @@ def test_spine_of_a_net_over_two_rows_stays_at_the_end():
     assert placement.spines == {}
     router.route(placement)
     assert placement.tracks[0, "B"].right > placement.placed["E"][0] + SIZE
+
+
+# ---------------------------------------------------------------- macro: straps and edge pins
+
+def macro_case(drawing, straps, rows=None):
+    """L and R share P (a supply), A (a port on a track) and hold their own ports C and D."""
+    left = pad_cell(drawing, "left", [("P", 500, False), ("A", 1500, True), ("C", 3000, True)])
+    right = pad_cell(drawing, "right", [("P", 500, False), ("A", 1500, True), ("D", 3000, False)])
+    description = Circuit("top", ["P", "A", "C", "D"])
+    description.instance("L", Circuit("left", ["P", "A", "C"]), {"P": "P", "A": "A", "C": "C"})
+    description.instance("R", Circuit("right", ["P", "A", "D"]), {"P": "P", "A": "A", "D": "D"})
+    return tiler.tile(drawing, description, rows or [["L", "R"]], {"left": left, "right": right}, straps=straps)
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_strap_over_the_height_at_its_edge(side):
+    cell = macro_case(Drawing(), {"P": side})
+    box = cell.bbox
+    (layer, strap), = cell.terminals["P"]
+    assert layer == "met4" and (strap.bottom, strap.top) == (box.bottom, box.top) == (0, box.top)
+    assert strap.width == tiler.STRAP
+    assert (strap.left == box.left) if side == "left" else (strap.right == box.right)
+    assert texts(cell, (71, 5)) == ["P"]
+    # the net's one track runs into the strap through a via stack
+    assert len([cut for cut in cell.shapes("via3") if strap.encloses(cut)]) > 0
+    track, = [rect for rect in cell.shapes("met1") if rect.height == tiler.WIRE and
+              any(rect.left <= x <= rect.right for x in (strap.left, strap.right))]
+    assert (track.left < strap.right) if side == "left" else (track.right > strap.left)
+
+
+def test_every_other_port_pinned_at_an_edge():
+    cell = macro_case(Drawing(), {"P": "left"})
+    box = cell.bbox
+    assert texts(cell) == []
+    assert texts(cell, (69, 5)) == ["A", "C", "D"]
+    for port in ("A", "C", "D"):
+        (layer, pin), = cell.terminals[port]
+        assert layer == "met2" and (pin.bottom == box.bottom or pin.top == box.top), port
+        assert pin.height == tiler.EDGE_PIN
+
+
+def test_a_strap_net_has_no_spine():
+    cell = macro_case(Drawing(), {"P": "right"})
+    # P's stubs go down and A's up, so only the two tracks and no vertical met2 beyond the row
+    strap, = [rect for layer, rect in cell.terminals["P"]]
+    right_of_row = [rect for rect in cell.shapes("met2") if rect.left > 2 * SIZE + tiler.GAP and rect.right < strap.left]
+    assert right_of_row == []
+
+
+@pytest.mark.parametrize("straps, message", [
+    ({"Q": "left"}, "strap Q is no port"),
+    ({"P": "top"}, "strap P goes on the top edge; a strap goes on the left or right edge"),
+])
+def test_wrong_strap_refused(straps, message):
+    with pytest.raises(LayoutError, match=message):
+        macro_case(Drawing(), straps)
+
+
+def test_port_between_rows_refused_in_a_macro():
+    """A port whose only track lies between two rows has no straight way to an edge."""
+    drawing = Drawing()
+    lower = pad_cell(drawing, "lower", [("A", 1000, True), ("P", 3000, False)])
+    upper = pad_cell(drawing, "upper", [("A", 1000, False), ("P", 3000, True)])
+    description = Circuit("top", ["A", "P"])
+    description.instance("D", Circuit("lower", ["A", "P"]), {"A": "A", "P": "P"})
+    description.instance("U", Circuit("upper", ["A", "P"]), {"A": "A", "P": "P"})
+    with pytest.raises(LayoutError, match="port A has tracks between rows only"):
+        tiler.tile(drawing, description, [["D"], ["U"]], {"lower": lower, "upper": upper}, straps={"P": "left"})

@@ -16,6 +16,11 @@ SYNAPSES = 4
 BITS = 3
 DRAWERS = {"bias": bias, "psyn": psyn, "synapse": synapse, "neuron": neuron}
 ROWS = (("bias", "psyn", *(f"syn{index}" for index in range(SYNAPSES)), "neuron"),)
+STRAPS = {"VDD": "left", "VSS": "right"}
+
+# Tracks of a channel bottom up: the others, then these. VMEM lies between
+# supplies, so PSYN and a top-level wire outside the edge keep off it.
+TRACKS = ("PSYN", "VSS", "VMEM", "VDD")
 
 
 def code_ports():
@@ -27,6 +32,17 @@ def directions():
     found = {"VDD": "power", "VSS": "ground", "EN": "input", "VMEM": "inout", "SPIKE": "output"}
     found.update({port: "input" for port in code_ports()})
     return found
+
+
+def rank(net):
+    """Place of a net's track in its channel; a tile's PSYN_k and VMEM_k go as PSYN and VMEM."""
+    stem = net.split("_")[0]
+    return TRACKS.index(stem) + 1 if stem in TRACKS else 0
+
+
+def shielded():
+    """Cells under met5 in the hand-over view: the bias nodes and VMEM."""
+    return [bias.name(), psyn.name(), neuron.circuit().name]
 
 
 def circuit(kit_name="sky130", assist=True):
@@ -44,6 +60,7 @@ def circuit(kit_name="sky130", assist=True):
 
 
 def layout(drawing, description=None):
-    """The column as signed off, every port on a channel track."""
+    """The column as a macro: signal pins on the bottom and top edges, supply straps at the sides."""
     description = description or circuit(drawing.kit.name)
-    return tiler.tile(drawing, description, ROWS, tiler.children(drawing, description, DRAWERS), edge=False)
+    return tiler.tile(drawing, description, ROWS, tiler.children(drawing, description, DRAWERS), straps=STRAPS,
+                       rank=rank)

@@ -28,13 +28,14 @@ import types
 from .. import tiler
 from ..circuit import Circuit
 from ..layout import Drawing, LayoutError
-from . import bias, neuron, psyn, synapse
+from . import bias, column, neuron, psyn, synapse
 
 BITS = 3
 DRAWERS = {"synapse": synapse, "neuron": neuron}
 SIZES = ((2, 2), (4, 4))    # the tiles of make tiles
 COLUMNS_PER_BRANCH = 4      # columns of the column's PSYN cell on one NREF unit
 SYNAPSES_PER_ASSIST = 4     # synapses on one PSYN assist unit
+STRAPS = {"VDD": "left", "VSS": "right"}
 
 
 # ---------------------------------------------------------------- counts
@@ -107,6 +108,12 @@ def directions(columns, synapses):
     return found
 
 
+def shielded(columns, synapses):
+    """Cells under met5 in the hand-over view: the bias nodes and each VMEM."""
+    branches, assists = drive(columns, synapses)
+    return [bias.name(branches), psyn.name(assists), neuron.circuit().name]
+
+
 # ---------------------------------------------------------------- circuit
 
 def circuit(columns, synapses, kit_name="sky130"):
@@ -148,12 +155,12 @@ def drawers(columns, synapses):
 def placement(drawing, description, columns, synapses):
     """The tiler's placement of the tile, not yet routed."""
     cells = tiler.children(drawing, description, drawers(columns, synapses))
-    return tiler.Tile(drawing, description, rows(columns, synapses), cells, beside=True).place()
+    return tiler.Tile(drawing, description, rows(columns, synapses), cells, beside=True, straps=STRAPS, rank=column.rank).place()
 
 
 def layout(drawing, description, columns, synapses):
     cells = tiler.children(drawing, description, drawers(columns, synapses))
-    router = tiler.Tile(drawing, description, rows(columns, synapses), cells, beside=True)
+    router = tiler.Tile(drawing, description, rows(columns, synapses), cells, beside=True, straps=STRAPS, rank=column.rank)
     return router.route(router.place())
 
 
@@ -177,7 +184,7 @@ def compile_time(columns, synapses, kit_name="sky130"):
     description = circuit(columns, synapses, kit_name)
     cells = tiler.children(drawing, description, drawers(columns, synapses))
     marks.append(time.perf_counter())
-    router = tiler.Tile(drawing, description, rows(columns, synapses), cells, beside=True)
+    router = tiler.Tile(drawing, description, rows(columns, synapses), cells, beside=True, straps=STRAPS, rank=column.rank)
     placed = router.place()
     marks.append(time.perf_counter())
     cell = router.route(placed)

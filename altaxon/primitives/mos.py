@@ -38,6 +38,11 @@ def check(kit, kind, w, l, fingers):
     return device
 
 
+def end_length(rules):
+    """Diffusion from a gate's edge to the outer end of its source or drain."""
+    return rules.diff_licon_end + rules.licon + rules.licon_gate
+
+
 def draw(drawing, kind, w, l, fingers=1):
     """The cell of one transistor, drawn once per size and reused."""
     device = check(drawing.kit, kind, w, l, fingers)
@@ -48,7 +53,7 @@ def draw(drawing, kind, w, l, fingers=1):
     cell = drawing.cell(name)
 
     # diffusion
-    end = rules.diff_licon_end + rules.licon + rules.licon_gate
+    end = end_length(rules)
     inner = 2 * rules.licon_gate + rules.licon
     assert end >= rules.sd_extension
     length = 2 * end + fingers * l + (fingers - 1) * inner

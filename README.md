@@ -154,21 +154,62 @@ Benches that feed no binding row are run with `signoff sim` on the extracted cel
 
 A designer who places the column in a larger chip gets its GDS and schematic from `make build`, its LEF
 abstract lef/column_1x4.lef, a behavioural model of its neuron, an xschem symbol xschem/column_1x4.sym and a
-datasheet doc/datasheet.rst generated from a named sign-off run. The LEF has CLASS BLOCK, the bounding box
-as SIZE, each port's labelled metal as a PIN with its direction and use (POWER for VDD, GROUND for VSS,
-ANALOG for VMEM) and all other metal as OBS. It keeps the layout's own coordinates, whose bounding box starts
-0.47 µm above the origin, so its ORIGIN is (0, −0.47). OpenROAD reads it after the kit's technology LEF. In
-the example below top.v holds a module top with one instance, column, of column_1x4, which is then placed at
-(20, 20) µm:
+datasheet doc/datasheet.rst generated from a named sign-off run. The tiles have the same views
+(lef/tile_2x2.lef, lef/tile_4x4.lef and their symbols).
+
+The column and the tiles are place-and-route macros, and their LEFs are written for a digital router. Each
+LEF has CLASS BLOCK, the bounding box as SIZE and each port as a PIN with its direction and use (POWER for
+VDD, GROUND for VSS, ANALOG for VMEM). Every signal pin is a met2 rectangle, 0.26 by 1 µm, on the bottom or
+top edge: the code bits and VMEM at the bottom, EN and SPIKE at the top (doc/column.rst, section 1, and
+doc/tiles.rst, section 2). Each carries ANTENNAGATEAREA and ANTENNADIFFAREA, the gate and the drain and
+source area on its net, summed from the circuit description. li1, met1, met2, met3 and met4 are obstructed
+over the whole outline except a window around each pin of that layer's spacing to metal wider than 3 µm
+(0.28 µm on met2), and met5 is obstructed over the bias, the PSYN cells and the neurons, so that no
+top-level wire crosses VMEM or a bias node. met5 stays free over the synapses. The shapes keep the
+layout's coordinates, whose lower left is the origin.
+
+VDD and VSS are met4 straps, 2 µm wide, over the block's whole height at its left and right edge, pinned
+over their length. A top-level power grid reaches them from met5: a horizontal met5 stripe that crosses a
+strap lands on it with via4. The straps are 47 µm or more long, so a met5 grid of 27.2 µm pitch crosses each
+of them with at least one stripe of its own net wherever the block is placed, and the 4 µm between a strap
+and the first cell leaves room for the stripe to end short of the met5 obstruction beyond. In OpenROAD the
+block takes a macro grid that joins met4 to met5:
+
+    add_global_connection -net VDD -inst_pattern {^block$} -pin_pattern {^VDD$}
+    add_global_connection -net VSS -inst_pattern {^block$} -pin_pattern {^VSS$}
+    define_pdn_grid -name block -voltage_domains CORE -macro -instances block \
+      -halo {2.0 2.0 2.0 2.0} -grid_over_boundary
+    add_pdn_connect -grid block -layers {met4 met5}
+
+The route test (tests/test_route.py, with its scripts in tests/route/) places and routes each committed LEF
+as a user would. tests/route/top.py writes a top with a buffer driving each input pin, a flip-flop clocked by
+each SPIKE and a top-level port on each VMEM. tests/route/floorplan.tcl reads the kit's technology and cell
+LEFs and the block's LEF, places the block, cuts the rows from under it and places the cells. route.tcl
+routes on met1 to met5, and power.tcl builds the core grid of sky130hd's platform with the block grid above.
+The steps that place and route the block are:
 
     read_lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+    read_lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
     read_lef lef/column_1x4.lef
     read_verilog top.v
-    link_design top
-    initialize_floorplan -die_area {0 0 300 100} -core_area {10 10 290 90} -site unithd
-    set column [[ord::get_db_block] findInst column]
-    $column setLocation 20000 20000
-    $column setPlacementStatus FIRM
+    link_design route_top
+    initialize_floorplan -site unithd -die_area {0 0 289.74 107.36} -core_area {5 5 284.74 102.36}
+    make_tracks
+    place_inst -name block -location {30 30} -orientation R0 -status FIRM
+    cut_rows -halo_width_x 2 -halo_width_y 2
+    global_placement -skip_io -density 0.5
+    place_pins -hor_layers met3 -ver_layers met2
+    global_placement -density 0.5
+    detailed_placement
+    set_routing_layers -signal met1-met5
+    global_route
+    detailed_route -droute_end_iter 16 -or_seed 1
+
+The test holds the result to what a designer needs: detailed routing ends with no violation and no DRT-0073
+(no access to a pin), every net of a block pin is joined to all its pins, and no top-level wire lies inside
+the block's outline on li1 to met4 except over the pin shape that it lands on. A copy of a LEF with one pin
+moved 3 µm inside the outline must fail it. After pdngen, each VDD and VSS strap must carry a via or shape of
+its own grid net, and no grid shape may cross an obstruction of the block.
 
 The behavioural neuron models/neuron.va has the neuron cell's ports in the same order (VDD, VSS, EN, VMEM,
 SPIKE), so it replaces the transistor-level neuron in the column's schematic. It integrates the current into
