@@ -31,7 +31,7 @@ pitch on each strap. A met4 stripe can instead end on a strap at the edge.
 The tracks of a channel are stacked so that VMEM lies between supplies: PSYN, VSS, VMEM from the bottom edge
 up in the channel below the row, and EN, NREF, PSYN, VSS, VMEM, VDD in the channel above. With PSYN beside
 VMEM, as the first order put them, Magic's extraction gave 20.6 fF from VMEM to PSYN, against 6.3 fF in this
-order and 13.9 fF in the column before the pins moved. The outermost track lies 1.5 µm inside the edge, to
+order and 13.9 fF in the column before the pins moved (R18). The outermost track lies 1.5 µm inside the edge, to
 keep a top-level wire that runs along the outline off the column's nets. The hand-over views, LEF included,
 are described in the README, section 4.
 
@@ -60,8 +60,9 @@ The ports are listed in the table below.
      - out
      - one pulse per firing of the neuron
 
-The column measures 218.33 × 50.92 µm, whose area is the row area of the datasheet (doc/datasheet.rst,
-section 2). Its cells measure
+The column measures 229.74 × 47.36 µm, whose area is the row area of the datasheet (doc/datasheet.rst,
+section 2). Before its pins moved to the outline it measured 218.33 × 50.92 µm. The straps and the edge
+margins made it wider, and the code tracks that left the lower channel made it lower. Its cells measure
 2178.26 µm² (bias), 511.83 µm² (psyn), 258.48 µm² (bias_control, inside the bias), 307.66 µm² (each
 synapse) and 926.81 µm² (neuron). Without the neuron the column measured 8083.8 µm² (R5).
 
@@ -70,8 +71,9 @@ synapse) and 926.81 µm² (neuron). Without the neuron the column measured 8083.
 
 The figures of this section, of doc/bias.rst and of doc/neuron.rst come from the runs below. R5 to R7 are
 runs of the column without its neuron (step 3), R8 to R13 of the column with it (step 4), and R14 to R16
-of the column with its hand-over views (step 5). The figures of the rows at each corner, the corner table
-and the plots are kept in the generated datasheet, doc/datasheet.rst, which names its run (R16).
+of the column with its hand-over views (step 5). R17 to R19 are runs of the column as a place-and-route
+macro, with its pins on the outline (step 7). The figures of the rows at each corner, the corner table and
+the plots are kept in the generated datasheet, doc/datasheet.rst, which names its run (R17).
 
 .. list-table::
    :header-rows: 1
@@ -124,6 +126,19 @@ and the plots are kept in the generated datasheet, doc/datasheet.rst, which name
      - ``make handover`` at commit f6042fb: ``signoff run signoff/column.toml`` and ``make datasheet``
      - the generated datasheet doc/datasheet.rst with its plots, the corner table rebuilt equal, the xschem
        symbol rebuilt equal
+   * - R17
+     - ``signoff run signoff/column.toml`` at commit ac417ea, with its commit file as ``make signoff`` writes
+       it, then ``make datasheet``
+     - the generated datasheet of the macro, every row and fault, the rebuilt corner table, cards, LEF and
+       symbol
+   * - R18
+     - ``signoff extract signoff/column.toml column_1x4`` at commit b084ff5, at commit ac417ea and on a draft
+       of ac417ea with the tracks in the tiler's own order, the capacitors from VMEM then summed per net by a
+       scratch script
+     - the coupling of VMEM to PSYN in section 1
+   * - R19
+     - ``make characterise`` on the tree that became commit ac417ea
+     - the committed corner table of the macro, rebuilt equal in R17
 
 The corners are those of the specification: tt at 27 °C, ss_cold at −40 °C with resistors and capacitors
 high, and ff_hot at 85 °C with resistors and capacitors low, all at 1.8 V. Mismatch samples run at tt with
