@@ -127,8 +127,8 @@ the plots are kept in the generated datasheet, doc/datasheet.rst, which names it
      - the generated datasheet doc/datasheet.rst with its plots, the corner table rebuilt equal, the xschem
        symbol rebuilt equal
    * - R17
-     - ``signoff run signoff/column.toml`` at commit ac417ea, with its commit file as ``make signoff`` writes
-       it, then ``make datasheet``
+     - ``signoff run signoff/column.toml`` at commit f9abc7d (ac417ea and its documents), with its commit
+       file as ``make signoff`` writes it, then ``make datasheet``
      - the generated datasheet of the macro, every row and fault, the rebuilt corner table, cards, LEF and
        symbol
    * - R18
@@ -264,7 +264,8 @@ the spread of the largest \|DNL\| over the samples. Over the samples of R10 the 
 61.10 to 80.25 nA with a mean of 71.82 nA and a sigma of 3.82 nA. The figures of the table and the spread
 were read from the run logs of R10 (build/signoff/column/spec/dnl/), which print the code currents.
 
-In R16 one sample of the 40 failed (sample 20, dnl_yield 0.975 against the limit of 0.95), with every
+In R17, on the macro's extraction, every sample of the 40 passed (dnl_yield 1). In R16 one sample of the 40
+failed (sample 20, dnl_yield 0.975 against the limit of 0.95), with every
 synapse's current about 35 times too high (370 nA at code 1 of synapse 0). The same seed passed in R10 and
 R14, whose extractions named the rc pieces differently. Sample 20's deck, rerun once outside the run with
 scratch decks that are not in the repository, gave a solution of the DC equations that the column does not

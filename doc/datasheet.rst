@@ -1,11 +1,11 @@
-.. datasheet.rst -- written by make datasheet from signoff run signoff/column.toml at commit f6042fb; do not edit
+.. datasheet.rst -- written by make datasheet from signoff run signoff/column.toml at commit f9abc7d; do not edit
 
 1x4 readout column datasheet
 ============================
 
 The column_1x4 cell holds a ΔVBE/R bias, four 3-bit current synapses that sum on VMEM and a MiM
 integrate-and-fire neuron that fires once VMEM reaches V_trip. It runs from 1.8 V and is enabled by EN for
-the awake window of each frame. Every figure and plot of this datasheet comes from ``signoff run signoff/column.toml at commit f6042fb`` on the
+the awake window of each frame. Every figure and plot of this datasheet comes from ``signoff run signoff/column.toml at commit f9abc7d`` on the
 extracted column (parasitics rc), from its spec/values.csv, spec/table.md and the logs and waveforms of its
 bench folders, and from the committed corner table datasheet/column_corners.csv. The text around the figures
 is in doc/column.rst.
@@ -28,88 +28,88 @@ as in lef/column_1x4.lef.
      - Function
    * - VDD
      - power
-     - met1
-     - (116.405, 48.230)
+     - met4
+     - (1.000, 23.680)
      - supply, 1.8 V
    * - VSS
      - ground
-     - met1
-     - (124.680, 0.630)
+     - met4
+     - (228.740, 23.680)
      - ground
    * - EN
      - input
-     - met1
-     - (118.370, 48.730)
+     - met2
+     - (124.370, 46.860)
      - enable, high while the node is awake
    * - VMEM
      - inout
-     - met1
-     - (156.322, 3.130)
+     - met2
+     - (162.070, 0.500)
      - summed synapse current and integration node, held at VSS while EN is low
    * - S0_D1
      - input
-     - met1
-     - (85.835, 1.630)
+     - met2
+     - (91.835, 0.500)
      - code bit 1 (LSB) of synapse 0
    * - S0_D2
      - input
-     - met1
-     - (88.515, 2.130)
+     - met2
+     - (94.515, 0.500)
      - code bit 2 of synapse 0
    * - S0_D3
      - input
-     - met1
-     - (91.195, 2.630)
+     - met2
+     - (97.195, 0.500)
      - code bit 3 (MSB) of synapse 0
    * - S1_D1
      - input
-     - met1
-     - (105.160, 3.630)
+     - met2
+     - (111.160, 0.500)
      - code bit 1 (LSB) of synapse 1
    * - S1_D2
      - input
-     - met1
-     - (107.840, 4.130)
+     - met2
+     - (113.840, 0.500)
      - code bit 2 of synapse 1
    * - S1_D3
      - input
-     - met1
-     - (110.520, 4.630)
+     - met2
+     - (116.520, 0.500)
      - code bit 3 (MSB) of synapse 1
    * - S2_D1
      - input
-     - met1
-     - (124.485, 5.130)
+     - met2
+     - (130.485, 0.500)
      - code bit 1 (LSB) of synapse 2
    * - S2_D2
      - input
-     - met1
-     - (127.165, 5.630)
+     - met2
+     - (133.165, 0.500)
      - code bit 2 of synapse 2
    * - S2_D3
      - input
-     - met1
-     - (129.845, 6.130)
+     - met2
+     - (135.845, 0.500)
      - code bit 3 (MSB) of synapse 2
    * - S3_D1
      - input
-     - met1
-     - (143.810, 6.630)
+     - met2
+     - (149.810, 0.500)
      - code bit 1 (LSB) of synapse 3
    * - S3_D2
      - input
-     - met1
-     - (146.490, 7.130)
+     - met2
+     - (152.490, 0.500)
      - code bit 2 of synapse 3
    * - S3_D3
      - input
-     - met1
-     - (149.170, 7.630)
+     - met2
+     - (155.170, 0.500)
      - code bit 3 (MSB) of synapse 3
    * - SPIKE
      - output
-     - met1
-     - (189.305, 51.230)
+     - met2
+     - (195.305, 46.860)
      - one pulse per firing of the neuron
 
 2. Rows of the specification
@@ -132,14 +132,14 @@ figure of each corner. A stretch row gates nothing. The status is that of the ru
    * - bias_settle
      - —
      - ≤ 20 us
-     - 5.2716
-     - 9.4577
-     - 3.549
+     - 5.2669
+     - 9.4602
+     - 3.5448
      - met
    * - disabled_current
      - -40 °C
      - ≤ 100 nA
-     - 0.13162
+     - 0.13164
      - 0.13323
      - 0.1305
      - met
@@ -147,15 +147,15 @@ figure of each corner. A stretch row gates nothing. The status is that of the ru
      - 27 °C
      - ≤ 100 nA
      - 0.14107
-     - 0.13988
+     - 0.13989
      - 0.15994
      - met
    * - disabled_current
      - 85 °C
      - ≤ 100 nA
-     - 0.31717
-     - 0.21788
-     - 0.8071
+     - 0.31718
+     - 0.21786
+     - 0.80711
      - met
    * - dnl
      - —
@@ -167,49 +167,49 @@ figure of each corner. A stretch row gates nothing. The status is that of the ru
    * - dnl_yield
      - mean of 40 samples
      - ≥ 0.95
-     - 0.975
+     - 1
      - —
      - —
      - met
    * - spike_rate
      - —
      - −30 to +30 %
-     - -2.4245
-     - 2.5382
-     - -4.1099
+     - -3.185
+     - 1.0791
+     - -4.3911
      - met
    * - frame_current
      - —
      - ≤ 0.5 uA
-     - 0.061657
-     - 0.03559
-     - 0.097413
+     - 0.06173
+     - 0.035517
+     - 0.097511
      - met
    * - area
      - the bounding box of column_1x4
      - ≤ 20000 um2
-     - 11117 (every corner)
+     - 10880 (every corner)
      - —
      - —
      - met
    * - model_rate
      - —
      - −30 to +30 %
-     - 1.1093
-     - -3.235
-     - 2.2972
+     - 1.8996
+     - -1.8596
+     - 2.5993
      - met
    * - energy_per_spike (stretch)
      - —
      - ≤ 2 pJ
-     - 8.3003
-     - 8.4057
-     - 8.2419
+     - 8.3776
+     - 8.4697
+     - 8.2963
      - missed (stretch)
    * - trip_spread (stretch)
      - sigma of 40 samples
      - ≤ 5 mV
-     - 2.2756
+     - 2.1099
      - —
      - —
      - met (stretch)
@@ -233,19 +233,19 @@ edge of SPIKE and t_reset the width of the SPIKE pulse.
      - t_reset (ns)
    * - tt
      - 10.23
-     - 603.4
+     - 604.6
      - 754
-     - 76.05
+     - 76.09
    * - ss_cold
-     - 6.283
-     - 693.7
+     - 6.284
+     - 690
      - 730.3
-     - 81.45
+     - 81.47
    * - ff_hot
-     - 14.94
-     - 537.7
-     - 781.5
-     - 68.3
+     - 14.95
+     - 542.1
+     - 781.4
+     - 68.33
 
 4. Start-up
 ===========
@@ -261,15 +261,15 @@ rises, and the current at the end of the 100 µs window is listed below.
    * - Corner
      - final_na
    * - tt
-     - 102.28
+     - 102.3
    * - ss_cold
-     - 62.803
+     - 62.813
    * - ff_hot
-     - 149.36
+     - 149.4
 
 .. figure:: figures/startup.png
 
-   Bias current after EN rises at the three corners (signoff run signoff/column.toml at commit f6042fb, the startup bench).
+   Bias current after EN rises at the three corners (signoff run signoff/column.toml at commit f9abc7d, the startup bench).
 
 5. Synapse currents
 ===================
@@ -279,7 +279,7 @@ plot gives the current into VMEM of every synapse against its code at the three 
 
 .. figure:: figures/synapse_codes.png
 
-   Current into VMEM against the code of each synapse (signoff run signoff/column.toml at commit f6042fb, the dnl bench).
+   Current into VMEM against the code of each synapse (signoff run signoff/column.toml at commit f9abc7d, the dnl bench).
 
 6. Spike rate
 =============
@@ -300,27 +300,27 @@ hand_khz is that bench's own I/(C_int·V_trip) from the current into VMEM held a
      - Line at 8 LSB (kHz)
      - Periods
    * - tt
-     - 81.853
-     - 175.55
-     - 179.91
-     - 179.96
-     - 20
+     - 81.878
+     - 173.89
+     - 179.61
+     - 179.66
+     - 6
    * - ss_cold
-     - 50.265
-     - 101.74
-     - 99.218
-     - 99.231
-     - 11
+     - 50.276
+     - 100.85
+     - 99.772
+     - 99.788
+     - 5
    * - ff_hot
-     - 119.52
-     - 272.74
-     - 284.43
-     - 284.5
-     - 31
+     - 119.56
+     - 269.86
+     - 282.26
+     - 282.34
+     - 6
 
 .. figure:: figures/rate_code.png
 
-   Spike rate against the total code (signoff run signoff/column.toml at commit f6042fb, the dnl and rate benches).
+   Spike rate against the total code (signoff run signoff/column.toml at commit f9abc7d, the dnl and rate benches).
 
 7. Supply current over the frame
 ================================
@@ -330,22 +330,21 @@ current after the 300 µs window is that of the disabled column to the end of th
 
 .. figure:: figures/frame_current.png
 
-   Supply current of the column over the enabled window at the three corners (signoff run signoff/column.toml at commit f6042fb, the frame
+   Supply current of the column over the enabled window at the three corners (signoff run signoff/column.toml at commit f9abc7d, the frame
    bench).
 
 8. Mismatch
 ===========
 
-The mismatch samples run at tt with fixed seeds. Over the 39 samples of the dnl bench the
-largest \|DNL\| of the column had a mean of 0.13698 LSB, a sigma of 0.053013 LSB and a range of
-0.057979 to 0.27709 LSB. Over the 40 samples of the trip bench V_trip had a
-mean of 753.12 mV, a sigma of 2.2756 mV and a range of 748.18 to
-756.62 mV.
+The mismatch samples run at tt with fixed seeds. Over the 40 samples of the dnl bench the
+largest \|DNL\| of the column had a mean of 0.13295 LSB, a sigma of 0.046441 LSB and a range of
+0.053854 to 0.24729 LSB. Over the 40 samples of the trip bench V_trip had a
+mean of 753.63 mV, a sigma of 2.1099 mV and a range of 747.33 to
+758.44 mV.
 No sample was void.
-Samples of the dnl bench with a synapse's full scale outside 25 % of 7 LSB, which fail the row whatever
-their DNL and are left out of the histogram: tt_sample_20.
+Every synapse's full scale lay within 25 % of 7 LSB in every sample.
 
 .. figure:: figures/mismatch.png
 
-   Largest \|DNL\| of the column and V_trip over the mismatch samples (signoff run signoff/column.toml at commit f6042fb, the dnl and trip
+   Largest \|DNL\| of the column and V_trip over the mismatch samples (signoff run signoff/column.toml at commit f9abc7d, the dnl and trip
    benches).

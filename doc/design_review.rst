@@ -406,8 +406,8 @@ finding 20 on the Monte Carlo of step 7.
 The same review found that one channel track per net would spend about 106 µm of channel on the 211 port
 nets of the 8x8. The tiler now takes a track only for a net with pins in several instances and sends each
 code net and SPIKE_k by a straight met2 stub to the tile's edge, where it is pinned. The 8x8 then has 20
-tracks in its upper channel and measures 121 379 µm² with its repeated NREF branch and assists (``make
-tile-8x8``, doc/tiles.rst, section 8). It misses the stretch row area_8x8 of 80 000 µm², and the row
+tracks in its upper channel and measured 121 379 µm² with its repeated NREF branch and assists (``make
+tile-8x8``, doc/tiles.rst, section 8), and 126 169 µm² once it became a macro with supply straps. It misses the stretch row area_8x8 of 80 000 µm², and the row
 own:area_8x8 of signoff/pending records the figure.
 
 Building the tiles showed one more weakness of the tiler. A net with tracks in both channels (PSYN_k and

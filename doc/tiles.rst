@@ -66,7 +66,7 @@ synapses and SPIKE_k. A 2x2 has 19 ports, a 4x4 59 and an 8x8 211.
 3. Areas
 ========
 
-The sizes of the tiles are given in the table below, with the areas that T1 and T5 print.
+The sizes of the tiles are given in the table below, with the areas that T7 and T10 print.
 
 .. list-table::
    :header-rows: 1
@@ -77,23 +77,25 @@ The sizes of the tiles are given in the table below, with the areas that T1 and 
      - Height, µm
      - Area, µm²
    * - tile_2x2
-     - 305.92
-     - 47.36
-     - 14 488
+     - 317.33
+     - 49.36
+     - 15 663
    * - tile_4x4
-     - 710.48
-     - 51.36
-     - 36 490
+     - 721.89
+     - 53.36
+     - 38 520
    * - tile_8x8
-     - 2044.80
-     - 59.36
-     - 121 379
+     - 2056.21
+     - 61.36
+     - 126 169
 
-The height grows with the tracks of the upper channel, four shared nets and two per column. The 8x8 misses
-the stretch row area_8x8 (80 000 µm²) by 52 %, which the row own:area_8x8 of signoff/pending records. Its
-one row is 2045 µm long, and the columns stand at a pitch of 245.2 µm. A denser floorplan would stack the
-synapses of a column. With the column's cells the 8x8 measured 117 734 µm², and the repeated NREF branch
-and assists add 2.4 % (section 7).
+The height grows with the tracks of the upper channel, four shared nets and two per column. The supply
+straps with their gaps add 12 µm to the width and the edge margins 2 µm to the height, so the 8x8 grew by
+4790 µm² (3.9 %) when it became a macro, from 121 379 µm² (T5). It misses the stretch row area_8x8
+(80 000 µm²) by 58 %, which the row own:area_8x8 of signoff/pending records. Its one row is 2056 µm long,
+and the columns stand at a pitch of 245.2 µm. A denser floorplan would stack the synapses of a column.
+With the column's cells the 8x8 measured 117 734 µm² before it became a macro, and the repeated NREF
+branch and assists add 2.4 % (section 7).
 
 4. Corner tables
 ================
@@ -109,47 +111,50 @@ tables rebuilt from the current layout, and the tile benches read V_trip, C_int 
 from them. ``make tile-8x8`` writes the 8x8's table into build/datasheet/tile_8x8_corners.csv, which is
 not committed, and its run of the tile benches reads it from there (section 8).
 
-The table of tile_2x2 is given below (T2).
+The table of tile_2x2 is given below (T8).
 
 =======  ======  =========  =========  ==========  ===========
 Corner   Column  I_LSB, nA  C_int, fF  V_trip, mV  t_reset, ns
 =======  ======  =========  =========  ==========  ===========
-tt       0       10.22      586.1      754.1       76.01
-tt       1       10.22      588        754.1       76.04
-ss_cold  0       6.277      661.6      730.3       80.68
-ss_cold  1       6.277      663.3      730.3       81.45
-ff_hot   0       14.93      522.2      781.7       68.26
-ff_hot   1       14.93      524.4      781.6       68.27
+tt       0       10.23      586        754         76.06
+tt       1       10.23      582.4      754         75.91
+ss_cold  0       6.28       661.7      730.3       81.45
+ss_cold  1       6.281      658        730.3       81.54
+ff_hot   0       14.94      526.8      781.4       68.28
+ff_hot   1       14.94      523.2      781.3       68.26
 =======  ======  =========  =========  ==========  ===========
 
-The table of tile_4x4 is given below (T2).
+The table of tile_4x4 is given below (T8).
 
 =======  ======  =========  =========  ==========  ===========
 Corner   Column  I_LSB, nA  C_int, fF  V_trip, mV  t_reset, ns
 =======  ======  =========  =========  ==========  ===========
-tt       0       10.23      615.7      754.2       76.19
-tt       1       10.23      613.3      754.3       76.11
-tt       2       10.23      612.5      754.2       76.11
-tt       3       10.23      614.8      754.2       76.17
-ss_cold  0       6.281      678.8      730.4       81.53
-ss_cold  1       6.282      677.1      730.4       81.39
-ss_cold  2       6.281      676.6      730.4       81.38
-ss_cold  3       6.283      679.8      730.4       81.57
-ff_hot   0       14.93      548.4      781.9       68.37
-ff_hot   1       14.94      546.5      781.9       68.29
-ff_hot   2       14.93      545.9      781.8       68.33
-ff_hot   3       14.94      548.8      781.7       68.39
+tt       0       10.23      608.4      754.1       76.12
+tt       1       10.24      602.6      754.1       76.44
+tt       2       10.24      601.5      754         76.48
+tt       3       10.25      602.3      753.9       76.38
+ss_cold  0       6.284      676.7      730.4       81.55
+ss_cold  1       6.286      670.5      730.4       81.86
+ss_cold  2       6.289      669.4      730.3       81.6
+ss_cold  3       6.293      670.1      730.3       81.79
+ff_hot   0       14.94      544.8      781.4       68.34
+ff_hot   1       14.95      538.6      781.3       66.33
+ff_hot   2       14.96      537.4      781.1       68.43
+ff_hot   3       14.98      538.1      780.9       68.35
 =======  ======  =========  =========  ==========  ===========
 
 I_LSB of every column lies within 0.1 % of the 1x4 column's 10.23 nA at tt, and
 test_unit_current_against_the_column in tests/test_tile_characterise.py holds it within 5 %. C_int of each
 column of tile_2x2 is held within 5 % of the AC capacitance of its VMEM at V_trip/2 on the extracted tile at
 tt (test_ramp_against_small_signal), which gave 585.97 and 588.10 fF against the table's 586.1 and 588.0 fF
-(T4). The column's C_int at tt is 603.4 fF. The columns of tile_4x4, with four synapses each like the
-column, lie 9 to 12 fF above it, and those of tile_2x2, with two synapses, 15 to 17 fF below it.
+on the tiles before their pins moved to the outline (T4). The column's C_int at tt is 604.6 fF (doc/column.rst,
+R19). The columns of tile_4x4, with four synapses each like the column, lie within 4 fF of it, and those of
+tile_2x2, with two synapses, 19 to 22 fF below it.
 
-Every column of a tile sees the same wiring, so the columns of one tile differ by at most 3.2 fF in C_int
-at any corner. A first form of the tiler joined the two tracks of PSYN_k and VMEM_k by a spine at the right
+Every column of a tile sees the same wiring, so the columns of one tile differ by at most 7.3 fF in C_int
+at any corner. Column 0 of tile_4x4 is the highest at every corner: the extraction gives its VMEM 6 fF more
+to VSS than the other columns' (73.2 against 67.1 fF of wiring at tt for VMEM_0 and VMEM_1). Before the pins
+moved, the columns differed by at most 3.2 fF (T2). A first form of the tiler joined the two tracks of PSYN_k and VMEM_k by a spine at the right
 end of the row, so the tracks of column 0 ran on over every later column. With that layout, which was never
 committed, ``python3 -m altaxon.measure.characterise --tile 4x4`` gave 1069, 955.8, 802 and 645.3 fF at tt
 from column 0 to 3. On tile_2x2 the excess of column 0 over column 1 was 46 fF at tt and 116 fF at ss_cold,
@@ -169,25 +174,26 @@ figure unless the final current lies within 25 % of the fixed 100, 70 and 145 nA
 ff_hot. It prints settle_us, the slowest column's settle time over both tiles, and for each tile its
 slowest time and column.
 
-The slowest column's settle time at each corner is given in the table below (T1). The row
+The slowest column's settle time at each corner is given in the table below (T7). The row
 tile_bias_settle allows 20 µs.
 
 =======  =================  ============  =================  ============
 Corner   tile_2x2 settle,   Slowest       tile_4x4 settle,   Slowest
          µs                 column        µs                 column
 =======  =================  ============  =================  ============
-tt       3.874              0             7.228              0
-ss_cold  7.061              0             12.623             0
-ff_hot   2.552              0             4.776              0
+tt       3.899              1             7.112              3
+ss_cold  7.119              1             12.626             3
+ff_hot   2.577              1             4.825              3
 =======  =================  ============  =================  ============
 
-The columns of one tile settle within 0.06 µs of each other, and every final current lies within 0.01 % of
-its operating point. The settle time grows with the columns on NREF, as finding 16 of the design review
-expects. tile_4x4 at ss_cold, the row's worst case, takes 12.62 µs against 11.04 µs of the column schematic
+The columns of one tile settle within 0.03 µs of each other, and every final current lies within 0.01 % of
+its operating point. Before the pins moved the figures were within 0.12 µs of these, with column 0 the
+slowest (T1). The settle time grows with the columns on NREF, as finding 16 of the design review
+expects. tile_4x4 at ss_cold, the row's worst case, takes 12.63 µs against 11.04 µs of the column schematic
 with four columns on NREF, while the extracted 1x4 column settles in 9.46 µs there (doc/datasheet.rst,
 section 2). tile_2x2 settles faster than the column, which fits each of its PSYN lines carrying two
 synapses, not four. On their schematics the 2x2 and the 4x4 settle in 6.355 and 10.912 µs at ss_cold (S1),
-so their wiring adds 0.71 and 1.71 µs. The 8x8 repeats the NREF branch and the assists (section 7) and
+so their wiring adds 0.76 and 1.71 µs. The 8x8 repeats the NREF branch and the assists (section 7) and
 settles in 13.96 µs at ss_cold (section 8).
 
 6. Spike rate
@@ -205,21 +211,21 @@ reads the failing 99 % when i_k is not within 25 % of the fixed current. tile_be
 largest magnitude over both tiles with its sign as worst_error_pct, and for each tile its worst error and
 neuron.
 
-The worst error at each corner is given in the table below (T1). The row tile_spike_rate allows ±30 %.
+The worst error at each corner is given in the table below (T7). The row tile_spike_rate allows ±30 %.
 
 =======  =================  ============  =================  ============
 Corner   tile_2x2 worst     Worst         tile_4x4 worst     Worst
          error, %           neuron        error, %           neuron
 =======  =================  ============  =================  ============
-tt       −2.69              1             −0.75              3
-ss_cold  +0.15              0             +0.37              0
-ff_hot   −4.11              0             −2.37              2
+tt       −3.39              1             −2.12              2
+ss_cold  −0.53              1             −0.49              2
+ff_hot   −4.04              1             −3.47              2
 =======  =================  ============  =================  ============
 
-The errors of the neurons of one tile lie within 0.4 percentage points of each other at every corner. The
-rates are 175.2 to 180.1 kHz at tt, 101.5 to 104.1 kHz at ss_cold and 272.1 to 280.5 kHz at ff_hot, over
+The errors of the neurons of one tile lie within 0.1 percentage points of each other at every corner. The
+rates are 174.8 to 180.1 kHz at tt, 101.3 to 104.0 kHz at ss_cold and 271.3 to 280.6 kHz at ff_hot, over
 four or five whole periods, and every i_k lies within 11 % of its corner's fixed current (50.2 nA against
-56 nA at ss_cold). The reset pulse, which the hand formula leaves out, is 1.9 % of the period at ff_hot.
+56 nA at ss_cold). On the tiles before the pins moved the worst errors were −2.69 to +0.37 % (T1). The reset pulse, which the hand formula leaves out, is 1.9 % of the period at ff_hot.
 
 The rate benches took 160 to 193 s per corner for both tiles together, and the start-up benches about 90 s,
 each on one core with its extraction (``signoff sim signoff/tile.toml`` at each corner, on the tree that
@@ -293,37 +299,49 @@ nref_open, rebuilt with ``make tiles TILES='tile_8x8'``. The target ends with th
 altaxon/handover/tile_report.py: the drawn checks, the area with the status that signoff gave area_8x8, and
 per corner the slowest settle time beside the schematic's and the worst rate error.
 
-In T5 the variant ended in SIGNOFF PASS. The 8x8 has 1594 devices and 211 ports, its extraction holds
-7556 fF and 64 900 resistors of wiring, and nref_open was caught by lvs, which found NREF cut in two. Its
-compile time is 0.17 s (T3, section 10), and the row own:tile_8x8 has left signoff/pending. The figures of each corner are given in the table below
-(T5).
+In T10, on the macro, the variant ended in SIGNOFF PASS. The 8x8 has 1594 devices and 211 ports, its
+extraction holds 7492 fF and 66 346 resistors of wiring, and nref_open was caught by lvs, which found NREF
+cut in two. Its compile time is 0.18 s (T9, section 10). The figures of each corner are given in the table
+below (T10).
 
 =======  ===========  ===========  ========  ==============  ========
 Corner   Settle, µs   Schematic,   Slowest   Worst rate      Worst
          extracted    µs           column    error, %        neuron
 =======  ===========  ===========  ========  ==============  ========
-tt       8.285                     0         +1.02           0
-ss_cold  13.961       12.607       0         +4.23           0
-ff_hot   5.676                     0         −3.09           6
+tt       8.339                     0         −2.85           0
+ss_cold  13.901       12.607       0         +1.55           1
+ff_hot   5.574                     0         +8.23           0
 =======  ===========  ===========  ========  ==============  ========
 
-The wiring adds 1.35 µs at ss_cold, against 1.71 µs on the 4x4, and leaves 6.0 µs of the 20 µs row. The
-columns settle within 0.17 µs of each other, column 0 last, and every final current lies within 0.02 % of
-its operating point. The rates are 168.7 to 170.2 kHz at tt, 97.8 to 98.7 kHz at ss_cold and 262.0 to
-264.4 kHz at ff_hot, over five whole periods, and every i_k lies within 11 % of its corner's fixed current
-(50.4 nA against 56 nA at ss_cold). C_int of the 8x8's columns is 640.5 to 651.1 fF at tt, against 612.5
-to 615.7 fF on the 4x4, because each VMEM_k carries the switch drains of eight synapses.
+The wiring adds 1.29 µs at ss_cold, against 1.71 µs on the 4x4, and leaves 6.1 µs of the 20 µs row. The
+columns settle within 0.11 µs of each other, column 0 last, and every final current lies within 0.02 % of
+its operating point. The rates are 167.9 to 174.1 kHz at tt, 97.4 to 100.4 kHz at ss_cold and 260.5 to
+272.4 kHz at ff_hot, over five or six whole periods, and every i_k lies within 11 % of its corner's fixed
+current (50.3 nA against 56 nA at ss_cold). C_int of the 8x8's columns is 612.4 to 628.4 fF at tt, against
+601.5 to 608.4 fF on the 4x4, because each VMEM_k carries the switch drains of eight synapses. Column 0
+lies 10 to 16 fF above the others at every corner. Before the pins moved, T5 gave 8.285, 13.961 and
+5.676 µs and worst errors of +1.02, +4.23 and −3.09 %.
 
-In T5, on six cores, ``make build`` took about 6.5 min and ``make tile-8x8`` 35 min 44 s. Of that, the
-extraction took 1.5 min, the corner table 21 min, the schematic start-up 1.4 min and the variant's run
-11.6 min, in which drc took 30 s, lvs 19 s, pex 90 s and the spec check 683 s with the six bench runs side
-by side. tile_startup took 2 min 48 s to 2 min 57 s per corner, and tile_rate 7 min 44 s at ff_hot, 9 min
-44 s at tt and 9 min 52 s at ss_cold. The 4x4's tile_rate had taken 70 s at ff_hot (T6), and the 8x8's
-decks of the corner table ran about six times as long as the 4x4's, so both tile benches have minutes = 40
-in signoff/tile.toml, four times the longest run of the 8x8. The 2x2 and the 4x4 run under the same time-out
-in CI. A first ``make tile-8x8`` on the same code, before it was committed and with eight free cores, took
-29 min 24 s and gave the same figures within 0.03 percentage points of rate error and 0.01 µs of settle
-time, the spread of two extractions.
+The error of +8.23 % at ff_hot is that of neuron 0 alone. Its neurons 1 to 7 lie within −2.90 to −3.16 %.
+The corner table gives column 0 a V_trip of 874.1 mV at ff_hot against 779.2 to 780.7 mV for the other
+columns, and the hand rate that uses it is too low. The trip deck, rerun once outside the run on the same
+extraction with its waveforms written out (T11), shows why: as the bench source ramps VMEM_0 at 0.1 V/µs, SPIKE_0
+rises to about 0.15 V at 780 mV, as every column's SPIKE does, but then stays near 0.18 V for 0.93 µs
+while the others complete their edge within a few nanoseconds, and rises only at 874 mV. The neuron's
+regenerative stage therefore has a slow, nearly balanced state at ff_hot when VMEM crosses V_trip slowly.
+In the rate bench, where the synapses charge C_int, neuron 0 fires at 260.5 kHz, which fits a trip near
+780 mV and its larger C_int, so the state did not hold there. It is recorded as an open weakness of the
+neuron (doc/neuron.rst is unchanged; no bench of the signed-off column shows it).
+
+In T10, on three cores shared with the column's and the tiles' sign-off, ``make tile-8x8`` took 41 min
+19 s. Of that, the extraction took 1.6 min, the corner table 23 min, the schematic start-up 1.3 min and
+the variant's run 15.2 min, in which drc took 32 s, lvs 22 s, pex 104 s and the spec check 897 s. In T5,
+on six cores, ``make build`` took about 6.5 min and ``make tile-8x8`` 35 min 44 s, with the corner table
+at 21 min and the variant's run at 11.6 min. tile_startup took 2 min 48 s to 2 min 57 s per corner there,
+and tile_rate 7 min 44 s at ff_hot, 9 min 44 s at tt and 9 min 52 s at ss_cold. The 4x4's tile_rate had
+taken 70 s at ff_hot (T6), and the 8x8's decks of the corner table ran about six times as long as the
+4x4's, so both tile benches have minutes = 40 in signoff/tile.toml, four times the longest run of the 8x8.
+The 2x2 and the 4x4 run under the same time-out in CI.
 
 9. Hand-over views
 ==================
@@ -343,23 +361,24 @@ They are not committed, and the variant's lef check judges the LEF against the d
 =================
 
 ``make tile-times`` describes, draws, places, routes and netlists a tile of each size and prints the time of
-each step. The times of one run are given in the table below (T3).
+each step. The times of one run are given in the table below (T9).
 
 ========  =========  =======  =======  =======  =========  =======  =========
 Tile      Instances  Cells,   Place,   Route,   Netlist,   Total,   Area, µm²
                      s        s        s        s          s
 ========  =========  =======  =======  =======  =========  =======  =========
-tile_1x4  7          0.172    0.051    0.005    < 0.001    0.227    9 960
-tile_2x2  9          0.100    0.028    0.003    < 0.001    0.131    14 488
-tile_4x4  25         0.096    0.029    0.009    < 0.001    0.134    36 490
-tile_8x8  81         0.107    0.032    0.035    < 0.001    0.174    121 379
+tile_1x4  7          0.099    0.027    0.005    < 0.001    0.130    10 940
+tile_2x2  9          0.102    0.026    0.005    < 0.001    0.134    15 663
+tile_4x4  25         0.111    0.027    0.014    < 0.001    0.152    38 520
+tile_8x8  81         0.104    0.030    0.048    < 0.001    0.183    126 169
 ========  =========  =======  =======  =======  =========  =======  =========
 
 Cells is the drawing of the four distinct cells, each once, and does not grow with the counts, although the
 8x8's bias and PSYN cell hold more devices. The 1x4 comes first and also pays for loading the kit. Routing
-grows with the instances, about 0.4 ms each, and writing the netlist takes about a millisecond at most.
-The table gives the last of four runs at that commit. The machine's speed varied between them, and the
-8x8's total ranged from 0.174 to 0.395 s.
+grows with the instances, about 0.6 ms each with the edge stubs and straps, and writing the netlist takes
+about a millisecond at most. The table gives the last of four runs. The machine's speed varied between
+them, and the 8x8's total ranged from 0.181 to 0.251 s. Before the pins moved to the outline the 8x8 routed
+in 0.035 s (T3).
 
 11. Runs
 ========
@@ -396,6 +415,26 @@ The figures of this document come from the runs below.
      - ``signoff sim signoff/tile.toml tile_rate --corner ff_hot -j 1`` with tiles, first and last set to
        tile_4x4, on the tree that became commit d5fa568, while five other runs shared the eight cores
      - the 4x4's tile_rate time at ff_hot, 70 s from its deck to its waveform and 87 s with the extraction
+   * - T7
+     - ``signoff run signoff/tile.toml`` on the tree of commit ac417ea, after ``make build``
+     - drc, lvs, pex and lef of both macros, tile_bias_settle and tile_spike_rate at the three corners, the
+       rebuilt tables, LEFs and symbols, the fault nref_open
+   * - T8
+     - ``make characterise`` on the tree that became commit ac417ea
+     - the committed corner tables of the macros, rebuilt equal in T7
+   * - T9
+     - ``make tile-times`` on the tree of commit ac417ea, pinned to one core (``taskset -c 0``), four times,
+       while other runs shared the other cores
+     - the compile times and the areas of the macros
+   * - T10
+     - ``make tile-8x8`` on the tree of commit ac417ea after ``make build``, pinned to three of eight cores
+       (``taskset -c 5-7``) while the column's and the tiles' sign-off shared the others
+     - the 8x8 macro's area, drawn checks, corner table, schematic and extracted start-up, rate errors and
+       run times
+   * - T11
+     - the deck build/characterise/tile_8x8/ff_hot/tile_trip.sp of T10 with a ``wrdata`` line of VMEM_0,
+       SPIKE_0 and SPIKE_1 added, run once with ngspice on T10's extraction
+     - the slow edge of SPIKE_0 at ff_hot
    * - S1
      - ``signoff sim signoff/tile.toml tile_startup --schematic`` at ss_cold, tt and ff_hot with the 8x8's
        variables and spice set to a folder of 8x8 schematics, each written with the counts of the table by a

@@ -47,23 +47,23 @@ def test_the_8x8(runs):
     figures = summary(runs)
     assert figures["tile"] == "tile_8x8"
     assert figures["verdict"] == "PASS"
-    assert figures["area_um2"] == pytest.approx(121379.0312)
+    assert figures["area_um2"] == pytest.approx(126169.0456)
     assert figures["area_max"] == 80000
     assert figures["status"] == {"tile_bias_settle": "met", "tile_spike_rate": "met",
                                  "area_8x8": "missed (stretch)"}
     assert [row["corner"] for row in figures["corners"]] == ["tt", "ss_cold", "ff_hot"]
     ss_cold = figures["corners"][1]
-    assert (ss_cold["settle_us"], ss_cold["schematic_us"], ss_cold["rate_error_pct"]) == (13.961, 12.6068, 4.211)
+    assert (ss_cold["settle_us"], ss_cold["schematic_us"], ss_cold["rate_error_pct"]) == (13.9007, 12.6067, 1.5488)
     assert figures["corners"][0]["schematic_us"] is None
     assert tile_report.signed(figures)
 
 
 def test_wiring_share_by_hand(runs):
-    """13.961 us extracted less 12.6068 us on the schematic is 1.354 us of wiring at ss_cold."""
+    """13.9007 us extracted less 12.6067 us on the schematic is 1.294 us of wiring at ss_cold."""
     text = "\n".join(tile_report.lines(summary(runs)))
     (row,) = [line for line in text.splitlines() if line.startswith("ss_cold")]
-    assert row.split() == ["ss_cold", "13.961", "12.607", "+1.354", "+4.211"]
-    assert "area 121379 um2, stretch row area_8x8 at most 80000 um2: missed (stretch)" in text
+    assert row.split() == ["ss_cold", "13.901", "12.607", "+1.294", "+1.549"]
+    assert "area 126169 um2, stretch row area_8x8 at most 80000 um2: missed (stretch)" in text
     assert text.endswith("tile_8x8: drc, lvs, pex and both tile rows pass")
 
 
@@ -77,9 +77,9 @@ def test_a_failed_drawn_check_is_no_pass(runs, check):
 
 @pytest.mark.parametrize("row", [
     "| bias current of every column of the tile within 5% of its final value after EN rises, the slowest printed "
-    "| at most 20 | 13.961 | us | ss_cold | 5.668 | 13.961 | met |",
+    "| at most 20 | 13.901 | us | ss_cold | 5.5744 | 13.901 | met |",
     "| spike rate of every neuron of the tile at 8 LSB against I/(C_int*V_trip), the worst one printed "
-    "| at least -30, at most 30 | 4.211 | % | ss_cold | -3.0779 | 4.211 | met |",
+    "| at least -30, at most 30 | 8.2302 | % | ff_hot | -2.8511 | 8.2302 | met |",
 ])
 def test_a_missed_row_is_no_pass(runs, row):
     edit(runs[0] / "spec" / "table.md", row, row.replace("| met |", "| missed |"))
@@ -125,13 +125,13 @@ def test_no_tile_refused(runs):
 
 
 def test_a_missing_corner_refused(runs):
-    edit(runs[0] / "spec" / "values.csv", "tile_spike_rate,ss_cold,4.211,%,layout\n", "")
+    edit(runs[0] / "spec" / "values.csv", "tile_spike_rate,ss_cold,1.5488,%,layout\n", "")
     with pytest.raises(tile_report.TileReportError, match="no value of row tile_spike_rate at ss_cold"):
         summary(runs)
 
 
 def test_a_garbled_value_refused(runs):
-    edit(runs[0] / "spec" / "values.csv", "tile_bias_settle,tt,8.2854", "tile_bias_settle,tt,8.28.54")
+    edit(runs[0] / "spec" / "values.csv", "tile_bias_settle,tt,8.3393", "tile_bias_settle,tt,8.33.93")
     with pytest.raises(tile_report.TileReportError, match="garbled value"):
         summary(runs)
 

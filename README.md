@@ -10,23 +10,26 @@ schematic with the kit's device names.
 The layout kernel, the netlister, the tiler, the seven primitives, the structure check, the synapse, the
 bias, the neuron, the 1x4 column with its neuron, the column's LEF, behavioural neuron, xschem symbol
 and generated datasheet, the tiles tile_2x2 and tile_4x4 with their corner tables, LEFs and symbols, and the
-8x8 tile of `make tile-8x8` are built.
+8x8 tile of `make tile-8x8` are built. The column and the tiles are place-and-route macros, with every
+signal pin on the outline, VDD and VSS on met4 straps and LEFs that obstruct the whole block, and the route
+test of tests/test_route.py places, routes and powers column_1x4 and tile_2x2 from their committed LEFs
+with OpenROAD in CI (section 4).
 `signoff run signoff/primitives.toml` ends in SIGNOFF PASS: the seven primitives pass DRC, LVS and
 extraction, the rows bank_dnl and pnp_delta_vbe are met at tt, ss_cold and ff_hot, and the three faults of
-the primitives are caught. `signoff run signoff/column.toml` ends in SIGNOFF PASS (R16, doc/column.rst):
+the primitives are caught. `signoff run signoff/column.toml` ends in SIGNOFF PASS (R17, doc/column.rst):
 synapse, bias_control, psyn, neuron, bias and column_1x4 pass DRC, LVS and extraction with parasitics = "rc",
 the lef item of column_1x4 passes, the eight binding rows bias_settle, disabled_current, dnl, dnl_yield,
 spike_rate, frame_current, area and model_rate are met on the extracted column at the three corners and over
 the mismatch samples, the corner table, the model cards, the LEF and the xschem symbol are rebuilt equal, and the faults
 pnp_ratio_1to1, msb_as_lsb, mim_halved, integration_short and the project's switches_inverted (for dnl and
-for spike_rate) and model_doubled are caught. The stretch row energy_per_spike is missed (8.40 pJ at ss_cold
+for spike_rate) and model_doubled are caught. The stretch row energy_per_spike is missed (8.47 pJ at ss_cold
 against 2 pJ, doc/datasheet.rst). `signoff run signoff/tile.toml` ends in SIGNOFF PASS (doc/tiles.rst):
 tile_2x2 and tile_4x4 pass DRC, LVS, extraction with parasitics = "rc" and the lef item, the rows
 tile_bias_settle and tile_spike_rate are met on every column of both extracted tiles at the three corners,
 their corner tables, LEFs and symbols are rebuilt equal, and the project's fault nref_open is caught. The
 same configuration run as the variant tile-8x8 by `make tile-8x8` ends in SIGNOFF PASS on tile_8x8, whose
 bias repeats its NREF branch three times and whose PSYN cells repeat their slew assist twice (doc/tiles.rst,
-sections 7 and 8). The 8x8 misses its stretch row area_8x8 (121 379 µm² against 80 000 µm²). Everything
+sections 7 and 8). The 8x8 misses its stretch row area_8x8 (126 169 µm² against 80 000 µm²). Everything
 that is not built or not met yet is a row of signoff/pending, and test cases that fail are listed in
 tests/misses.txt.
 
@@ -61,14 +64,15 @@ The built parts and where they are signed off are listed below.
 | synapse | altaxon/cells/synapse.py, benches/synapse.sp | signoff/column.toml, characterised with `signoff sim` (doc/synapse.rst) |
 | bias_control | altaxon/cells/bias_control.py, altaxon/cells/loose.py | signoff/column.toml, pins held by tests/test_cells.py |
 | psyn | altaxon/cells/psyn.py, altaxon/cells/loose.py | signoff/column.toml, pins held by tests/test_cells.py |
-| tiler | altaxon/tiler.py | through bias, column_1x4 and the tiles, refusals, track order, edge stubs and spines held by tests/test_tiler.py |
+| tiler | altaxon/tiler.py | through bias, column_1x4 and the tiles, refusals, track order, edge stubs, spines, supply straps and pins on the outline held by tests/test_tiler.py |
 | bias | altaxon/cells/bias.py | signoff/column.toml, operating points held by tests/test_bias.py (doc/bias.rst) |
 | neuron | altaxon/cells/neuron.py, altaxon/cells/loose.py | signoff/column.toml, reset pulse held by tests/test_neuron.py on the schematic and the extracted neuron (doc/neuron.rst) |
 | column_1x4 | altaxon/cells/column.py, benches/startup.sp, disabled.sp, dnl.sp, rate.sp, frame.sp, trip.sp | signoff/column.toml, rows bias_settle, disabled_current, dnl, dnl_yield, spike_rate, frame_current, area and the stretch rows energy_per_spike and trip_spread (doc/column.rst) |
 | deck runner | altaxon/measure/deck.py | runs the startup, dnl and rate decks with the corner's row of the table, held by tests/test_deck.py |
 | rate and frame figures | altaxon/measure/rate.py, altaxon/measure/frame.py | signoff/column.toml, rows spike_rate and frame_current, and `make frame-full`, held by tests/test_rate.py and tests/test_frame.py |
 | corner table | altaxon/measure/characterise.py, benches/trip.sp, ramp.sp, ilsb.sp | signoff/column.toml, [[rebuilt]] of datasheet/column_corners.csv, C_int and V_trip held by tests/test_characterise.py |
-| LEF writer | altaxon/handover/lef.py | signoff/column.toml and signoff/tile.toml, lef check and [[rebuilt]] of lef/column_1x4.lef and the tiles' LEFs, refusals and OpenROAD placement held by tests/test_lef.py |
+| LEF writer | altaxon/handover/lef.py | signoff/column.toml and signoff/tile.toml, lef check and [[rebuilt]] of lef/column_1x4.lef and the tiles' LEFs, cover, antenna areas by hand, refusals and OpenROAD placement held by tests/test_lef.py |
+| route test | tests/test_route.py, tests/route/ | CI: OpenROAD places, routes and powers column_1x4 and tile_2x2 from their committed LEFs; the checks held by the same file on tests/cases/route_* |
 | behavioural neuron | models/neuron.va, altaxon/handover/cards.py | signoff/column.toml, row model_rate and [[rebuilt]] of models/neuron_corners.spice, hand rates held by tests/test_model.py (doc/neuron.rst) |
 | model figure | altaxon/measure/model.py, benches/model.sp, model_neuron.sp | signoff/column.toml, row model_rate, held by tests/test_model_figure.py |
 | xschem symbol writer | altaxon/handover/symbol.py | signoff/column.toml and signoff/tile.toml, [[rebuilt]] of xschem/column_1x4.sym and the tiles' symbols, pin order in xschem netlists of tests/cases/column_tb.sch and tile_2x2_tb.sch and refusals held by tests/test_symbol.py |
