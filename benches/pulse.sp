@@ -32,6 +32,8 @@ meas tran t_rise when v(spike)=$&vhalf rise=1
 meas tran t_fall when v(spike)=$&vhalf fall=1
 let t_reset_ns = 1e9 * (t_fall - t_rise)
 print t_reset_ns
+* batch mode would run an operating point of its own after this block
+quit
 .endc
 
 .end

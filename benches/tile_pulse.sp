@@ -33,6 +33,8 @@ meas tran t_rise_@k when v(spike@k)=$&vhalf rise=1
 meas tran t_fall_@k when v(spike@k)=$&vhalf fall=1
 let t_reset_ns_@k = 1e9 * (t_fall_@k - t_rise_@k)
 print t_reset_ns_@k
+* batch mode would run an operating point of its own after this block
+quit
 .endc
 
 .end

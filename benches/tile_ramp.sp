@@ -1,12 +1,14 @@
 * tile_ramp.sp -- effective capacitance of every VMEM of a tile
 *
-* EN is low at the operating point, so every neuron's reset holds its VMEM
-* at VSS, and rises at 0.2 us. Every code is 0 and each column's own bench
-* source drives iramp into its VMEM. cint_ff_K is the charge that iramp
-* carries while VMEM_K rises from 20 % to 80 % of vtripK, over that step.
-* A current drawn out of VMEM never crosses the levels, so the measures
-* fail and nothing is printed. The parameters vtripK and iramp are given
-* by altaxon.measure.characterise.
+* EN is high and every code is 0. At the operating point each column's
+* own bench switch holds its VMEM at 10 % of vtripK, where the bias has
+* settled and the column's own iramp flows into the hold. The switches
+* open 1 ns into the transient, so every VMEM rises from the enabled
+* operating point and no start-up moves the lines beside it. cint_ff_K is
+* the charge that iramp carries while VMEM_K rises from 20 % to 80 % of
+* vtripK, over that step. A current drawn out of VMEM never crosses the
+* levels, so the measures fail and nothing is printed. The parameters
+* vtripK and iramp are given by altaxon.measure.characterise.
 
 .csparam iramp = {iramp}
 .csparam vlow_@k  = {0.2 * vtrip@k}
@@ -14,21 +16,29 @@
 
 Vdd   vdd  0 {vdd}
 Vss   vss  0 0
-Ven   en   0 pwl(0 0 0.2u 0 0.25u {vdd})
+Ven   en   0 {vdd}
 Vlow  low  0 0
 Vhigh high 0 {vdd}
 Iramp@k 0 vmem@k {iramp}
 
 Xdut  @ports @cell
 
+* VMEM holds, closed at the operating point and opened at 1 ns
+Vhold@k hold@k 0 {0.1 * vtrip@k}
+Shold@k vmem@k hold@k close 0 holdswitch
+Vclose  close  0 pwl(0 1 1n 1 2n 0)
+.model holdswitch sw vt=0.5 vh=0.1 ron=1 roff=1e15
+
 .options method=gear
 
 .control
-tran 5n 10u 0 10n
+tran 5n 6u 0 10n
 meas tran t_low_@k when v(vmem@k)=$&vlow_@k rise=1
 meas tran t_high_@k when v(vmem@k)=$&vhigh_@k rise=1
 let cint_ff_@k = 1e15 * iramp * (t_high_@k - t_low_@k) / (vhigh_@k - vlow_@k)
 print cint_ff_@k
+* batch mode would run an operating point of its own after this block
+quit
 .endc
 
 .end

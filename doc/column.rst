@@ -158,7 +158,8 @@ design departs from it (the fault mim_halved, section 10).
 
 - I_LSB is an eighth of the current into VMEM held at V_trip/2 with every synapse at code 2 (8 LSB).
 - C_int is the charge that a bench current of 100 nA carries into VMEM while VMEM rises from 20 % to 80 %
-  of V_trip, over that step, with EN high and every code 0 (benches/ramp.sp).
+  of V_trip, over that step, with EN high and every code 0 (benches/ramp.sp). VMEM starts from the enabled
+  operating point, held at 10 % of V_trip by a bench switch that opens 1 ns into the transient.
 - V_trip is VMEM at the first rising edge of SPIKE while a source ramps VMEM at 0.1 V/µs (the trip bench,
   section 6).
 - t_reset is the width at VDD/2 of the first SPIKE pulse with every synapse at code 2, after VMEM is released
@@ -176,6 +177,13 @@ The tighter tolerance also moved C_int at tt from 611.8 fF (R12) to 603.4 fF, wh
 small-signal figure below, and V_trip by 0.3 to 0.4 mV. A first form of the pulse bench held VMEM at
 0.9 V_trip. There the operating point of the column came out half-way through a reset, SPIKE started high
 and the measure found no rising edge at tt and ff_hot, so the bench starts from 0.6 V_trip.
+
+The ramp bench first released VMEM from the neuron's reset as EN rose, so the bias started up during the
+ramp, and PSYN, which runs beside VMEM, was still moving while C_int was measured. Two CI runs of one
+commit (8719a1b) extracted tile_2x2 with differently named rc pieces, and its table at tt came out as 586.0
+and 586.3 fF for column 0, so the [[rebuilt]] check failed in one of them. From the settled start both
+extractions give one table (R20). The change moved the column's C_int from 604.6, 690.0 and 542.1 fF to
+609.9, 678.4 and 546.3 fF at tt, ss_cold and ff_hot, most at ss_cold, where the bias starts slowest.
 
 C_int holds the MiM array (about 500 fF at tt), its perimeter, the detector's gate, the drains of the reset,
 the hold and the synapse switches, and the wiring of VMEM. Two second simulations stand beside it. The AC

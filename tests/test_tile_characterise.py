@@ -189,7 +189,7 @@ def folder(tmp_path_factory):
 def small_signal(netlist, folder, vmems):
     """Capacitance in F of every VMEM from AC runs, each VMEM in turn driven and the others held.
 
-    EN is high and every code 0, as in the ramp bench once its reset is released.
+    EN is high and every code 0, as in the ramp bench.
     """
     columns = len(vmems)
     lines = ["* VMEM capacitance of every column, AC",
