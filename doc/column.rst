@@ -71,9 +71,9 @@ synapse) and 926.81 µm² (neuron). Without the neuron the column measured 8083.
 
 The figures of this section, of doc/bias.rst and of doc/neuron.rst come from the runs below. R5 to R7 are
 runs of the column without its neuron (step 3), R8 to R13 of the column with it (step 4), and R14 to R16
-of the column with its hand-over views (step 5). R17 to R19 are runs of the column as a place-and-route
+of the column with its hand-over views (step 5). R17 to R22 are runs of the column as a place-and-route
 macro, with its pins on the outline (step 7). The figures of the rows at each corner, the corner table and
-the plots are kept in the generated datasheet, doc/datasheet.rst, which names its run (R17).
+the plots are kept in the generated datasheet, doc/datasheet.rst, which names its run (R22).
 
 .. list-table::
    :header-rows: 1
@@ -138,7 +138,19 @@ the plots are kept in the generated datasheet, doc/datasheet.rst, which names it
      - the coupling of VMEM to PSYN in section 1
    * - R19
      - ``make characterise`` on the tree that became commit ac417ea
-     - the committed corner table of the macro, rebuilt equal in R17
+     - the corner table of the macro with the first ramp bench, rebuilt equal in R17
+   * - R20
+     - ``python3 -m altaxon.measure.characterise`` with the settled ramp bench on the extractions of
+       tile_2x2 and column_1x4 that the two CI runs of commit 8719a1b made, on the tree that became commit
+       22354c3
+     - one table from both extractions of tile_2x2, and the column's new C_int
+   * - R21
+     - ``make characterise`` on the tree that became commit 22354c3
+     - the committed corner table, rebuilt equal in R22
+   * - R22
+     - ``signoff run signoff/column.toml`` at commit 22354c3, with its commit file as ``make signoff`` writes
+       it, then ``make datasheet``
+     - the generated datasheet, every row and fault, the rebuilt corner table, cards, LEF and symbol
 
 The corners are those of the specification: tt at 27 °C, ss_cold at −40 °C with resistors and capacitors
 high, and ff_hot at 85 °C with resistors and capacitors low, all at 1.8 V. Mismatch samples run at tt with
@@ -272,7 +284,7 @@ the spread of the largest \|DNL\| over the samples. Over the samples of R10 the 
 61.10 to 80.25 nA with a mean of 71.82 nA and a sigma of 3.82 nA. The figures of the table and the spread
 were read from the run logs of R10 (build/signoff/column/spec/dnl/), which print the code currents.
 
-In R17, on the macro's extraction, every sample of the 40 passed (dnl_yield 1). In R16 one sample of the 40
+In R17 and R22, on the macro's extraction, every sample of the 40 passed (dnl_yield 1). In R16 one sample of the 40
 failed (sample 20, dnl_yield 0.975 against the limit of 0.95), with every
 synapse's current about 35 times too high (370 nA at code 1 of synapse 0). The same seed passed in R10 and
 R14, whose extractions named the rc pieces differently. Sample 20's deck, rerun once outside the run with

@@ -1,11 +1,11 @@
-.. datasheet.rst -- written by make datasheet from signoff run signoff/column.toml at commit f9abc7d; do not edit
+.. datasheet.rst -- written by make datasheet from signoff run signoff/column.toml at commit 22354c3; do not edit
 
 1x4 readout column datasheet
 ============================
 
 The column_1x4 cell holds a ΔVBE/R bias, four 3-bit current synapses that sum on VMEM and a MiM
 integrate-and-fire neuron that fires once VMEM reaches V_trip. It runs from 1.8 V and is enabled by EN for
-the awake window of each frame. Every figure and plot of this datasheet comes from ``signoff run signoff/column.toml at commit f9abc7d`` on the
+the awake window of each frame. Every figure and plot of this datasheet comes from ``signoff run signoff/column.toml at commit 22354c3`` on the
 extracted column (parasitics rc), from its spec/values.csv, spec/table.md and the logs and waveforms of its
 bench folders, and from the committed corner table datasheet/column_corners.csv. The text around the figures
 is in doc/column.rst.
@@ -174,16 +174,16 @@ figure of each corner. A stretch row gates nothing. The status is that of the ru
    * - spike_rate
      - —
      - −30 to +30 %
-     - -3.185
-     - 1.0791
-     - -4.3911
+     - -2.3406
+     - -0.6321
+     - -3.6469
      - met
    * - frame_current
      - —
      - ≤ 0.5 uA
-     - 0.06173
-     - 0.035517
-     - 0.097511
+     - 0.061714
+     - 0.035509
+     - 0.097532
      - met
    * - area
      - the bounding box of column_1x4
@@ -195,21 +195,21 @@ figure of each corner. A stretch row gates nothing. The status is that of the ru
    * - model_rate
      - —
      - −30 to +30 %
-     - 1.8996
-     - -1.8596
-     - 2.5993
+     - 1.0306
+     - -0.1851
+     - 1.8223
      - met
    * - energy_per_spike (stretch)
      - —
      - ≤ 2 pJ
-     - 8.3776
+     - 8.3854
      - 8.4697
-     - 8.2963
+     - 8.306
      - missed (stretch)
    * - trip_spread (stretch)
      - sigma of 40 samples
      - ≤ 5 mV
-     - 2.1099
+     - 2.0569
      - —
      - —
      - met (stretch)
@@ -233,17 +233,17 @@ edge of SPIKE and t_reset the width of the SPIKE pulse.
      - t_reset (ns)
    * - tt
      - 10.23
-     - 604.6
+     - 609.9
      - 754
      - 76.09
    * - ss_cold
      - 6.284
-     - 690
+     - 678.4
      - 730.3
      - 81.47
    * - ff_hot
      - 14.95
-     - 542.1
+     - 546.3
      - 781.4
      - 68.33
 
@@ -269,7 +269,7 @@ rises, and the current at the end of the 100 µs window is listed below.
 
 .. figure:: figures/startup.png
 
-   Bias current after EN rises at the three corners (signoff run signoff/column.toml at commit f9abc7d, the startup bench).
+   Bias current after EN rises at the three corners (signoff run signoff/column.toml at commit 22354c3, the startup bench).
 
 5. Synapse currents
 ===================
@@ -279,7 +279,7 @@ plot gives the current into VMEM of every synapse against its code at the three 
 
 .. figure:: figures/synapse_codes.png
 
-   Current into VMEM against the code of each synapse (signoff run signoff/column.toml at commit f9abc7d, the dnl bench).
+   Current into VMEM against the code of each synapse (signoff run signoff/column.toml at commit 22354c3, the dnl bench).
 
 6. Spike rate
 =============
@@ -301,26 +301,26 @@ hand_khz is that bench's own I/(C_int·V_trip) from the current into VMEM held a
      - Periods
    * - tt
      - 81.878
-     - 173.89
-     - 179.61
-     - 179.66
+     - 173.88
+     - 178.05
+     - 178.1
      - 6
    * - ss_cold
      - 50.276
-     - 100.85
-     - 99.772
-     - 99.788
+     - 100.84
+     - 101.48
+     - 101.49
      - 5
    * - ff_hot
      - 119.56
-     - 269.86
-     - 282.26
-     - 282.34
+     - 269.87
+     - 280.09
+     - 280.17
      - 6
 
 .. figure:: figures/rate_code.png
 
-   Spike rate against the total code (signoff run signoff/column.toml at commit f9abc7d, the dnl and rate benches).
+   Spike rate against the total code (signoff run signoff/column.toml at commit 22354c3, the dnl and rate benches).
 
 7. Supply current over the frame
 ================================
@@ -330,7 +330,7 @@ current after the 300 µs window is that of the disabled column to the end of th
 
 .. figure:: figures/frame_current.png
 
-   Supply current of the column over the enabled window at the three corners (signoff run signoff/column.toml at commit f9abc7d, the frame
+   Supply current of the column over the enabled window at the three corners (signoff run signoff/column.toml at commit 22354c3, the frame
    bench).
 
 8. Mismatch
@@ -339,12 +339,12 @@ current after the 300 µs window is that of the disabled column to the end of th
 The mismatch samples run at tt with fixed seeds. Over the 40 samples of the dnl bench the
 largest \|DNL\| of the column had a mean of 0.13295 LSB, a sigma of 0.046441 LSB and a range of
 0.053854 to 0.24729 LSB. Over the 40 samples of the trip bench V_trip had a
-mean of 753.63 mV, a sigma of 2.1099 mV and a range of 747.33 to
-758.44 mV.
+mean of 753.58 mV, a sigma of 2.0569 mV and a range of 746.63 to
+757.68 mV.
 No sample was void.
 Every synapse's full scale lay within 25 % of 7 LSB in every sample.
 
 .. figure:: figures/mismatch.png
 
-   Largest \|DNL\| of the column and V_trip over the mismatch samples (signoff run signoff/column.toml at commit f9abc7d, the dnl and trip
+   Largest \|DNL\| of the column and V_trip over the mismatch samples (signoff run signoff/column.toml at commit 22354c3, the dnl and trip
    benches).

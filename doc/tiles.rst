@@ -111,47 +111,50 @@ tables rebuilt from the current layout, and the tile benches read V_trip, C_int 
 from them. ``make tile-8x8`` writes the 8x8's table into build/datasheet/tile_8x8_corners.csv, which is
 not committed, and its run of the tile benches reads it from there (section 8).
 
-The table of tile_2x2 is given below (T8).
+The table of tile_2x2 is given below (T12).
 
 =======  ======  =========  =========  ==========  ===========
 Corner   Column  I_LSB, nA  C_int, fF  V_trip, mV  t_reset, ns
 =======  ======  =========  =========  ==========  ===========
-tt       0       10.23      586        754         76.06
-tt       1       10.23      582.4      754         75.91
-ss_cold  0       6.28       661.7      730.3       81.45
-ss_cold  1       6.281      658        730.3       81.54
-ff_hot   0       14.94      526.8      781.4       68.28
-ff_hot   1       14.94      523.2      781.3       68.26
+tt       0       10.23      590.9      754         76.06
+tt       1       10.23      587.4      754         75.91
+ss_cold  0       6.28       659.4      730.3       81.45
+ss_cold  1       6.281      655.8      730.3       81.54
+ff_hot   0       14.94      527.4      781.4       68.28
+ff_hot   1       14.94      523.8      781.3       68.26
 =======  ======  =========  =========  ==========  ===========
 
-The table of tile_4x4 is given below (T8).
+The table of tile_4x4 is given below (T12).
 
 =======  ======  =========  =========  ==========  ===========
 Corner   Column  I_LSB, nA  C_int, fF  V_trip, mV  t_reset, ns
 =======  ======  =========  =========  ==========  ===========
-tt       0       10.23      608.4      754.1       76.12
-tt       1       10.24      602.6      754.1       76.44
-tt       2       10.24      601.5      754         76.48
-tt       3       10.25      602.3      753.9       76.38
-ss_cold  0       6.284      676.7      730.4       81.55
-ss_cold  1       6.286      670.5      730.4       81.86
-ss_cold  2       6.289      669.4      730.3       81.6
-ss_cold  3       6.293      670.1      730.3       81.79
-ff_hot   0       14.94      544.8      781.4       68.34
-ff_hot   1       14.95      538.6      781.3       66.33
-ff_hot   2       14.96      537.4      781.1       68.43
-ff_hot   3       14.98      538.1      780.9       68.35
+tt       0       10.23      606.4      754.1       76.12
+tt       1       10.24      600.4      754.1       76.44
+tt       2       10.24      599.4      754         76.48
+tt       3       10.25      600.2      753.9       76.38
+ss_cold  0       6.284      675        730.4       81.55
+ss_cold  1       6.286      668.9      730.4       81.86
+ss_cold  2       6.289      667.9      730.3       81.6
+ss_cold  3       6.293      668.7      730.3       81.79
+ff_hot   0       14.94      542.8      781.4       68.34
+ff_hot   1       14.95      536.8      781.3       66.33
+ff_hot   2       14.96      535.7      781.1       68.43
+ff_hot   3       14.98      536.6      780.9       68.35
 =======  ======  =========  =========  ==========  ===========
 
-I_LSB of every column lies within 0.1 % of the 1x4 column's 10.23 nA at tt, and
+I_LSB of every column lies within 0.2 % of the 1x4 column's 10.23 nA at tt, and
 test_unit_current_against_the_column in tests/test_tile_characterise.py holds it within 5 %. C_int of each
 column of tile_2x2 is held within 5 % of the AC capacitance of its VMEM at V_trip/2 on the extracted tile at
 tt (test_ramp_against_small_signal), which gave 585.97 and 588.10 fF against the table's 586.1 and 588.0 fF
-on the tiles before their pins moved to the outline (T4). The column's C_int at tt is 604.6 fF (doc/column.rst,
-R19). The columns of tile_4x4, with four synapses each like the column, lie within 4 fF of it, and those of
-tile_2x2, with two synapses, 19 to 22 fF below it.
+on the tiles before their pins moved to the outline (T4). The column's C_int at tt is 609.9 fF (doc/column.rst,
+R21). The columns of tile_4x4, with four synapses each like the column, lie 3.5 to 10.5 fF below it, and
+those of tile_2x2, with two synapses, 19 to 22.5 fF below it. The ramp bench starts from the enabled
+operating point, as the column's does (doc/column.rst, section 3). With the first bench, which released
+VMEM as EN rose, two extractions of tile_2x2 gave 586.0 and 586.3 fF for column 0 at tt, and the tables
+of T8 came out 0.6 to 4.9 fF from these.
 
-Every column of a tile sees the same wiring, so the columns of one tile differ by at most 7.3 fF in C_int
+Every column of a tile sees the same wiring, so the columns of one tile differ by at most 7.1 fF in C_int
 at any corner. Column 0 of tile_4x4 is the highest at every corner: the extraction gives its VMEM 6 fF more
 to VSS than the other columns' (73.2 against 67.1 fF of wiring at tt for VMEM_0 and VMEM_1). Before the pins
 moved, the columns differed by at most 3.2 fF (T2). A first form of the tiler joined the two tracks of PSYN_k and VMEM_k by a spine at the right
@@ -174,8 +177,8 @@ figure unless the final current lies within 25 % of the fixed 100, 70 and 145 nA
 ff_hot. It prints settle_us, the slowest column's settle time over both tiles, and for each tile its
 slowest time and column.
 
-The slowest column's settle time at each corner is given in the table below (T7). The row
-tile_bias_settle allows 20 µs.
+The slowest column's settle time at each corner is given in the table below (T13, and T7 gave the same).
+The row tile_bias_settle allows 20 µs.
 
 =======  =================  ============  =================  ============
 Corner   tile_2x2 settle,   Slowest       tile_4x4 settle,   Slowest
@@ -211,21 +214,23 @@ reads the failing 99 % when i_k is not within 25 % of the fixed current. tile_be
 largest magnitude over both tiles with its sign as worst_error_pct, and for each tile its worst error and
 neuron.
 
-The worst error at each corner is given in the table below (T7). The row tile_spike_rate allows ±30 %.
+The worst error at each corner is given in the table below (T13). The row tile_spike_rate allows ±30 %.
 
 =======  =================  ============  =================  ============
 Corner   tile_2x2 worst     Worst         tile_4x4 worst     Worst
          error, %           neuron        error, %           neuron
 =======  =================  ============  =================  ============
-tt       −3.39              1             −2.12              2
-ss_cold  −0.53              1             −0.49              2
-ff_hot   −4.04              1             −3.47              2
+tt       −2.56              1             −2.47              2
+ss_cold  −0.86              1             −0.71              2
+ff_hot   −3.93              1             −3.78              2
 =======  =================  ============  =================  ============
 
 The errors of the neurons of one tile lie within 0.1 percentage points of each other at every corner. The
 rates are 174.8 to 180.1 kHz at tt, 101.3 to 104.0 kHz at ss_cold and 271.3 to 280.6 kHz at ff_hot, over
 four or five whole periods, and every i_k lies within 11 % of its corner's fixed current (50.2 nA against
-56 nA at ss_cold). On the tiles before the pins moved the worst errors were −2.69 to +0.37 % (T1). The reset pulse, which the hand formula leaves out, is 1.9 % of the period at ff_hot.
+56 nA at ss_cold). The rates are those of T7, whose errors differ only by the C_int of the first ramp
+bench (−3.39, −0.53 and −4.04 % at worst). On the tiles before the pins moved the worst errors were −2.69
+to +0.37 % (T1). The reset pulse, which the hand formula leaves out, is 1.9 % of the period at ff_hot.
 
 The rate benches took 160 to 193 s per corner for both tiles together, and the start-up benches about 90 s,
 each on one core with its extraction (``signoff sim signoff/tile.toml`` at each corner, on the tree that
@@ -318,7 +323,9 @@ columns settle within 0.11 µs of each other, column 0 last, and every final cur
 its operating point. The rates are 167.9 to 174.1 kHz at tt, 97.4 to 100.4 kHz at ss_cold and 260.5 to
 272.4 kHz at ff_hot, over five or six whole periods, and every i_k lies within 11 % of its corner's fixed
 current (50.3 nA against 56 nA at ss_cold). C_int of the 8x8's columns is 612.4 to 628.4 fF at tt, against
-601.5 to 608.4 fF on the 4x4, because each VMEM_k carries the switch drains of eight synapses. Column 0
+601.5 to 608.4 fF on the 4x4 with the same bench (T8), because each VMEM_k carries the switch drains of
+eight synapses. T10's corner table was made with the first ramp bench, which released VMEM as EN rose
+(section 4), and the 8x8 has not been characterised again since. Column 0
 lies 10 to 16 fF above the others at every corner. Before the pins moved, T5 gave 8.285, 13.961 and
 5.676 µs and worst errors of +1.02, +4.23 and −3.09 %.
 
@@ -421,7 +428,7 @@ The figures of this document come from the runs below.
        rebuilt tables, LEFs and symbols, the fault nref_open
    * - T8
      - ``make characterise`` on the tree that became commit ac417ea
-     - the committed corner tables of the macros, rebuilt equal in T7
+     - the corner tables of the macros with the first ramp bench, rebuilt equal in T7
    * - T9
      - ``make tile-times`` on the tree of commit ac417ea, pinned to one core (``taskset -c 0``), four times,
        while other runs shared the other cores
@@ -435,6 +442,13 @@ The figures of this document come from the runs below.
      - the deck build/characterise/tile_8x8/ff_hot/tile_trip.sp of T10 with a ``wrdata`` line of VMEM_0,
        SPIKE_0 and SPIKE_1 added, run once with ngspice on T10's extraction
      - the slow edge of SPIKE_0 at ff_hot
+   * - T12
+     - ``make characterise`` on the tree that became commit 22354c3, with the settled ramp bench
+     - the committed corner tables, rebuilt equal in T13
+   * - T13
+     - ``signoff run signoff/tile.toml`` at commit 22354c3, after ``make build``
+     - drc, lvs, pex and lef of both macros, tile_bias_settle and tile_spike_rate at the three corners, the
+       rebuilt tables, LEFs and symbols, the fault nref_open
    * - S1
      - ``signoff sim signoff/tile.toml tile_startup --schematic`` at ss_cold, tt and ff_hot with the 8x8's
        variables and spice set to a folder of 8x8 schematics, each written with the counts of the table by a

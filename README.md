@@ -16,7 +16,7 @@ test of tests/test_route.py places, routes and powers column_1x4 and tile_2x2 fr
 with OpenROAD in CI (section 4).
 `signoff run signoff/primitives.toml` ends in SIGNOFF PASS: the seven primitives pass DRC, LVS and
 extraction, the rows bank_dnl and pnp_delta_vbe are met at tt, ss_cold and ff_hot, and the three faults of
-the primitives are caught. `signoff run signoff/column.toml` ends in SIGNOFF PASS (R17, doc/column.rst):
+the primitives are caught. `signoff run signoff/column.toml` ends in SIGNOFF PASS (R22, doc/column.rst):
 synapse, bias_control, psyn, neuron, bias and column_1x4 pass DRC, LVS and extraction with parasitics = "rc",
 the lef item of column_1x4 passes, the eight binding rows bias_settle, disabled_current, dnl, dnl_yield,
 spike_rate, frame_current, area and model_rate are met on the extracted column at the three corners and over
