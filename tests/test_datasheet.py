@@ -88,7 +88,10 @@ def values_lines():
 
 def edit_values(run, change):
     path = run / "spec" / "values.csv"
-    path.write_text(change(path.read_text()))
+    text = path.read_text()
+    changed = change(text)
+    assert changed != text, "the edit found nothing to change in values.csv"
+    path.write_text(changed)
 
 
 # ---------------------------------------------------------------- rendering
@@ -208,8 +211,8 @@ def test_a_missing_row_fails(run):
 
 
 def test_a_garbled_number_fails(run):
-    edit_values(run, lambda text: text.replace("bias_settle,tt,5.2716", "bias_settle,tt,5.27l6"))
-    with pytest.raises(datasheet.DatasheetError, match="garbled value '5.27l6' of bias_settle"):
+    edit_values(run, lambda text: text.replace("bias_settle,tt,5.2669", "bias_settle,tt,5.26l9"))
+    with pytest.raises(datasheet.DatasheetError, match="garbled value '5.26l9' of bias_settle"):
         datasheet.gather(run)
 
 
