@@ -17,8 +17,6 @@ Xdut  vdd vss en vmem low high low low high low low high low low high low spike 
 op
 let i_lsb_na = 1e9 * i(vmem) / 8
 print i_lsb_na
-* batch mode would run an operating point of its own after this block
-quit
 .endc
 
 .end

@@ -19,8 +19,10 @@ Vhigh high 0 {vdd}
 Xdut  vdd vss en vmem low high low low high low low high low low high low spike column_1x4
 
 * VMEM hold, closed at the operating point and opened at 1 ns
+* The switch starts on. Started off, it left VMEM floating in the first Newton
+* steps, and one tile_4x4 extraction needed gmin stepping, which printed an error
 Vhold  hold  0 {0.6 * vtrip}
-Shold  vmem  hold close 0 holdswitch
+Shold  vmem  hold close 0 holdswitch on
 Vclose close 0 pwl(0 1 1n 1 2n 0)
 .model holdswitch sw vt=0.5 vh=0.1 ron=1 roff=1e15
 
@@ -32,8 +34,6 @@ meas tran t_rise when v(spike)=$&vhalf rise=1
 meas tran t_fall when v(spike)=$&vhalf fall=1
 let t_reset_ns = 1e9 * (t_fall - t_rise)
 print t_reset_ns
-* batch mode would run an operating point of its own after this block
-quit
 .endc
 
 .end

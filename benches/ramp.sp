@@ -22,8 +22,10 @@ Iramp 0    vmem {iramp}
 Xdut  vdd vss en vmem code code code code code code code code code code code code spike column_1x4
 
 * VMEM hold, closed at the operating point and opened at 1 ns
+* The switch starts on. Started off, it left VMEM floating in the first Newton
+* steps, and one tile_4x4 extraction needed gmin stepping, which printed an error
 Vhold  hold  0 {0.1 * vtrip}
-Shold  vmem  hold close 0 holdswitch
+Shold  vmem  hold close 0 holdswitch on
 Vclose close 0 pwl(0 1 1n 1 2n 0)
 .model holdswitch sw vt=0.5 vh=0.1 ron=1 roff=1e15
 
@@ -35,8 +37,6 @@ meas tran t_low when v(vmem)=$&vlow rise=1
 meas tran t_high when v(vmem)=$&vhigh rise=1
 let cint_ff = 1e15 * iramp * (t_high - t_low) / (vhigh - vlow)
 print cint_ff
-* batch mode would run an operating point of its own after this block
-quit
 .endc
 
 .end

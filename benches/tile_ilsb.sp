@@ -18,8 +18,6 @@ Xdut  @ports @cell
 op
 let i_lsb_na_@k = 1e9 * i(vmem@k) / 8
 print i_lsb_na_@k
-* batch mode would run an operating point of its own after this block
-quit
 .endc
 
 .end

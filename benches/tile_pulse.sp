@@ -20,8 +20,10 @@ Vhigh high 0 {vdd}
 Xdut  @ports @cell
 
 * VMEM holds, closed at the operating point and opened at 1 ns
+* The switch starts on. Started off, it left VMEM floating in the first Newton
+* steps, and one tile_4x4 extraction needed gmin stepping, which printed an error
 Vhold@k  hold@k  0 {0.6 * vtrip@k}
-Shold@k  vmem@k  hold@k close 0 holdswitch
+Shold@k  vmem@k  hold@k close 0 holdswitch on
 Vclose close 0 pwl(0 1 1n 1 2n 0)
 .model holdswitch sw vt=0.5 vh=0.1 ron=1 roff=1e15
 
@@ -33,8 +35,6 @@ meas tran t_rise_@k when v(spike@k)=$&vhalf rise=1
 meas tran t_fall_@k when v(spike@k)=$&vhalf fall=1
 let t_reset_ns_@k = 1e9 * (t_fall_@k - t_rise_@k)
 print t_reset_ns_@k
-* batch mode would run an operating point of its own after this block
-quit
 .endc
 
 .end

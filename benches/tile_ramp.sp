@@ -24,8 +24,10 @@ Iramp@k 0 vmem@k {iramp}
 Xdut  @ports @cell
 
 * VMEM holds, closed at the operating point and opened at 1 ns
+* The switch starts on. Started off, it left VMEM floating in the first Newton
+* steps, and one tile_4x4 extraction needed gmin stepping, which printed an error
 Vhold@k hold@k 0 {0.1 * vtrip@k}
-Shold@k vmem@k hold@k close 0 holdswitch
+Shold@k vmem@k hold@k close 0 holdswitch on
 Vclose  close  0 pwl(0 1 1n 1 2n 0)
 .model holdswitch sw vt=0.5 vh=0.1 ron=1 roff=1e15
 
@@ -37,8 +39,6 @@ meas tran t_low_@k when v(vmem@k)=$&vlow_@k rise=1
 meas tran t_high_@k when v(vmem@k)=$&vhigh_@k rise=1
 let cint_ff_@k = 1e15 * iramp * (t_high_@k - t_low_@k) / (vhigh_@k - vlow_@k)
 print cint_ff_@k
-* batch mode would run an operating point of its own after this block
-quit
 .endc
 
 .end

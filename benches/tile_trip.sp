@@ -23,8 +23,6 @@ tran 5n 7u 0 5n
 meas tran vtrip_@k find v(vmem@k) when v(spike@k)=0.9 rise=1
 let vtrip_mv_@k = 1e3 * vtrip_@k
 print vtrip_mv_@k
-* batch mode would run an operating point of its own after this block
-quit
 .endc
 
 .end

@@ -194,7 +194,12 @@ The ramp bench first released VMEM from the neuron's reset as EN rose, so the bi
 ramp, and PSYN, which runs beside VMEM, was still moving while C_int was measured. Two CI runs of one
 commit (8719a1b) extracted tile_2x2 with differently named rc pieces, and its table at tt came out as 586.0
 and 586.3 fF for column 0, so the [[rebuilt]] check failed in one of them. From the settled start both
-extractions give one table (R20). The change moved the column's C_int from 604.6, 690.0 and 542.1 fF to
+extractions give one table (R20). Two CI runs of commit 44090f2 then stopped in ``make characterise``
+because the pulse bench of tile_4x4 at ss_cold printed an ngspice error. The operating point had fallen
+back to gmin stepping, which passed a res_xhigh_po segment through an overflow before it converged. Its
+hold switch started off, so Newton began with VMEM floating. The ramp and pulse benches now start their
+switch on, and that extraction's operating point then converged with no gmin stepping. The tables were
+rebuilt unchanged. Other decks still reach gmin stepping on some extractions. The change moved the column's C_int from 604.6, 690.0 and 542.1 fF to
 609.9, 678.4 and 546.3 fF at tt, ss_cold and ff_hot, most at ss_cold, where the bias starts slowest.
 
 C_int holds the MiM array (about 500 fF at tt), its perimeter, the detector's gate, the drains of the reset,
