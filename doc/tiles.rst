@@ -154,6 +154,12 @@ operating point, as the column's does (doc/column.rst, section 3). With the firs
 VMEM as EN rose, two extractions of tile_2x2 gave 586.0 and 586.3 fF for column 0 at tt, and the tables
 of T8 came out 0.6 to 4.9 fF from these.
 
+Column 1 of tile_4x4 has a reset pulse of 66.33 ns at ff_hot against 68.3 to 68.4 ns for the others. On
+one CI extraction of commit 29eb24e the same deck gave 66.338 ns against the committed 66.333 ns, which
+rounds to another fourth digit, so the [[rebuilt]] check failed there. The short pulse and its spread
+between extractions are not explained yet. They may come from the slow state of the neuron's
+regenerative stage that section 8 describes.
+
 Every column of a tile sees the same wiring, so the columns of one tile differ by at most 7.1 fF in C_int
 at any corner. Column 0 of tile_4x4 is the highest at every corner: the extraction gives its VMEM 6 fF more
 to VSS than the other columns' (73.2 against 67.1 fF of wiring at tt for VMEM_0 and VMEM_1). Before the pins

@@ -266,13 +266,20 @@ configuration ends in SIGNOFF FAIL or ERROR.
 fails with the tool's name when one is missing. It installs jinja2 and matplotlib through the package's
 extras `test` and `handover`.
 
-A full `.ci/run` on a clean clone of commit d5fa568 with an empty HOME, pinned to two cores
-(`taskset -c 0,1`), took 2198 s of wall time and ended with exit 0, while `make tile-8x8` ran on the other
-six cores of the machine. `make build` took about 610 s, of which the tiles' corner tables took about 500 s
-(108 s for tile_2x2 and 393 s for tile_4x4, read from the times of the files it wrote). The tests (1040, on
-two pytest workers) took 135 s. In `signoff run signoff/column.toml` the benches of the column's rows took
-947 s and the seven column faults 184 s. `signoff run signoff/tile.toml` spent 322 s on the tile benches.
-All three configurations ended in SIGNOFF PASS. `make frame-full` and `make tile-8x8` are not part of CI.
+A full `.ci/run` on a clean clone of commit 29eb24e with an empty HOME, pinned to two cores
+(`taskset -c 0,1`), took 2123 s of wall time and ended with exit 0, while a second clean clone ran CI on
+the other six cores. `make build` took about 570 s, and the tests (1132, on two pytest workers, the route
+test among them) 139 s. In `signoff run signoff/column.toml` the benches of the column's rows took 958 s
+and the seven column faults 169 s. `signoff run signoff/tile.toml` spent 260 s on the tile benches. All
+three configurations ended in SIGNOFF PASS. The run on six cores at the same commit failed the [[rebuilt]]
+check of datasheet/tile_4x4_corners.csv. Its extraction gave t_reset of column 1 at ff_hot as 66.338 ns,
+against 66.333 ns in the committed table, and the two round to 66.34 and 66.33. That pulse is 2 ns shorter
+than those of the other columns, and the table's four digits do not hold it from one extraction to the
+next. This is an open fault of this commit (doc/tiles.rst, section 4). `make frame-full` and `make
+tile-8x8` are not part of CI.
+
+At commit d5fa568, before the pins moved to the outline, CI on two cores took 2198 s, with 947 s for the
+column's benches, 184 s for its faults and 322 s for the tile benches.
 
 The timing before it, at commit c9b8f0b, took 2211 s, with 918 s for the column's benches and 305 s for
 the tiles' run. An earlier one, at commit bbedab6, took 3125 s, with 1932 s for the column's benches and
