@@ -76,11 +76,11 @@ assist-study:
 	$(PYTHON) -c 'from altaxon.cells import column; print(column.circuit(assist=False).spice("altaxon/cells/column.py, assist=False"), end="")' > $(BUILD)/study/spice/column_1x4.spice
 	$(SIGNOFF) sim signoff/column.toml startup --schematic --corner ss_cold -D spice=$(BUILD)/study/spice --out $(BUILD)/signoff/assist-study
 
-# the whole 5 ms frame at tt on the extracted column, against the split frame bench
+# the whole 5 ms frame at tt on the split frame bench's netlist, against that bench
 frame-full: column
 	$(SIGNOFF) sim signoff/column.toml frame --corner tt --out $(BUILD)/signoff/frame-split
-	$(SIGNOFF) sim signoff/column.toml frame --corner tt --at window=5m --out $(BUILD)/signoff/frame-full
-	$(PYTHON) -m altaxon.measure.frame --compare $(BUILD)/signoff/frame-full/spec/values.csv $(BUILD)/signoff/frame-split/spec/values.csv
+	$(PYTHON) -m altaxon.measure.frame --full $(BUILD)/signoff/frame-split/spec/frame/tt $(BUILD)/signoff/frame-full
+	$(PYTHON) -m altaxon.measure.frame --compare $(BUILD)/signoff/frame-full/mean.log $(BUILD)/signoff/frame-split/spec/values.csv
 
 # one worker per core that this process may use; a file's tests stay on one worker
 test:

@@ -7,8 +7,9 @@
 *
 * The 32 codes are one DC sweep of Vstep from 0.5 to 31.5: step k sets
 * synapse floor(k/8) to code k mod 8. Each point starts from the solution
-* of the one before, so only the first operating point starts from
-* nothing.
+* of the one before. The first starts from the nodesets of start.nodeset,
+* the state that benches/dnl_start.sp reached from EN low, which
+* altaxon.measure.deck --start writes in the run's folder.
 *
 * rshunt puts 1 TOhm from every node to ground. Without it Newton's
 * iterates on the extracted column reached 1e+130 V and beyond under
@@ -20,6 +21,7 @@
 * (0.05 %) and the code-0 current from 16 pA to 0.5 pA.
 
 .options rshunt=1e12
+.include start.nodeset
 
 Vdd   vdd  0 {vdd}
 Vss   vss  0 0

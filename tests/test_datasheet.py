@@ -48,9 +48,9 @@ def run(tmp_path):
         write_waveform(spec / "startup" / corner / "startup.txt", ["time", "v(en)", "bias_na"],
                        [(t * 1e-6, 0.0 if t < 10 else 1.8, 0.0 if t < 10 else 100 * (1 - math.exp(-(t - 10) / 2)))
                         for t in range(0, 101)])
-        write_waveform(spec / "frame" / corner / "frame.txt", ["time", "idd"],
-                       [(t * 1e-6, 1e-6 if t <= 250 else 1e-10) for t in range(0, 301)])
-        (spec / "frame" / corner / "run.log").write_text("window_us = 300\n")
+        write_waveform(spec / "frame" / corner / "frame.txt", ["time", "v(spike)", "v(vdd)", "idd"],
+                       [(t * 1e-6, 1.8 * (t % 2), 1.8, 1e-6 if t >= 1 else 1e-10) for t in range(0, 31)])
+        (spec / "frame" / corner / "run.log").write_text("settle_us = 20.05\ntstop = 3e-05\n")
     for sample, scale in ((1, None), (2, (1, 1.5)), (3, (6, 1.03))):
         path = spec / "dnl" / f"tt_sample_{sample}" / "run.log"
         path.parent.mkdir(parents=True)
@@ -264,7 +264,7 @@ def test_a_garbled_waveform_line_fails(run):
 def test_a_waveform_short_of_its_window_fails(run):
     path = run / "spec" / "frame" / "tt" / "frame.txt"
     path.write_text("\n".join(path.read_text().splitlines()[:-10]) + "\n")
-    with pytest.raises(datasheet.DatasheetError, match="not from 0 to the window of 0.0003 s"):
+    with pytest.raises(datasheet.DatasheetError, match="not from 0 to 3e-05 s"):
         datasheet.gather(run)
 
 
@@ -351,7 +351,8 @@ def test_binned_refuses_time_that_does_not_rise():
 
 
 def test_frame_plot_mean_agrees_with_the_charge(run, tmp_path):
-    time, current = datasheet.frame_waveform(run / "spec" / "frame" / "tt")
+    time, current, settled = datasheet.frame_waveform(run / "spec" / "frame" / "tt")
+    assert settled == pytest.approx(20.05e-6)
     edges, means = datasheet.binned(time, current, 2e-6)
     assert sum(means) * 2e-6 == pytest.approx(frame.charge(time, current), rel=1e-6)
 

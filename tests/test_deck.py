@@ -109,3 +109,68 @@ def test_ngspice_error_fails(setting, capsys):
     assert deck.main([str(bench), "--table", str(table)]) == 1
     assert "see" in capsys.readouterr().err
     assert (folder / "run.log").exists()
+
+
+# ---------------------------------------------------------------- start state
+
+STATE = """* Intermediate Transient Solution
+* Circuit: * start
+* Recorded at simulation time: 2.1e-05
+.ic v(vdd) = 1.8
+.ic v(xdut.xbias.xres.n1) = 0.412
+.ic v(net__7) = -1.5e-06
+"""
+
+
+def test_nodesets_from_the_state():
+    assert deck.nodesets(STATE) == (".nodeset v(vdd)=1.8\n.nodeset v(xdut.xbias.xres.n1)=0.412\n"
+                                    ".nodeset v(net__7)=-1.5e-06\n")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no node voltage"),
+    ("* Intermediate Transient Solution\n", "no node voltage"),
+    (STATE + ".ic v(a) = 1.2x\n", "garbled voltage on line 7"),
+    (STATE + ".ic v(a) = nan\n", "holds nan V on node a"),
+    (STATE + ".ic i(va) = 1\n", "garbled line 7"),
+    (STATE + "v(a) = 1\n", "garbled line 7"),
+])
+def test_bad_state_fails(text, message):
+    with pytest.raises(deck.DeckError, match=message):
+        deck.nodesets(text)
+
+
+START = ("* start.sp -- a start\n\nVa a 0 dc 0 pwl(0 0 1u {vtrip})\nRa a b 1k\nRb b 0 1k\n"
+         ".control\ntran 10n 2u 0 10n\nwrnodev start.ic\n.endc\n\n.end\n")
+STARTED = "* probe.sp -- a bench\n\nVa a 0 1\nRa a 0 1k\n.include start.nodeset\n.control\nop\nprint v(a)\n.endc\n\n.end\n"
+
+
+def test_start_runs_first(setting):
+    folder, bench, table = setting
+    bench.write_text(STARTED)
+    start = folder / "start_bench.sp"
+    start.write_text(START)
+    assert deck.main([str(bench), "--table", str(table), "--start", str(start)]) == 0
+    # b at half of vtrip at the end of the start deck's ramp
+    lines = (folder / "start.nodeset").read_text().splitlines()
+    (node_b,) = [line for line in lines if line.startswith(".nodeset v(b)=")]
+    assert float(node_b.split("=")[1]) == pytest.approx(0.7301 / 2, rel=1e-3)
+    assert (folder / "run.log").exists()
+
+
+def test_start_without_state_fails(setting, capsys):
+    folder, bench, table = setting
+    bench.write_text(STARTED)
+    start = folder / "start_bench.sp"
+    start.write_text(START.replace("wrnodev start.ic\n", ""))
+    (folder / "start.ic").write_text(STATE)
+    assert deck.main([str(bench), "--table", str(table), "--start", str(start)]) == 1
+    assert "the start deck left no state" in capsys.readouterr().err
+    assert not (folder / "run.sp").exists()
+
+
+def test_bench_without_its_start_fails(setting, capsys):
+    folder, bench, table = setting
+    bench.write_text(STARTED)
+    assert deck.main([str(bench), "--table", str(table)]) == 1
+    assert "see" in capsys.readouterr().err

@@ -249,7 +249,7 @@ def test_column_command_line(tmp_path, capsys, monkeypatch):
     path.write_text(column_log(column(3, 0.2, unit=7e-9)))
     assert dnl.main([str(path), "--synapses", "4"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert printed == {"max_lsb": "0.2000", "pass": "1"}
+    assert printed == {"max_lsb": "0.2000", "pass": "1", "full_scale_fails": "0", "dnl_fails": "0"}
 
 
 def test_column_command_line_names_the_full_scale(tmp_path, capsys, monkeypatch):
@@ -258,8 +258,58 @@ def test_column_command_line_names_the_full_scale(tmp_path, capsys, monkeypatch)
     path.write_text(column_log(column()))
     assert dnl.main([str(path), "--synapses", "4"]) == 0
     output = capsys.readouterr()
-    assert output.out == "max_lsb = 99.0000\npass = 0\n"
+    assert output.out == "max_lsb = 99.0000\npass = 0\nfull_scale_fails = 4\ndnl_fails = 0\n"
     assert "synapse 0 full scale 70 nA is not within 25% of 101.5 nA at ff_hot" in output.err
+
+
+# ---------------------------------------------------------------- failure counts
+
+def gain_error(synapses, scale=1.3):
+    """The column with synapse 0's currents scaled out of the band, every |DNL| unchanged."""
+    synapses[0] = [value * scale for value in synapses[0]]
+    return synapses
+
+
+def dnl_error(synapses, at):
+    synapses[at] = with_step(3, 0.6)
+    return synapses
+
+
+@pytest.mark.parametrize("dnl_at", [1, 3])
+def test_counts_in_both_orders(dnl_at):
+    synapses = dnl_error(gain_error(column()), dnl_at)
+    assert dnl.failures(synapses, UNIT) == (1, 1)
+    assert dnl.failures(list(reversed(synapses)), UNIT) == (1, 1)
+    assert dnl.column_dnl(synapses, UNIT) == (dnl.FAILED, 0)
+
+
+def test_gain_error_alone_counts_on_the_band():
+    synapses = gain_error(column())
+    synapses[2] = with_step(2, 0.07)
+    assert dnl.failures(synapses, UNIT) == (1, 0)
+    assert dnl.column_dnl(synapses, UNIT) == (dnl.FAILED, 0)
+
+
+@pytest.mark.parametrize("extra, counted", [(0.499, 0), (0.501, 1)])
+def test_dnl_error_alone_counts_on_dnl(extra, counted):
+    synapses = column(2, extra)
+    assert dnl.failures(synapses, UNIT) == (0, counted)
+    assert dnl.column_dnl(synapses, UNIT)[1] == 1 - counted
+
+
+def test_dead_synapse_counts_in_both():
+    synapses = column()
+    synapses[1] = [0.0] * 8
+    assert dnl.failures(synapses, UNIT) == (1, 1)
+
+
+def test_counts_on_the_command_line(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    path = tmp_path / "run.log"
+    path.write_text(column_log(dnl_error(gain_error(column(), scale=0.7), 2)))
+    assert dnl.main([str(path), "--synapses", "4"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed == {"max_lsb": "99.0000", "pass": "0", "full_scale_fails": "1", "dnl_fails": "1"}
 
 
 @pytest.mark.parametrize("broken", ["code", "log", "corner"])

@@ -37,9 +37,8 @@ GDS = pathlib.Path("build/gds/column_1x4.gds")
 BYTES = 100_000            # largest plot file
 SYNAPSES = 4
 EN_RISES = 10e-6           # s, startup bench
-WINDOW = 250e-6            # s, enabled part of the frame bench
 CODE = 8                   # LSB of the rate bench
-BIN = 2e-6                 # s, averaging of the frame's supply current
+BIN = 0.5e-6               # s, averaging of the frame's supply current
 AREA = ".area_um2"
 
 # function of each port, for the ports table
@@ -234,13 +233,14 @@ def startup_waveform(folder):
 
 
 def frame_waveform(folder):
-    """Time and supply current of the frame bench over the window that its log prints."""
+    """(time, supply current, settling time) of the frame bench, over the transient that its log prints."""
     path = pathlib.Path(folder) / "frame.txt"
-    window = 1e-6 * figures(pathlib.Path(folder) / "run.log", ["window_us"])["window_us"]
+    logged = figures(pathlib.Path(folder) / "run.log", ["tstop", "settle_us"])
     try:
-        return frame.waveform(_text(path), window)
+        times, _, _, current = frame.waveform(_text(path), frame.SPLIT_COLUMNS, logged["tstop"])
     except frame.FrameError as error:
         raise DatasheetError(f"{path}: {error}") from None
+    return times, current, 1e-6 * logged["settle_us"]
 
 
 def samples(run, bench):
@@ -404,19 +404,19 @@ def binned(time, current, width):
 
 
 def plot_frame(curves, path, run_name, width=BIN):
-    """curves: {corner: (time s, supply current A)}, drawn as means over bins of the given width."""
+    """curves: {corner: (time s, supply current A, settling time s)}, drawn as means over bins of the given width."""
     pyplot = _pyplot()
     figure, axes = pyplot.subplots(figsize=(6.4, 3.4))
-    for corner, (time, current) in curves.items():
+    for corner, (time, current, settled) in curves.items():
         edges, means = binned(time, current, width)
         axes.step([1e6 * edge for edge in edges], [1e9 * mean for mean in means], where="post",
                   color=COLOURS.get(corner), lw=1, label=corner)
-    axes.axvline(1e6 * WINDOW, color="#555555", lw=0.8, ls="--")
+        axes.axvline(1e6 * settled, color="#555555", lw=0.8, ls="--")
     axes.set_yscale("log")
-    axes.set_xlabel("time in the frame (µs)")
+    axes.set_xlabel("time after the frame starts (µs)")
     axes.set_ylabel(f"supply current, mean over {width * 1e6:g} µs (nA)")
     axes.grid(alpha=0.3, which="both")
-    axes.legend(frameon=False, loc="center left")
+    axes.legend(frameon=False, loc="lower right")
     figure.tight_layout()
     return _save(figure, path, run_name)
 

@@ -160,13 +160,15 @@ hand_khz is that bench's own I/(C_int·V_trip) from the current into VMEM held a
 7. Supply current over the frame
 ================================
 
-EN is high for the first 250 µs of the frame with every code at 7, and low after the dashed line. The
-current after the 300 µs window is that of the disabled column to the end of the 5 ms frame.
+EN rises at 50 ns with every code at 7 and stays high for 250 µs. The frame bench simulates the bias's
+start-up and, after the dashed line 20 µs after EN rises, about twelve whole spike periods. The mean charge of
+those periods is scaled to the rest of the 250 µs window, and the disabled column's current holds for the
+rest of the 5 ms frame.
 
 .. figure:: {{ figures.frame }}
 
-   Supply current of the column over the enabled window at the three corners ({{ run_name }}, the frame
-   bench).
+   Supply current of the column from the start of the frame through the simulated periods at the three
+   corners ({{ run_name }}, the frame bench).
 
 8. Mismatch
 ===========

@@ -8,7 +8,10 @@ With --unit, reads the lines i_codeK = VALUE (K = 0 to 7) that a bank or
 synapse bench echoed and prints dnl_max_lsb and the currents behind it.
 With --synapses, reads i_synS_codeK = VALUE for synapses 0 to N-1 of a
 column, takes the unit of the corner in SIGNOFF_CORNER and prints max_lsb
-and pass.
+and pass, then full_scale_fails, the synapses whose full scale lies
+outside the band, and dnl_fails, the synapses with a |DNL| over the limit
+on their own LSB. A synapse can count in both. One with no full scale at
+all has no DNL to judge and counts in both.
 """
 
 import argparse
@@ -123,6 +126,18 @@ def column_dnl(synapses, unit):
     return worst, int(worst <= LIMIT)
 
 
+def failures(synapses, unit):
+    """(synapses outside the full-scale band, synapses with a |DNL| over LIMIT on their own LSB)."""
+    full_scale = dnl_count = 0
+    for currents in synapses:
+        full_scale += not full_scale_ok(currents, unit)
+        try:
+            dnl_count += max(abs(value) for value in steps(currents)) > LIMIT
+        except DnlError:
+            dnl_count += 1
+    return full_scale, dnl_count
+
+
 # ---------------------------------------------------------------- command
 
 def bank_figures(text, unit):
@@ -136,12 +151,14 @@ def column_figures(text, count, corner):
     unit = unit_of(corner)
     synapses = read_synapses(text, count)
     worst, passed = column_dnl(synapses, unit)
+    full_scale, dnl_count = failures(synapses, unit)
     wanted = (CODES - 1) * unit
     for synapse, currents in enumerate(synapses):
         if not full_scale_ok(currents, unit):
             print(f"dnl: synapse {synapse} full scale {(currents[-1] - currents[0]) * 1e9:.4g} nA is not within "
                   f"{FULL_SCALE_BAND:.0%} of {wanted * 1e9:.4g} nA at {corner}", file=sys.stderr)
-    return {"max_lsb": f"{worst:.4f}", "pass": f"{passed}"}
+    return {"max_lsb": f"{worst:.4f}", "pass": f"{passed}",
+            "full_scale_fails": f"{full_scale}", "dnl_fails": f"{dnl_count}"}
 
 
 def main(argv=None):

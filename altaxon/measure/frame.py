@@ -2,32 +2,44 @@
 # frame.py -- mean supply current over one frame
 # ----------------------------------------------------------------------
 """python3 -m altaxon.measure.frame RUN_LOG WAVEFORM
-python3 -m altaxon.measure.frame --compare FULL_VALUES SPLIT_VALUES
+python3 -m altaxon.measure.frame --full SPLIT_RUN OUT
+python3 -m altaxon.measure.frame --compare FULL_LOG SPLIT_VALUES
 
-RUN_LOG holds window_us, the length of the frame bench's transient, and
-idd_disabled_na, the VDD current of the disabled column. WAVEFORM is the
-transient that the bench wrote with wrdata: columns time and idd under a
-header line. Prints idd_mean_ua, the charge of the window plus the
-disabled current for the rest of the frame, over the frame, and
-charge_nc, the charge of the window alone.
+RUN_LOG and WAVEFORM are the log and frame.txt of benches/frame.sp. The
+log gives settle_us, window_us, tstop and idd_disabled_na; the waveform
+gives time, SPIKE, VDD and the VDD current. The whole periods of SPIKE
+after settle_us must number two or more and agree in length within
+SETTLED. Their mean charge per period is scaled from the first
+of their edges to the end of the window, and added to the charge before
+that edge. Prints idd_mean_ua, that charge plus the disabled current for
+the rest of the frame, over the frame, charge_nc, the window's charge,
+periods and period_us.
 
-With --compare, reads the frame_current row of two spec/values.csv files
-that signoff sim left, the whole frame and the split one, prints both
-means and fails when they differ by more than 2 %.
+With --full, runs benches/frame_full.sp, the whole 5 ms frame, on the
+header and netlist of the split bench's run folder SPLIT_RUN, in OUT,
+and writes its idd_mean_ua to OUT/mean.log. With --compare, reads that
+log and the frame_current row of the split run's spec/values.csv, prints
+both means and fails when they differ by more than 2 %.
 """
 
 import argparse
 import csv
 import math
+import pathlib
 import sys
 
-from . import spice
+from . import characterise, deck, rate, spice
 
 FRAME = 5e-3             # s
 END_TOLERANCE = 1e-9     # s
 AGREEMENT = 0.02         # split mean against the whole frame
+SETTLED = 0.01           # spread of the whole periods' lengths
+MIN_PERIODS = 2
 ROW = "frame_current"
-COLUMNS = ("time", "idd")
+SPLIT_COLUMNS = ("time", "v(spike)", "v(vdd)", "idd")
+FULL_COLUMNS = ("time", "idd")
+FULL_BENCH = characterise.BENCHES / "frame_full.sp"
+MEAN_LOG = "mean.log"
 
 
 class FrameError(ValueError):
@@ -44,17 +56,17 @@ def logged(text, name):
         raise FrameError(str(error)) from None
 
 
-def waveform(text, window):
-    """Time and VDD current columns, checked to run from 0 to the window."""
+def waveform(text, columns, end):
+    """The columns under the header line, time first, checked to run from 0 to end."""
     lines = [line.split() for line in text.splitlines() if line.strip()]
     if not lines:
         raise FrameError("the waveform is empty")
-    if tuple(lines[0]) != COLUMNS:
-        raise FrameError(f"waveform header is {' '.join(lines[0])!r}, not {' '.join(COLUMNS)!r}")
+    if tuple(lines[0]) != tuple(columns):
+        raise FrameError(f"waveform header is {' '.join(lines[0])!r}, not {' '.join(columns)!r}")
     rows = []
     for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(COLUMNS):
-            raise FrameError(f"waveform line {number} has {len(fields)} columns, not {len(COLUMNS)}")
+        if len(fields) != len(columns):
+            raise FrameError(f"waveform line {number} has {len(fields)} columns, not {len(columns)}")
         try:
             row = [float(field) for field in fields]
         except ValueError:
@@ -66,32 +78,112 @@ def waveform(text, window):
         rows.append(row)
     if len(rows) < 2:
         raise FrameError("the waveform holds fewer than two points")
-    times, current = (list(column) for column in zip(*rows))
-    if abs(times[0]) > END_TOLERANCE or abs(times[-1] - window) > END_TOLERANCE:
+    found = tuple(list(column) for column in zip(*rows))
+    times = found[0]
+    if abs(times[0]) > END_TOLERANCE or abs(times[-1] - end) > END_TOLERANCE:
         raise FrameError(f"the waveform runs from {times[0]:.4g} s to {times[-1]:.4g} s, "
-                         f"not from 0 to the window of {window:g} s")
-    return times, current
+                         f"not from 0 to {end:g} s")
+    return found
+
+
+# ---------------------------------------------------------------- charge
+
+def charge(times, current, start=None, end=None):
+    """Charge from start to end, C, trapezoidal over the points, interpolated at both ends.
+
+    Points at the same time, a step, join by a segment of no width.
+    """
+    start = times[0] if start is None else start
+    end = times[-1] if end is None else end
+
+    def at(time):
+        for index in range(1, len(times)):
+            if times[index] >= time:
+                span = times[index] - times[index - 1]
+                share = (time - times[index - 1]) / span if span else 1.0
+                return current[index - 1] + share * (current[index] - current[index - 1])
+        return current[-1]
+
+    inside = [(times[index], current[index]) for index in range(len(times)) if start <= times[index] <= end]
+    points = [(start, at(start))] + inside + [(end, at(end))]
+    return sum((t1 - t0) * (i0 + i1) / 2 for (t0, i0), (t1, i1) in zip(points, points[1:]))
+
+
+def spread(values):
+    """Largest over least, less one."""
+    return max(values) / min(values) - 1
+
+
+def settled_periods(times, spike, supply, current, settle):
+    """(edges, charge of each whole period) of SPIKE after settle; fewer than two or unsettled fails.
+
+    Only the lengths are held to SETTLED. At 10 ns steps the charge of one
+    period at ff_hot scatters by up to 3 % from step placement, which the
+    mean over the periods averages.
+    """
+    edges = rate.rising_edges(times, spike, supply, after=settle)
+    count = len(edges) - 1
+    if count < MIN_PERIODS:
+        raise FrameError(f"{max(count, 0)} whole periods of SPIKE after the settling at {settle * 1e6:g} us, "
+                         f"at least {MIN_PERIODS} needed")
+    lengths = [second - first for first, second in zip(edges, edges[1:])]
+    if spread(lengths) > SETTLED:
+        raise FrameError(f"the column has not settled after {settle * 1e6:g} us: the lengths of its {count} "
+                         f"whole periods spread by {100 * spread(lengths):.2f} %, more than {SETTLED:.0%}")
+    charges = [charge(times, current, first, second) for first, second in zip(edges, edges[1:])]
+    if min(charges) <= 0:
+        raise FrameError(f"a period after {settle * 1e6:g} us draws no charge from VDD")
+    return edges, charges
 
 
 # ---------------------------------------------------------------- figures
 
-def charge(times, current):
-    """Charge of the waveform, C, trapezoidal over its points."""
-    return sum((times[index] - times[index - 1]) * (current[index] + current[index - 1]) / 2
-               for index in range(1, len(times)))
-
-
 def figures(log_text, waveform_text):
-    """idd_mean_ua and charge_nc by name."""
+    """idd_mean_ua, charge_nc, periods and period_us of the split bench, by name."""
+    settle = logged(log_text, "settle_us") * 1e-6
     window = logged(log_text, "window_us") * 1e-6
+    stop = logged(log_text, "tstop")
     disabled = logged(log_text, "idd_disabled_na") * 1e-9
-    if not 0 < window <= FRAME + END_TOLERANCE:
-        raise FrameError(f"the window of {window * 1e6:g} us is not within the {FRAME * 1e3:g} ms frame")
-    times, current = waveform(waveform_text, window)
-    window_charge = charge(times, current)
-    mean = (window_charge + disabled * max(FRAME - window, 0.0)) / FRAME
+    if not 0 < settle < stop <= window <= FRAME:
+        raise FrameError(f"settle_us, tstop and window_us of {settle * 1e6:g}, {stop * 1e6:g} and "
+                         f"{window * 1e6:g} us do not rise in that order within the {FRAME * 1e3:g} ms frame")
+    times, spike, supply, current = waveform(waveform_text, SPLIT_COLUMNS, stop)
+    edges, charges = settled_periods(times, spike, supply, current, settle)
+    period = (edges[-1] - edges[0]) / len(charges)
+    per_period = sum(charges) / len(charges)
+    window_charge = charge(times, current, 0.0, edges[0]) + per_period * (window - edges[0]) / period
+    mean = (window_charge + disabled * (FRAME - window)) / FRAME
     return {"idd_mean_ua": f"{mean * 1e6:.6f}",
-            "charge_nc":   f"{window_charge * 1e9:.5f}"}
+            "charge_nc":   f"{window_charge * 1e9:.5f}",
+            "periods":     f"{len(charges)}",
+            "period_us":   f"{period * 1e6:.5f}"}
+
+
+def full_figures(log_text, waveform_text):
+    """idd_mean_ua of the whole frame, by name."""
+    length = logged(log_text, "frame_us") * 1e-6
+    if abs(length - FRAME) > END_TOLERANCE:
+        raise FrameError(f"the bench simulates {length * 1e6:g} us, not the {FRAME * 1e3:g} ms frame")
+    times, current = waveform(waveform_text, FULL_COLUMNS, FRAME)
+    return {"idd_mean_ua": f"{charge(times, current) / FRAME * 1e6:.6f}"}
+
+
+def run_full(split_run, out):
+    """Run the whole-frame bench on the split run's header and netlist in out; its figures by name."""
+    split_run, out = pathlib.Path(split_run), pathlib.Path(out)
+    for name in ("header.spice", "cells.spice"):
+        if not (split_run / name).is_file():
+            raise FrameError(f"the split run {split_run} holds no {name}")
+    try:
+        text = characterise.compose(FULL_BENCH.read_text(), (split_run / "header.spice").resolve(),
+                                    (split_run / "cells.spice").resolve())
+        out.mkdir(parents=True, exist_ok=True)
+        log = deck.run(out, text)
+    except (OSError, characterise.CharacteriseError, deck.DeckError) as error:
+        raise FrameError(str(error)) from None
+    found = full_figures(log, read(out / "frame.txt"))
+    (out / MEAN_LOG).write_text("".join(f"{name} = {value}\n" for name, value in found.items()))
+    return found
 
 
 # ---------------------------------------------------------------- whole frame against split
@@ -113,6 +205,14 @@ def frame_current(text, source):
     return value
 
 
+def full_mean(text, source):
+    """idd_mean_ua of a whole-frame log, which must be positive."""
+    value = logged(text, "idd_mean_ua")
+    if value <= 0:
+        raise FrameError(f"idd_mean_ua = {value:g} in {source} is not a positive number")
+    return value
+
+
 def agree(full, split):
     """(difference of the split mean from the whole frame's, as a fraction; True within AGREEMENT)."""
     difference = split / full - 1
@@ -122,31 +222,41 @@ def agree(full, split):
 # ---------------------------------------------------------------- command
 
 def read(path):
-    with open(path) as handle:
-        return handle.read()
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise FrameError(f"can't read {path}: {error}") from None
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="altaxon.measure.frame")
     parser.add_argument("log", nargs="?")
     parser.add_argument("waveform", nargs="?")
-    parser.add_argument("--compare", nargs=2, metavar=("FULL_VALUES", "SPLIT_VALUES"))
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--full", nargs=2, metavar=("SPLIT_RUN", "OUT"))
+    mode.add_argument("--compare", nargs=2, metavar=("FULL_LOG", "SPLIT_VALUES"))
     args = parser.parse_args(argv)
     given = [path for path in (args.log, args.waveform) if path is not None]
-    if (args.compare is None and len(given) != 2) or (args.compare is not None and given):
-        parser.error("give RUN_LOG and WAVEFORM, or --compare FULL_VALUES SPLIT_VALUES alone")
+    alone = args.full is None and args.compare is None
+    if (alone and len(given) != 2) or (not alone and given):
+        parser.error("give RUN_LOG and WAVEFORM, or --full or --compare alone")
     try:
-        if args.compare is None:
+        if args.full is not None:
+            found = run_full(*args.full)
+        elif alone:
             found = figures(read(args.log), read(args.waveform))
-            for name, value in found.items():
-                print(f"{name} = {value}")
-            return 0
-        full_path, split_path = args.compare
-        full = frame_current(read(full_path), full_path)
-        split = frame_current(read(split_path), split_path)
-    except (OSError, UnicodeDecodeError, FrameError) as error:
+        else:
+            full_path, split_path = args.compare
+            full = full_mean(read(full_path), full_path)
+            split = frame_current(read(split_path), split_path)
+    except FrameError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
+    if args.compare is None:
+        for name, value in found.items():
+            print(f"{name} = {value}")
+        return 0
     difference, agreed = agree(full, split)
     print(f"full_ua = {full:.6f}")
     print(f"split_ua = {split:.6f}")
