@@ -72,8 +72,9 @@ synapse) and 926.81 µm² (neuron). Without the neuron the column measured 8083.
 The figures of this section, of doc/bias.rst and of doc/neuron.rst come from the runs below. R5 to R7 are
 runs of the column without its neuron (step 3), R8 to R13 of the column with it (step 4), and R14 to R16
 of the column with its hand-over views (step 5). R17 to R22 are runs of the column as a place-and-route
-macro, with its pins on the outline (step 7). The figures of the rows at each corner, the corner table and
-the plots are kept in the generated datasheet, doc/datasheet.rst, which names its run (R22).
+macro, with its pins on the outline (step 7), and R23 to R26 of its settled dnl bench and split frame bench,
+built before steps 9 and 10. The figures of the rows at each corner, the corner table and
+the plots are kept in the generated datasheet, doc/datasheet.rst, which names its run (R26).
 
 .. list-table::
    :header-rows: 1
@@ -151,6 +152,22 @@ the plots are kept in the generated datasheet, doc/datasheet.rst, which names it
      - ``signoff run signoff/column.toml`` at commit 22354c3, with its commit file as ``make signoff`` writes
        it, then ``make datasheet``
      - the generated datasheet, every row and fault, the rebuilt corner table, cards, LEF and symbol
+   * - R23
+     - ``signoff sim signoff/column.toml frame`` at commit 976a10b and on the tree that became commit
+       ea35618, one after the other on eight cores with at most two other ngspice runs beside them
+     - the former and the present frame bench's means and run times in section 8
+   * - R24
+     - ``make frame-full`` on the tree that became commit ea35618
+     - the whole 5 ms frame at tt against the split frame bench on one netlist
+   * - R25
+     - ``signoff sim signoff/column.toml dnl --corner tt --samples 200`` on the tree that became commit
+       ea35618, then the dnl.sp of commit 976a10b on each of its 200 sample folders by a scratch script
+       that is not in the repository
+     - the dnl bench's settled start against the former start, and the spread of 200 samples, in section 6
+   * - R26
+     - ``signoff run signoff/column.toml`` at commit ea35618, with its commit file as ``make signoff``
+       writes it, then ``make datasheet``
+     - the generated datasheet, every row and fault, with the settled dnl bench and the split frame bench
 
 The corners are those of the specification: tt at 27 °C, ss_cold at −40 °C with resistors and capacitors
 high, and ff_hot at 85 °C with resistors and capacitors low, all at 1.8 V. Mismatch samples run at tt with
@@ -252,7 +269,10 @@ through its eight codes with the other three at code 0. For each synapse the LSB
 DNL(k) = (I(k+1) − I(k))/LSB − 1. The post-processor (``python3 -m altaxon.measure.dnl RUN_LOG --synapses 4``)
 prints max_lsb, the largest \|DNL\| over the four synapses, and pass, 1 when every \|DNL\| is 0.5 LSB or
 less. It prints 99 and 0 when a synapse's full scale is not within 25 % of 7 LSB of the fixed 10, 7 and
-14.5 nA at tt, ss_cold and ff_hot, so a bank with inverted switches can't pass (finding 8).
+14.5 nA at tt, ss_cold and ff_hot, so a bank with inverted switches can't pass (finding 8). Beside them it
+prints full_scale_fails, the number of synapses outside that band, and dnl_fails, the number whose
+\|DNL\| on their own LSB exceeds 0.5 LSB. A sample with a gain error and small steps is thereby told
+apart from one with a DNL error, and either still fails. A synapse with no full scale at all counts in both.
 
 The 32 codes are one DC sweep, so each point starts from the one before, and the bench sets rshunt = 1e12,
 1 TΩ from every node to ground. Without the shunts Newton's iterates on the extracted column reached
@@ -261,6 +281,15 @@ The 32 codes are one DC sweep, so each point starts from the one before, and the
 (``signoff sim signoff/column.toml dnl --samples 40`` at commit 06a7b0d), and with the sweep 13 of 40 (R9).
 With the shunts no run of R10 reported an error. They moved the full scale at tt from 71.586 to 71.619 nA
 and the code-0 current from 16 pA to 0.5 pA (the sweep at tt with and without them, at commit 5d20d14).
+
+The sweep's first operating point starts from the state that the column settles to after EN rises. The
+bench's command first runs benches/dnl_start.sp, a transient of the same column with every code at 0 and
+VMEM held, from EN low through EN rising at 1 µs to 20 µs later, the bias_settle limit (gear, maximum step
+10 ns). ngspice's wrnodev writes every node voltage at its end, and ``altaxon.measure.deck --start`` turns
+them into the nodesets that dnl.sp includes. This start was chosen over nodesets of the bias chain from the
+schematic because it is how the column itself starts, and because it sets every node of the extraction,
+the rc pieces of the resistor segments among them, which have no name in the schematic. Over the 201 runs of
+R25 the start deck took a median of 9.6 s and the sweep 2.5 s, with eight runs at once.
 
 .. list-table::
    :header-rows: 1
@@ -289,20 +318,36 @@ the spread of the largest \|DNL\| over the samples. Over the samples of R10 the 
 61.10 to 80.25 nA with a mean of 71.82 nA and a sigma of 3.82 nA. The figures of the table and the spread
 were read from the run logs of R10 (build/signoff/column/spec/dnl/), which print the code currents.
 
-In R17 and R22, on the macro's extraction, every sample of the 40 passed (dnl_yield 1). In R16 one sample of the 40
+In R17, R22 and R26, on the macro's extraction, every sample of the 40 passed (dnl_yield 1). In R16 one sample of the 40
 failed (sample 20, dnl_yield 0.975 against the limit of 0.95), with every
 synapse's current about 35 times too high (370 nA at code 1 of synapse 0). The same seed passed in R10 and
 R14, whose extractions named the rc pieces differently. Sample 20's deck, rerun once outside the run with
 scratch decks that are not in the repository, gave a solution of the DC equations that the column does not
-reach from EN low. The inner nodes of the four res_xhigh_po segments of the bias sat near ±1e9 V, where the
-model's voltage coefficient makes the body resistance negative, so each segment passes a constant 1.6 mA. The
-1 TΩ shunts carry that current to ground, so the solution holds only with rshunt. It pulled the bias's rt node
-to −1.38 V and its mirror to 35 times its current. With nodesets from sample 19 the same netlist converged to
-the normal state, and a transient from EN low (gear, maximum step 10 ns) settled to 10.0 nA per LSB within 10
-µs. The post-processor counts such a sample as failing, as its full scale lies outside the band, never as
-passing. A dnl bench that starts from a nodeset of the bias chain, or from a transient's operating point,
-would not find the false state. This is left to the 200-sample Monte Carlo (signoff/pending,
-own:monte_carlo_200), which runs five times as many samples.
+reach from EN low. The inner nodes of the four res_xhigh_po segments of the bias sat near ±1e9 V. Beyond
+about 123 V across one 9.285 µm segment the model's voltage coefficient makes the body resistance negative,
+so each segment passes a nearly constant 1.6 mA against its voltage. The 1 TΩ shunts carry that current to
+ground, so the solution holds only with rshunt. It pulled the bias's rt node to −1.38 V and its mirror to 35
+times its current. With nodesets from sample 19 the same netlist converged to the normal state, and a
+transient from EN low (gear, maximum step 10 ns) settled to 10.0 nA per LSB within 10 µs. The
+post-processor counts such a sample as failing, as its full scale lies outside the band, never as passing.
+Whether a sample finds the state depends on how an extraction names its pieces, so dnl_yield could change
+between two runs of one commit, which the settled start removes (design review, finding 25).
+
+The false state was not reproduced from the sweep's former start, an operating point from zero. Over the
+200 samples of R25 at tt on one extraction, neither start found it: with the settled start and with the
+former one (the dnl.sp of commit 976a10b) every code current agreed within 16 pA, and the one failing
+sample, 119, failed on the band alone, with a full scale of 87.51 nA against the band's 87.5 nA and every
+\|DNL\| small (full_scale_fails 1, dnl_fails 0). No small deck found it from zero either. Forty
+variants of the bias core (segment counts, drive, corners, temperatures, mismatch seeds, the bias netlist
+itself), run once by scratch decks that are not in the repository, all converged to the normal state through
+ngspice's own fallbacks of gmin stepping, source stepping and a transient operating point. The
+state does exist in a small deck. The core of the bias with the shunts, tests/cases/false_state/core.spice,
+converges to it from nodesets of ±1 kV on the chain's inner nodes and to the normal state from the settled
+start, and tests/test_false_state.py holds both, and the plain start too.
+
+Over the 200 samples of R25 the 800 full scales spread over 60.84 to 87.51 nA with a mean of 72.28 nA and
+a sigma of 4.91 nA, and dnl_yield was 0.995. The 200-sample Monte Carlo with its own seed is left to
+signoff/pending, own:monte_carlo_200.
 
 7. Spike rate and energy per spike
 ==================================
@@ -342,21 +387,54 @@ finding 10 is studied after sign-off.
 8. Frame current
 ================
 
-The bench benches/frame.sp sets every code to 7, starts from the disabled column, holds EN high for 250 µs
-and low for the rest of a 300 µs window (gear, maximum step 10 ns), and adds an operating point with EN low.
-altaxon/measure/frame.py prints idd_mean_ua, the window's charge plus the disabled current for the remaining
-4.7 ms, over the 5 ms frame, and charge_nc, the window's charge.
+The bench benches/frame.sp sets every code to 7 and starts from the disabled column, with EN rising at 50
+ns. The transient runs through the bias's settling, 20 µs after EN rises (the bias_settle limit), and then
+13 periods of the corner table's 28 LSB into C_int to V_trip plus t_reset (gear, maximum step 10 ns). An
+operating point with EN low follows. altaxon/measure/frame.py takes the whole periods of SPIKE after the
+settling, which must number two or more and agree in length within 1 %, and scales their mean charge from
+the first of their edges to the end of the 250 µs window. It prints idd_mean_ua, the charge before that
+edge plus the scaled charge plus the disabled current for the remaining 4.75 ms, over the 5 ms frame, and
+charge_nc, the window's charge, periods and period_us. The bench's length is set by the count of periods,
+so its cost no longer grows with the spike rate (design review, finding 23). At ff_hot the charge of one
+period scatters by up to 3 % with the placement of the 10 ns steps, so only the lengths are held to 1 % and
+the charges are averaged.
 
 The mean current of each corner is given in the datasheet (doc/datasheet.rst, sections 2 and 7), with the
-supply current over the enabled window. The window's charge was 0.308, 0.177 and 0.483 nC at tt, ss_cold
-and ff_hot (R10).
+supply current from the start of the frame through the simulated periods. The table below gives the means
+and run times of the former bench, which simulated a 300 µs window with EN falling at 250 µs, and of this
+one, each run at its three corners at once (R23).
 
-The row frame_current (0.5 µA or less) is met at the three corners in R16. ``make frame-full`` (R11) simulates the
-whole 5 ms frame at tt with the same bench (window=5m) and fails when its mean differs from the split
-bench's by more than 2 % (finding 4). In R11 both gave 0.061738 µA (a difference of 0.000 %), since the
-transient of the disabled column draws the current of its operating point. The whole frame took 30 min of
-simulation on one core. The split bench of R11 came out 0.06 % above the 0.0617 µA of R10. Each run
-extracts the layout anew, and the two netlists name the net pieces differently.
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Former mean (µA)
+     - Mean (µA)
+     - Former run time (s)
+     - Run time (s)
+   * - tt
+     - 0.061711
+     - 0.061572
+     - 275
+     - 36
+   * - ss_cold
+     - 0.035505
+     - 0.035507
+     - 193
+     - 31
+   * - ff_hot
+     - 0.097517
+     - 0.097351
+     - 356
+     - 29
+
+The row frame_current (0.5 µA or less) is met at the three corners. ``make frame-full`` runs the split bench
+at tt, then simulates the whole 5 ms frame with benches/frame_full.sp on the same extracted netlist, EN high
+for the first 250 µs, and fails when the two means differ by more than 2 % (finding 4). In R24 both gave
+0.061717 µA (a difference of 0.000 %), and the whole frame took 1587 s on one core against 31 s for the
+split bench. Each ``signoff sim`` extracts the layout anew, and the two extractions of R23 and R24 named the
+net pieces differently, which moved the split mean at tt from 0.061572 to 0.061717 µA (0.24 %).
 
 9. Trip voltage
 ===============

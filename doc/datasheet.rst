@@ -1,11 +1,11 @@
-.. datasheet.rst -- written by make datasheet from signoff run signoff/column.toml at commit 22354c3; do not edit
+.. datasheet.rst -- written by make datasheet from signoff run signoff/column.toml at commit ea35618; do not edit
 
 1x4 readout column datasheet
 ============================
 
 The column_1x4 cell holds a ΔVBE/R bias, four 3-bit current synapses that sum on VMEM and a MiM
 integrate-and-fire neuron that fires once VMEM reaches V_trip. It runs from 1.8 V and is enabled by EN for
-the awake window of each frame. Every figure and plot of this datasheet comes from ``signoff run signoff/column.toml at commit 22354c3`` on the
+the awake window of each frame. Every figure and plot of this datasheet comes from ``signoff run signoff/column.toml at commit ea35618`` on the
 extracted column (parasitics rc), from its spec/values.csv, spec/table.md and the logs and waveforms of its
 bench folders, and from the committed corner table datasheet/column_corners.csv. The text around the figures
 is in doc/column.rst.
@@ -181,9 +181,9 @@ figure of each corner. A stretch row gates nothing. The status is that of the ru
    * - frame_current
      - —
      - ≤ 0.5 uA
-     - 0.061714
-     - 0.035509
-     - 0.097532
+     - 0.061572
+     - 0.035507
+     - 0.097351
      - met
    * - area
      - the bounding box of column_1x4
@@ -269,7 +269,7 @@ rises, and the current at the end of the 100 µs window is listed below.
 
 .. figure:: figures/startup.png
 
-   Bias current after EN rises at the three corners (signoff run signoff/column.toml at commit 22354c3, the startup bench).
+   Bias current after EN rises at the three corners (signoff run signoff/column.toml at commit ea35618, the startup bench).
 
 5. Synapse currents
 ===================
@@ -279,7 +279,7 @@ plot gives the current into VMEM of every synapse against its code at the three 
 
 .. figure:: figures/synapse_codes.png
 
-   Current into VMEM against the code of each synapse (signoff run signoff/column.toml at commit 22354c3, the dnl bench).
+   Current into VMEM against the code of each synapse (signoff run signoff/column.toml at commit ea35618, the dnl bench).
 
 6. Spike rate
 =============
@@ -320,18 +320,20 @@ hand_khz is that bench's own I/(C_int·V_trip) from the current into VMEM held a
 
 .. figure:: figures/rate_code.png
 
-   Spike rate against the total code (signoff run signoff/column.toml at commit 22354c3, the dnl and rate benches).
+   Spike rate against the total code (signoff run signoff/column.toml at commit ea35618, the dnl and rate benches).
 
 7. Supply current over the frame
 ================================
 
-EN is high for the first 250 µs of the frame with every code at 7, and low after the dashed line. The
-current after the 300 µs window is that of the disabled column to the end of the 5 ms frame.
+EN rises at 50 ns with every code at 7 and stays high for 250 µs. The frame bench simulates the bias's
+start-up and, after the dashed line 20 µs after EN rises, about twelve whole spike periods. The mean charge of
+those periods is scaled to the rest of the 250 µs window, and the disabled column's current holds for the
+rest of the 5 ms frame.
 
 .. figure:: figures/frame_current.png
 
-   Supply current of the column over the enabled window at the three corners (signoff run signoff/column.toml at commit 22354c3, the frame
-   bench).
+   Supply current of the column from the start of the frame through the simulated periods at the three
+   corners (signoff run signoff/column.toml at commit ea35618, the frame bench).
 
 8. Mismatch
 ===========
@@ -346,5 +348,5 @@ Every synapse's full scale lay within 25 % of 7 LSB in every sample.
 
 .. figure:: figures/mismatch.png
 
-   Largest \|DNL\| of the column and V_trip over the mismatch samples (signoff run signoff/column.toml at commit 22354c3, the dnl and trip
+   Largest \|DNL\| of the column and V_trip over the mismatch samples (signoff run signoff/column.toml at commit ea35618, the dnl and trip
    benches).

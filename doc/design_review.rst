@@ -424,8 +424,8 @@ so its layout is unchanged.
 
 A fourth review read the requirements, the plan, the device notes and the signed-off column and tiles before
 steps 7 to 12 were handed out, and raised the five findings below. The plan was changed for each of them and
-no requirement was eased. Finding 24 is built. The others are not built yet, and each waits for the step
-named in its last column.
+no requirement was eased. Findings 23, 24 and 25 are built. The others are not built yet, and each waits for
+the step named in its last column.
 
 .. list-table::
    :header-rows: 1
@@ -463,7 +463,11 @@ named in its last column.
      - The frame bench simulates the start-up and a whole number of periods after settling and scales the
        charge of one period to the rest of the window, before C_int changes. ``make frame-full`` keeps its
        2 % cross-check.
-     - Not built yet: the frame bench against ``make frame-full`` within 2 %, and CI timed on two cores.
+     - ``make frame-full`` in R24 (doc/column.rst, section 8): 0.061717 µA for the whole frame and for the
+       split bench, and the split bench's run times in R23 (29 to 36 s per corner against 193 to 356 s).
+       tests/test_frame.py: test_periodic_charge_against_hand, test_two_whole_periods_needed,
+       test_drifting_periods_fail_in_both_orders and test_whole_frame_bench_against_hand. CI timed on two
+       cores in the README, section 5.
      - 10
    * - 24
      - The plan left met5 open over the block but failed any top-level wire inside the outline, so a route test
@@ -484,6 +488,17 @@ named in its last column.
      - Medium
      - The dnl bench starts its sweep from a settled state, before the resistor is lengthened, and a longer
        resistor is drawn with longer segments rather than more of them.
-     - Not built yet: the dnl bench with the false state's case. The state itself is recorded in
-       doc/column.rst, section 6.
+     - The dnl bench starts from benches/dnl_start.sp, a transient from EN low, through nodesets
+       (doc/column.rst, section 6). No deck reached the false state from the former start, so the case is the
+       bias core of tests/cases/false_state/core.spice started past the negative body resistance:
+       tests/test_false_state.py holds the false state from there and the normal state from the settled
+       start. Over 200 samples at tt (R25) neither start found the state.
      - 9
+
+Beside the table, the review found one sample of 200 new-seed mismatch samples of the extracted column with
+a full scale of 88.4 nA and every \|DNL\| below 0.07 LSB, which failed the dnl bench's 25 % band on its gain
+alone. The dnl bench now prints full_scale_fails and dnl_fails beside max_lsb and pass, so such a sample is
+counted apart from a DNL failure, and both still fail the sample (doc/column.rst, section 6). In R25 sample
+119 failed in this way, with 87.51 nA (full_scale_fails 1, dnl_fails 0). tests/test_dnl.py holds the counts
+in test_counts_in_both_orders, test_gain_error_alone_counts_on_the_band and
+test_dnl_error_alone_counts_on_dnl.

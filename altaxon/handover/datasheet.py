@@ -416,7 +416,7 @@ def plot_frame(curves, path, run_name, width=BIN):
     axes.set_xlabel("time after the frame starts (µs)")
     axes.set_ylabel(f"supply current, mean over {width * 1e6:g} µs (nA)")
     axes.grid(alpha=0.3, which="both")
-    axes.legend(frameon=False, loc="lower right")
+    axes.legend(frameon=False, loc="lower center", bbox_to_anchor=(0.5, 1.0), ncol=len(curves))
     figure.tight_layout()
     return _save(figure, path, run_name)
 

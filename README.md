@@ -16,7 +16,7 @@ test of tests/test_route.py places, routes and powers column_1x4 and tile_2x2 fr
 with OpenROAD in CI (section 4).
 `signoff run signoff/primitives.toml` ends in SIGNOFF PASS: the seven primitives pass DRC, LVS and
 extraction, the rows bank_dnl and pnp_delta_vbe are met at tt, ss_cold and ff_hot, and the three faults of
-the primitives are caught. `signoff run signoff/column.toml` ends in SIGNOFF PASS (R22, doc/column.rst):
+the primitives are caught. `signoff run signoff/column.toml` ends in SIGNOFF PASS (R26, doc/column.rst):
 synapse, bias_control, psyn, neuron, bias and column_1x4 pass DRC, LVS and extraction with parasitics = "rc",
 the lef item of column_1x4 passes, the eight binding rows bias_settle, disabled_current, dnl, dnl_yield,
 spike_rate, frame_current, area and model_rate are met on the extracted column at the three corners and over
@@ -67,9 +67,9 @@ The built parts and where they are signed off are listed below.
 | tiler | altaxon/tiler.py | through bias, column_1x4 and the tiles, refusals, track order, edge stubs, spines, supply straps and pins on the outline held by tests/test_tiler.py |
 | bias | altaxon/cells/bias.py | signoff/column.toml, operating points held by tests/test_bias.py (doc/bias.rst) |
 | neuron | altaxon/cells/neuron.py, altaxon/cells/loose.py | signoff/column.toml, reset pulse held by tests/test_neuron.py on the schematic and the extracted neuron (doc/neuron.rst) |
-| column_1x4 | altaxon/cells/column.py, benches/startup.sp, disabled.sp, dnl.sp, rate.sp, frame.sp, trip.sp | signoff/column.toml, rows bias_settle, disabled_current, dnl, dnl_yield, spike_rate, frame_current, area and the stretch rows energy_per_spike and trip_spread (doc/column.rst) |
-| deck runner | altaxon/measure/deck.py | runs the startup, dnl and rate decks with the corner's row of the table, held by tests/test_deck.py |
-| rate and frame figures | altaxon/measure/rate.py, altaxon/measure/frame.py | signoff/column.toml, rows spike_rate and frame_current, and `make frame-full`, held by tests/test_rate.py and tests/test_frame.py |
+| column_1x4 | altaxon/cells/column.py, benches/startup.sp, disabled.sp, dnl_start.sp, dnl.sp, rate.sp, frame.sp, frame_full.sp, trip.sp | signoff/column.toml, rows bias_settle, disabled_current, dnl, dnl_yield, spike_rate, frame_current, area and the stretch rows energy_per_spike and trip_spread (doc/column.rst) |
+| deck runner | altaxon/measure/deck.py | runs the startup, dnl, rate and frame decks with the corner's row of the table, and the dnl deck from the settled state of benches/dnl_start.sp (--start), held by tests/test_deck.py; the bias core's false DC state and the settled start held by tests/test_false_state.py on tests/cases/false_state/core.spice |
+| rate, dnl and frame figures | altaxon/measure/rate.py, altaxon/measure/dnl.py, altaxon/measure/frame.py | signoff/column.toml, rows spike_rate, dnl, dnl_yield and frame_current, and `make frame-full`, held by tests/test_rate.py, tests/test_dnl.py and tests/test_frame.py |
 | corner table | altaxon/measure/characterise.py, benches/trip.sp, ramp.sp, ilsb.sp | signoff/column.toml, [[rebuilt]] of datasheet/column_corners.csv, C_int and V_trip held by tests/test_characterise.py |
 | LEF writer | altaxon/handover/lef.py | signoff/column.toml and signoff/tile.toml, lef check and [[rebuilt]] of lef/column_1x4.lef and the tiles' LEFs, cover, antenna areas by hand, refusals and OpenROAD placement held by tests/test_lef.py |
 | route test | tests/test_route.py, tests/route/ | CI: OpenROAD places, routes and powers column_1x4 and tile_2x2 from their committed LEFs; the checks held by the same file on tests/cases/route_* |
@@ -136,9 +136,9 @@ alone, which the fault nref_open of that variant uses.
 
 `make check-structure` rebuilds every cell and runs the structure check on each GDS. `make assist-study`
 simulates the start-up of the column schematic at ss_cold without the PSYN slew assist (doc/bias.rst,
-section 2.2). `make frame-full` simulates the whole 5 ms frame at tt on the extracted column, which takes
-about 35 min on one core, and fails when its mean supply current differs from that of the split frame bench
-by more than 2 %.
+section 2.2). `make frame-full` runs the split frame bench at tt, then simulates the whole 5 ms frame
+(benches/frame_full.sp) on the same extracted netlist, which took 1587 s on one core (doc/column.rst,
+section 8), and fails when the two mean supply currents differ by more than 2 %.
 
 ## 3. Sign-off
 
