@@ -266,17 +266,22 @@ configuration ends in SIGNOFF FAIL or ERROR.
 fails with the tool's name when one is missing. It installs jinja2 and matplotlib through the package's
 extras `test` and `handover`.
 
-A full `.ci/run` on a clean clone of commit 29eb24e with an empty HOME, pinned to two cores
-(`taskset -c 0,1`), took 2123 s of wall time and ended with exit 0, while a second clean clone ran CI on
-the other six cores. `make build` took about 570 s, and the tests (1132, on two pytest workers, the route
-test among them) 139 s. In `signoff run signoff/column.toml` the benches of the column's rows took 958 s
-and the seven column faults 169 s. `signoff run signoff/tile.toml` spent 260 s on the tile benches. All
-three configurations ended in SIGNOFF PASS. The run on six cores at the same commit failed the [[rebuilt]]
+A full `.ci/run` on a clean clone of commit 680b134 with an empty HOME, pinned to two cores
+(`taskset -c 0,1`), took 1640 s of wall time and ended with exit 0, while a second clean clone ran CI on
+the other six cores (886 s, exit 0). The tests (1173, on two pytest workers) took 152 s. In `signoff run
+signoff/column.toml` the benches of the column's rows took 541 s and the seven column faults 183 s, and
+`signoff run signoff/tile.toml` spent 271 s on the tile benches. All three configurations ended in SIGNOFF
+PASS. The column's benches took 958 s at commit 29eb24e. Most of the saving is the frame bench, which now
+simulates the start-up and about twelve periods instead of a 300 µs window (doc/column.rst, section 8), less
+the dnl bench's start transient in each of its 43 runs.
+
+At commit 29eb24e CI on two cores took 2123 s and ended with exit 0, with about 570 s for `make build`, 139 s
+for the tests and 169 s for the column's faults. The run on six cores at the same commit failed the [[rebuilt]]
 check of datasheet/tile_4x4_corners.csv. Its extraction gave t_reset of column 1 at ff_hot as 66.338 ns,
 against 66.333 ns in the committed table, and the two round to 66.34 and 66.33. That pulse is 2 ns shorter
 than those of the other columns, and the table's four digits do not hold it from one extraction to the
-next. This is an open fault of this commit (doc/tiles.rst, section 4). `make frame-full` and `make
-tile-8x8` are not part of CI.
+next. The fault is still open (doc/tiles.rst, section 4), and neither run at commit 680b134 hit it. `make
+frame-full` and `make tile-8x8` are not part of CI.
 
 At commit d5fa568, before the pins moved to the outline, CI on two cores took 2198 s, with 947 s for the
 column's benches, 184 s for its faults and 322 s for the tile benches.
