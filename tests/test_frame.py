@@ -97,6 +97,15 @@ def test_drifting_periods_fail_in_both_orders(step):
         split([2.0 * step ** index for index in range(8)])
 
 
+@pytest.mark.parametrize("low, peak", [(0.0, 0.0), (-0.2, 0.1)])
+def test_period_without_charge_fails(low, peak):
+    points = train([2.0] * 4)
+    points = [(time, spike, peak if spike else low) if time > 20 else (time, spike, current)
+              for time, spike, current in points]
+    with pytest.raises(frame.FrameError, match="draws no charge"):
+        frame.figures(log(tstop_us=points[-1][0]), waveform(points))
+
+
 def test_no_spike_fails():
     points = [(0, 0, 0.5), (40, 0, 0.5)]
     with pytest.raises(frame.FrameError, match="0 whole periods"):

@@ -58,55 +58,17 @@ def logged(text, name):
 
 def waveform(text, columns, end):
     """The columns under the header line, time first, checked to run from 0 to end."""
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines:
-        raise FrameError("the waveform is empty")
-    if tuple(lines[0]) != tuple(columns):
-        raise FrameError(f"waveform header is {' '.join(lines[0])!r}, not {' '.join(columns)!r}")
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(columns):
-            raise FrameError(f"waveform line {number} has {len(fields)} columns, not {len(columns)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise FrameError(f"garbled waveform line {number}: {' '.join(fields)!r}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise FrameError(f"waveform line {number} holds a value that is not finite")
-        if rows and row[0] < rows[-1][0]:
-            raise FrameError(f"waveform time runs backwards at line {number}")
-        rows.append(row)
-    if len(rows) < 2:
-        raise FrameError("the waveform holds fewer than two points")
-    found = tuple(list(column) for column in zip(*rows))
-    times = found[0]
-    if abs(times[0]) > END_TOLERANCE or abs(times[-1] - end) > END_TOLERANCE:
-        raise FrameError(f"the waveform runs from {times[0]:.4g} s to {times[-1]:.4g} s, "
-                         f"not from 0 to {end:g} s")
-    return found
+    try:
+        return rate.waveform(text, columns, end)
+    except rate.RateError as error:
+        raise FrameError(str(error)) from None
 
 
 # ---------------------------------------------------------------- charge
 
 def charge(times, current, start=None, end=None):
-    """Charge from start to end, C, trapezoidal over the points, interpolated at both ends.
-
-    Points at the same time, a step, join by a segment of no width.
-    """
-    start = times[0] if start is None else start
-    end = times[-1] if end is None else end
-
-    def at(time):
-        for index in range(1, len(times)):
-            if times[index] >= time:
-                span = times[index] - times[index - 1]
-                share = (time - times[index - 1]) / span if span else 1.0
-                return current[index - 1] + share * (current[index] - current[index - 1])
-        return current[-1]
-
-    inside = [(times[index], current[index]) for index in range(len(times)) if start <= times[index] <= end]
-    points = [(start, at(start))] + inside + [(end, at(end))]
-    return sum((t1 - t0) * (i0 + i1) / 2 for (t0, i0), (t1, i1) in zip(points, points[1:]))
+    """Charge from start to end, C, over the whole waveform when they are not given."""
+    return rate.integral(times, current, times[0] if start is None else start, times[-1] if end is None else end)
 
 
 def spread(values):

@@ -116,21 +116,27 @@ def rising_edges(times, spike, supply, after=0.0):
     return edges
 
 
-def energy(times, supply, current, start, end):
-    """VDD energy from start to end, J, trapezoidal over the waveform's points."""
-    power = [volts * amps for volts, amps in zip(supply, current)]
+def integral(times, values, start, end):
+    """Integral of values over time from start to end, trapezoidal, interpolated at both ends.
 
+    Points at the same time, a step, join by a segment of no width.
+    """
     def at(time):
         for index in range(1, len(times)):
             if times[index] >= time:
                 span = times[index] - times[index - 1]
                 share = (time - times[index - 1]) / span if span else 1.0
-                return power[index - 1] + share * (power[index] - power[index - 1])
-        return power[-1]
+                return values[index - 1] + share * (values[index] - values[index - 1])
+        return values[-1]
 
-    inside = [index for index in range(len(times)) if start < times[index] < end]
-    points = [(start, at(start))] + [(times[index], power[index]) for index in inside] + [(end, at(end))]
-    return sum((t1 - t0) * (p0 + p1) / 2 for (t0, p0), (t1, p1) in zip(points, points[1:]))
+    inside = [(times[index], values[index]) for index in range(len(times)) if start <= times[index] <= end]
+    points = [(start, at(start))] + inside + [(end, at(end))]
+    return sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+
+
+def energy(times, supply, current, start, end):
+    """VDD energy from start to end, J."""
+    return integral(times, [volts * amps for volts, amps in zip(supply, current)], start, end)
 
 
 def judged(held, edges, values, corner, name="i_na"):
