@@ -110,6 +110,87 @@ def test_deck_codes(kind, code):
     assert f"Xdut  vdd vss en vmem0 {column} spike0 vmem1 {column} spike1 tile_2x2" in deck.splitlines()
 
 
+def test_trip_deck_ramps_the_columns_one_after_another():
+    lines = characterise.tile_deck_text("trip", (3, 2), "h", "n", PARAMETERS).splitlines()
+    assert ".csparam tstop = {7u + (3 - 1) * stagger}" in lines
+    assert "tran 5n $&tstop 0 5n" in lines
+    for column in range(3):
+        assert (f"Vramp{column} ramp{column} 0 pwl(0 0.4 {{{column} * stagger}} 0.4 "
+                f"{{7u + {column} * stagger}} 1.1)") in lines
+        assert f"Sramp{column} vmem{column} ramp{column} pk{column} 0 cutswitch on" in lines
+        assert f"Spk{column}   pk{column} 0 spike{column} 0 latchswitch" in lines
+        assert f"meas tran t_fall_{column} when v(spike{column})=0.9 fall=1" in lines
+
+
+def test_pulse_deck_releases_the_columns_one_after_another():
+    lines = characterise.tile_deck_text("pulse", (3, 2), "h", "n", PARAMETERS).splitlines()
+    assert ".csparam tstop = {6u + (3 - 1) * stagger}" in lines
+    assert "tran 1n $&tstop 0 1n" in lines
+    for column in range(3):
+        assert f"Shold{column}  vmem{column}  hold{column} close{column} 0 holdswitch on" in lines
+        assert (f"Vclose{column} close{column} 0 pwl(0 1 {{1n + {column} * stagger}} "
+                f"1 {{2n + {column} * stagger}} 0)") in lines
+
+
+# ---------------------------------------------------------------- pulses apart
+
+NS = 1e-9
+PERIOD = 3000 * NS
+
+
+@pytest.mark.parametrize("gap, apart", [(99.9, False), (100.1, True)])
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_pulses_just_past_the_gap(gap, apart, order):
+    first, then = order
+    rises, falls = [0.0, 0.0], [0.0, 0.0]
+    rises[first], falls[first] = 1000 * NS, 1070 * NS
+    rises[then], falls[then] = (1070 + gap) * NS, (1140 + gap) * NS
+    if apart:
+        assert characterise.pulses_apart(rises, falls) is None
+    else:
+        message = f"the pulse of column {then} begins 99.9 ns after that of column {first} ends"
+        with pytest.raises(characterise.CharacteriseError, match=message):
+            characterise.pulses_apart(rises, falls)
+
+
+def test_pulse_inside_another_fails():
+    rises, falls = [1000 * NS, 1010 * NS, 1400 * NS], [1300 * NS, 1080 * NS, 1470 * NS]
+    with pytest.raises(characterise.CharacteriseError, match="column 1 begins -290.0 ns after that of column 0"):
+        characterise.pulses_apart(rises, falls)
+
+
+def test_pulse_that_falls_before_it_rises_fails():
+    with pytest.raises(characterise.CharacteriseError, match="column 1: its pulse falls at 1100.000 ns, not after"):
+        characterise.pulses_apart([1000 * NS, 1200 * NS], [1070 * NS, 1100 * NS])
+
+
+def test_edges_of_unequal_counts_fail():
+    with pytest.raises(characterise.CharacteriseError, match="2 rises and 1 falls"):
+        characterise.pulses_apart([1000 * NS, 1200 * NS], [1070 * NS])
+    with pytest.raises(characterise.CharacteriseError, match="2 rises, 2 falls and 1 periods"):
+        characterise.fires_once([1000 * NS, 1200 * NS], [1070 * NS, 1270 * NS], [PERIOD])
+
+
+@pytest.mark.parametrize("gap, apart", [(99.9, False), (100.1, True)])
+@pytest.mark.parametrize("short", [0, 1])
+def test_second_pulse_just_past_the_gap(gap, apart, short):
+    rises, falls = [1000 * NS, 1200 * NS], [1070 * NS, 1270 * NS]
+    periods = [PERIOD, PERIOD]
+    periods[short] = 1270 * NS + gap * NS - rises[short]
+    if apart:
+        assert characterise.fires_once(rises, falls, periods) is None
+    else:
+        message = f"column {short} may fire again 99.9 ns after the pulse of column 1 ends"
+        with pytest.raises(characterise.CharacteriseError, match=message):
+            characterise.fires_once(rises, falls, periods)
+
+
+def test_hand_period_against_a_hand_value():
+    values = {"c_int_ff": 600, "v_trip_mv": 750, "i_lsb_na": 10, "t_reset_ns": 75}
+    # 600 fF * 0.75 V / 80 nA = 5.625 us, plus 75 ns
+    assert characterise.hand_period(values) == pytest.approx(5.7e-6, rel=1e-9)
+
+
 # ---------------------------------------------------------------- command
 
 @pytest.fixture
@@ -150,6 +231,49 @@ def test_one_column_silent_leaves_no_tile_table(tmp_path, monkeypatch, capsys, s
     assert run_main(tmp_path, stale_table) == 1
     assert not stale_table.exists()
     assert re.search(r"^tt: ngspice printed no vtrip_mv_1 in ", capsys.readouterr().err, re.M)
+
+
+def every_figure(trip1, pulse1):
+    """An ngspice stand-in that prints every tile figure, column 1's pulse rising at trip1 ns in the trip
+    bench and at pulse1 ns in the pulse bench, each 70 ns long."""
+    names = {"vtrip_mv": 754, "cint_ff": 600, "i_lsb_na": 10, "t_reset_ns": 70}
+    lines = [f"{name}_{column} = {value}" for name, value in names.items() for column in range(2)]
+    lines += ["t_rise_0 = 1000e-9", "t_fall_0 = 1070e-9"]
+    edges = [f"echo 't_rise_1 = {rise}e-9'; echo 't_fall_1 = {rise + 70}e-9'" for rise in (trip1, pulse1)]
+    return "\n".join([*(f"echo '{line}'" for line in lines),
+                      f'case "$*" in *tile_trip*) {edges[0]};; *) {edges[1]};; esac'])
+
+
+def test_pulses_apart_give_a_tile_table(tmp_path, monkeypatch, capsys, stale_table):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, every_figure(1300, 1300)))
+    assert run_main(tmp_path, stale_table) == 0
+    assert "tt,1,10,600,754,70" in stale_table.read_text().splitlines()
+
+
+@pytest.mark.parametrize("trip1, pulse1, bench", [(1100, 1300, "tile_trip"), (1300, 1100, "tile_pulse")])
+def test_pulses_that_meet_leave_no_tile_table(tmp_path, monkeypatch, capsys, stale_table, trip1, pulse1, bench):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, every_figure(trip1, pulse1)))
+    assert run_main(tmp_path, stale_table) == 1
+    assert not stale_table.exists()
+    message = capsys.readouterr().err
+    for name in corners.CORNERS:
+        assert f"{name}: {bench}: the pulse of column 1 begins 30.0 ns after that of column 0 ends" in message
+
+
+def test_second_pulse_leaves_no_tile_table(tmp_path, monkeypatch, capsys, stale_table):
+    # column 0 fires again 600 fF * 0.754 V / 80 nA + 70 ns = 5725 ns after 1000 ns, at 6725 ns,
+    # 55 ns after column 1's pulse ends at 6670 ns
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, every_figure(1300, 6600)))
+    assert run_main(tmp_path, stale_table) == 1
+    assert "tt: column 0 may fire again 55.0 ns after the pulse of column 1 ends" in capsys.readouterr().err
+
+
+def test_missing_pulse_edge_leaves_no_tile_table(tmp_path, monkeypatch, capsys, stale_table):
+    body = every_figure(1300, 1300).replace("echo 't_fall_1 = 1370e-9';", "echo 't_fall_1 = garbled';", 1)
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, body))
+    assert run_main(tmp_path, stale_table) == 1
+    assert not stale_table.exists()
+    assert "tt: garbled t_fall_1 = 'garbled' in" in capsys.readouterr().err
 
 
 def test_bad_tile_name_leaves_no_table(tmp_path, capsys, stale_table):

@@ -255,6 +255,14 @@ TILE_BENCHES = {"trip":  ("tile_trip",  "vtrip_mv"),
                 "pulse": ("tile_pulse", "t_reset_ns")}
 EIGHT_LSB = ("ilsb", "pulse")
 
+# Least time from one column's SPIKE pulse to an edge of another's in the
+# trip and pulse benches. With every column released at once, the first
+# pulses of tile_4x4 at ff_hot began within 16 ns of one another, and that
+# of column 1 came out at 66.33 ns, against 68.25 ns with the other columns
+# held (doc/tiles.rst, section 4). Both benches start the columns 300 ns
+# apart.
+PULSE_GAP = 100e-9       # s
+
 
 def tile_size(text):
     """(columns, synapses) of a tile name such as 2x2, refused unless its benches can drive it."""
@@ -313,6 +321,55 @@ def tile_simulate(folder, kind, size, header_path, netlist_path, parameters):
     return column_figures(run_deck(folder, bench, deck), name, size[0])
 
 
+def hand_period(values):
+    """Period in s of one column at 8 LSB from its figures: C_int·V_trip/(8·I_LSB) plus t_reset."""
+    return (values["c_int_ff"] * 1e-15 * values["v_trip_mv"] * 1e-3 / (8 * values["i_lsb_na"] * 1e-9)
+            + values["t_reset_ns"] * 1e-9)
+
+
+def pulses_apart(rises, falls):
+    """Refuses first SPIKE pulses of two columns within PULSE_GAP of each other; rises and falls in s."""
+    if len(rises) != len(falls):
+        raise CharacteriseError(f"{len(rises)} rises and {len(falls)} falls")
+    for column, (rise, fall) in enumerate(zip(rises, falls)):
+        if not fall > rise:
+            raise CharacteriseError(f"column {column}: its pulse falls at {fall * 1e9:.3f} ns, "
+                                    f"not after it rises at {rise * 1e9:.3f} ns")
+    order = sorted(range(len(rises)), key=lambda column: rises[column])
+    for first, then in zip(order, order[1:]):
+        gap = rises[then] - falls[first]
+        if gap < PULSE_GAP:
+            raise CharacteriseError(f"the pulse of column {then} begins {gap * 1e9:.1f} ns after that of "
+                                    f"column {first} ends, less than {PULSE_GAP * 1e9:g} ns")
+
+
+def fires_once(rises, falls, periods):
+    """Refuses a column that may fire again within PULSE_GAP of the last first pulse's end.
+
+    A column fires again about one hand period after its first rise.
+    """
+    if not len(rises) == len(falls) == len(periods):
+        raise CharacteriseError(f"{len(rises)} rises, {len(falls)} falls and {len(periods)} periods")
+    again = min(range(len(rises)), key=lambda column: rises[column] + periods[column])
+    last = max(range(len(falls)), key=lambda column: falls[column])
+    gap = rises[again] + periods[again] - falls[last]
+    if gap < PULSE_GAP:
+        raise CharacteriseError(f"column {again} may fire again {gap * 1e9:.1f} ns after the pulse of "
+                                f"column {last} ends, less than {PULSE_GAP * 1e9:g} ns")
+
+
+def edges(folder, kind, columns):
+    """Rises and falls of every column's first SPIKE pulse in a tile bench's log, in s."""
+    bench, _ = TILE_BENCHES[kind]
+    log = folder / f"{bench}.log"
+    rises, falls = column_figures(log, "t_rise", columns), column_figures(log, "t_fall", columns)
+    try:
+        pulses_apart(rises, falls)
+    except CharacteriseError as error:
+        raise CharacteriseError(f"{bench}: {error}") from None
+    return rises, falls
+
+
 def measure_tile(netlist, size, corner, work):
     """Table rows of every column of the tile at one corner."""
     try:
@@ -325,14 +382,17 @@ def measure_tile(netlist, size, corner, work):
             return tile_simulate(folder, kind, size, header_path, netlist_path, parameters)
 
         vtrips = run("trip")
+        edges(folder, "trip", size[0])
         held = {f"vtrip{column}": value * 1e-3 for column, value in enumerate(vtrips)}
         cints = run("ramp", {**held, "iramp": RAMP_CURRENT})
         ilsbs = run("ilsb", held)
         tresets = run("pulse", held)
+        rows = [{"i_lsb_na": ilsb, "c_int_ff": cint, "v_trip_mv": vtrip, "t_reset_ns": treset}
+                for ilsb, cint, vtrip, treset in zip(ilsbs, cints, vtrips, tresets)]
+        fires_once(*edges(folder, "pulse", size[0]), [hand_period(values) for values in rows])
     except (spice.SpiceError, CharacteriseError, OSError) as error:
         raise CharacteriseError(f"{corner['name']}: {error}") from None
-    return [{"i_lsb_na": ilsb, "c_int_ff": cint, "v_trip_mv": vtrip, "t_reset_ns": treset}
-            for ilsb, cint, vtrip, treset in zip(ilsbs, cints, vtrips, tresets)]
+    return rows
 
 
 # ---------------------------------------------------------------- command

@@ -7,6 +7,7 @@
     @all{TEXT}  TEXT once per column, @k its index, joined by spaces
     @ports      the tile's nodes in port order (Xdut line)
     @cell       the tile's name
+    @columns    the tile's number of columns
 
 The tile's ports go to bench nodes: VDD, VSS and EN to vdd, vss and en,
 VMEM_k and SPIKE_k to vmemk and spikek, and each code bit to high or low
@@ -70,6 +71,7 @@ def expand(template, columns, synapses, code):
                                                for column in range(columns)), line)
         line = line.replace("@ports", " ".join(nodes(columns, synapses, code)))
         line = line.replace("@cell", tile.name(columns, synapses))
+        line = line.replace("@columns", str(columns))
         if "@k" in line:
             written.extend(line.replace("@k", str(column)) for column in range(columns))
         else:
