@@ -111,36 +111,36 @@ tables rebuilt from the current layout, and the tile benches read V_trip, C_int 
 from them. ``make tile-8x8`` writes the 8x8's table into build/datasheet/tile_8x8_corners.csv, which is
 not committed, and its run of the tile benches reads it from there (section 8).
 
-The table of tile_2x2 is given below (T12).
+The table of tile_2x2 is given below (T15).
 
 =======  ======  =========  =========  ==========  ===========
 Corner   Column  I_LSB, nA  C_int, fF  V_trip, mV  t_reset, ns
 =======  ======  =========  =========  ==========  ===========
-tt       0       10.23      590.9      754         76.06
-tt       1       10.23      587.4      754         75.91
-ss_cold  0       6.28       659.4      730.3       81.45
-ss_cold  1       6.281      655.8      730.3       81.54
-ff_hot   0       14.94      527.4      781.4       68.28
-ff_hot   1       14.94      523.8      781.3       68.26
+tt       0       10.23      590.9      754         76.03
+tt       1       10.23      587.4      754         76.03
+ss_cold  0       6.28       659.4      730.2       81.43
+ss_cold  1       6.281      655.8      730.2       81.42
+ff_hot   0       14.94      527.4      781.4       68.25
+ff_hot   1       14.94      523.8      781.3       68.24
 =======  ======  =========  =========  ==========  ===========
 
-The table of tile_4x4 is given below (T12).
+The table of tile_4x4 is given below (T15).
 
 =======  ======  =========  =========  ==========  ===========
 Corner   Column  I_LSB, nA  C_int, fF  V_trip, mV  t_reset, ns
 =======  ======  =========  =========  ==========  ===========
-tt       0       10.23      606.4      754.1       76.12
-tt       1       10.24      600.4      754.1       76.44
-tt       2       10.24      599.4      754         76.48
-tt       3       10.25      600.2      753.9       76.38
-ss_cold  0       6.284      675        730.4       81.55
-ss_cold  1       6.286      668.9      730.4       81.86
-ss_cold  2       6.289      667.9      730.3       81.6
-ss_cold  3       6.293      668.7      730.3       81.79
-ff_hot   0       14.94      542.8      781.4       68.34
-ff_hot   1       14.95      536.8      781.3       66.33
-ff_hot   2       14.96      535.7      781.1       68.43
-ff_hot   3       14.98      536.6      780.9       68.35
+tt       0       10.23      606.4      754.1       76.09
+tt       1       10.24      600.4      754         76.09
+tt       2       10.24      599.4      753.9       76.1
+tt       3       10.25      600.2      753.9       76.11
+ss_cold  0       6.284      675        730.3       81.49
+ss_cold  1       6.286      668.9      730.3       81.48
+ss_cold  2       6.289      667.9      730.2       81.49
+ss_cold  3       6.293      668.7      730.1       81.5
+ff_hot   0       14.94      542.8      781.5       68.28
+ff_hot   1       14.95      536.8      781.4       68.26
+ff_hot   2       14.96      535.8      781.3       68.25
+ff_hot   3       14.98      536.6      781.2       68.25
 =======  ======  =========  =========  ==========  ===========
 
 I_LSB of every column lies within 0.2 % of the 1x4 column's 10.23 nA at tt, and
@@ -154,11 +154,35 @@ operating point, as the column's does (doc/column.rst, section 3). With the firs
 VMEM as EN rose, two extractions of tile_2x2 gave 586.0 and 586.3 fF for column 0 at tt, and the tables
 of T8 came out 0.6 to 4.9 fF from these.
 
-Column 1 of tile_4x4 has a reset pulse of 66.33 ns at ff_hot against 68.3 to 68.4 ns for the others. On
-one CI extraction of commit 29eb24e the same deck gave 66.338 ns against the committed 66.333 ns, which
-rounds to another fourth digit, so the [[rebuilt]] check failed there. The short pulse and its spread
-between extractions are not explained yet. They may come from the slow state of the neuron's
-regenerative stage that section 8 describes.
+The tables of T12 gave column 1 of tile_4x4 a reset pulse of 66.33 ns at ff_hot against 68.3 to 68.4 ns
+for the other columns. On one CI extraction of commit 29eb24e the same deck gave 66.338 ns against the
+committed 66.333 ns, which rounds to another fourth digit, so the [[rebuilt]] check failed there, as it did
+in two CI runs of commit 7b6c6ca (66.34 against 66.33). The pulse bench then opened every column's hold at 1 ns, so the columns fired
+together. On T12's extraction at ff_hot the four first pulses began within 16 ns of one another, at
+1479.9 to 1496.3 ns: column 1 began 3.4 and 2.6 ns after columns 2 and 3, and column 0 rose 13 ns into column 1's
+pulse (T14). The short pulse is not the 1 ns step's: on a 0.1 ns step the same deck gave 66.38 ns. With
+the holds of columns 0, 2 and 3 left closed, column 1 gave 68.25 ns, and with the holds opened 300 ns
+apart, 68.26 ns, while every column then lay at 68.25 to 68.28 ns. benches/tile_pulse.sp now opens the
+hold of column k at 1 ns + k·300 ns and runs 300 ns longer for each column after the first.
+
+The trip bench had the same fault in another form. Every column's source ramped at once and stayed on its
+VMEM after the column tripped, so it fed that column's reset device MNR: 162 µA on tile_4x4 at ff_hot.
+With the ramps 300 ns apart and the sources left on, the VSS at the source of column 1's MNR rose by
+21.7 mV once column 0 alone had tripped, and columns 1 to 3 tripped at 791.5, 792.7 and 785.1 mV against
+781.6 mV for column 0 (T14). benches/tile_trip.sp now ramps the columns 300 ns apart and cuts each source
+off its VMEM once that column's SPIKE has passed 1.3 V, through a bench switch held open by a bench
+capacitor that the SPIKE empties. The neuron then resets VMEM as it resets C_int, and SPIKE falls. On T12's
+extraction of tile_4x4 at ff_hot this bench gives 781.5 to 781.2 mV from column 0 to 3, against 781.4 to
+780.9 mV with the former bench, and on T10's extraction of the 8x8 780.4 to 782.0 mV, where the former
+bench gave column 0 874.1 mV (section 8).
+
+altaxon.measure.characterise reads the edges of every column's first SPIKE pulse in both benches. It
+writes no table if a pulse begins less than 100 ns after another column's pulse ends, or if a column may
+fire a second time, one hand period after its first rise, within 100 ns of the end of the last first
+pulse. The tables of T15 come from the new benches. Their t_reset lies at 76.03 to 76.11 ns at tt, 81.42
+to 81.50 ns at ss_cold and 68.24 to 68.28 ns at ff_hot over the six columns of both tiles. The 1x4 column
+gives 76.09, 81.47 and 68.33 ns. The tables of T12 gave 75.91 to 76.48, 81.45 to 81.86 and 66.33 to 68.43 ns.
+V_trip moved by at most 0.3 mV.
 
 Every column of a tile sees the same wiring, so the columns of one tile differ by at most 7.1 fF in C_int
 at any corner. Column 0 of tile_4x4 is the highest at every corner: the extraction gives its VMEM 6 fF more
@@ -183,7 +207,7 @@ figure unless the final current lies within 25 % of the fixed 100, 70 and 145 nA
 ff_hot. It prints settle_us, the slowest column's settle time over both tiles, and for each tile its
 slowest time and column.
 
-The slowest column's settle time at each corner is given in the table below (T13, and T7 gave the same).
+The slowest column's settle time at each corner is given in the table below (T16; T13 and T7 gave the same).
 The row tile_bias_settle allows 20 µs.
 
 =======  =================  ============  =================  ============
@@ -220,21 +244,22 @@ reads the failing 99 % when i_k is not within 25 % of the fixed current. tile_be
 largest magnitude over both tiles with its sign as worst_error_pct, and for each tile its worst error and
 neuron.
 
-The worst error at each corner is given in the table below (T13). The row tile_spike_rate allows ±30 %.
+The worst error at each corner is given in the table below (T16). The row tile_spike_rate allows ±30 %.
 
 =======  =================  ============  =================  ============
 Corner   tile_2x2 worst     Worst         tile_4x4 worst     Worst
          error, %           neuron        error, %           neuron
 =======  =================  ============  =================  ============
-tt       −2.56              1             −2.47              2
-ss_cold  −0.86              1             −0.71              2
-ff_hot   −3.93              1             −3.78              2
+tt       −2.56              1             −2.48              2
+ss_cold  −0.87              0             −0.75              2
+ff_hot   −3.93              1             −3.77              2
 =======  =================  ============  =================  ============
 
-The errors of the neurons of one tile lie within 0.1 percentage points of each other at every corner. The
-rates are 174.8 to 180.1 kHz at tt, 101.3 to 104.0 kHz at ss_cold and 271.3 to 280.6 kHz at ff_hot, over
+The errors of the neurons of one tile lie within 0.11 percentage points of each other at every corner. The
+rates are 174.8 to 180.1 kHz at tt, 101.3 to 104.0 kHz at ss_cold and 271.4 to 280.6 kHz at ff_hot, over
 four or five whole periods, and every i_k lies within 11 % of its corner's fixed current (50.2 nA against
-56 nA at ss_cold). The rates are those of T7, whose errors differ only by the C_int of the first ramp
+56 nA at ss_cold). With the tables of T12, T13 gave −2.56 and −2.47 % at tt, −0.86 and −0.71 % at
+ss_cold and −3.93 and −3.78 % at ff_hot for the 2x2 and the 4x4. The rates are those of T7, whose errors differ only by the C_int of the first ramp
 bench (−3.39, −0.53 and −4.04 % at worst). On the tiles before the pins moved the worst errors were −2.69
 to +0.37 % (T1). The reset pulse, which the hand formula leaves out, is 1.9 % of the period at ff_hot.
 
@@ -338,13 +363,18 @@ lies 10 to 16 fF above the others at every corner. Before the pins moved, T5 gav
 The error of +8.23 % at ff_hot is that of neuron 0 alone. Its neurons 1 to 7 lie within −2.90 to −3.16 %.
 The corner table gives column 0 a V_trip of 874.1 mV at ff_hot against 779.2 to 780.7 mV for the other
 columns, and the hand rate that uses it is too low. The trip deck, rerun once outside the run on the same
-extraction with its waveforms written out (T11), shows why: as the bench source ramps VMEM_0 at 0.1 V/µs, SPIKE_0
+extraction with its waveforms written out (T11), shows how: as the bench source ramps VMEM_0 at 0.1 V/µs, SPIKE_0
 rises to about 0.15 V at 780 mV, as every column's SPIKE does, but then stays near 0.18 V for 0.93 µs
-while the others complete their edge within a few nanoseconds, and rises only at 874 mV. The neuron's
-regenerative stage therefore has a slow, nearly balanced state at ff_hot when VMEM crosses V_trip slowly.
-In the rate bench, where the synapses charge C_int, neuron 0 fires at 260.5 kHz, which fits a trip near
-780 mV and its larger C_int, so the state did not hold there. It is recorded as an open weakness of the
-neuron (doc/neuron.rst is unchanged; no bench of the signed-off column shows it).
+while the others complete their edge within a few nanoseconds, and rises only at 874 mV. T11 read this as a slow, nearly balanced state of the neuron's regenerative stage. In the rate bench, where
+the synapses charge C_int, neuron 0 fires at 260.5 kHz, which fits a trip near 780 mV and its larger
+C_int, so the state did not hold there. The trip bench of T10 left every source on its VMEM after its
+column tripped, and those sources fed the reset devices of the seven columns that had tripped first
+(section 4). With the trip bench of section 4, which cuts each source off once its column has tripped and
+ramps the columns 300 ns apart, the same extraction at ff_hot gives 782.0 mV for column 0 and 780.4 to
+781.7 mV for the others (T14). The slow edge of T11 therefore fits the raised VSS of the bench and not a
+state of the neuron, though column 0's VSS was not probed in that deck. The 8x8's table and its tile
+benches have not been run again with the new trip and pulse benches, so the figures of this section are
+still T10's.
 
 In T10, on three cores shared with the column's and the tiles' sign-off, ``make tile-8x8`` took 41 min
 19 s. Of that, the extraction took 1.6 min, the corner table 23 min, the schematic start-up 1.3 min and
@@ -453,6 +483,22 @@ The figures of this document come from the runs below.
      - the committed corner tables, rebuilt equal in T13
    * - T13
      - ``signoff run signoff/tile.toml`` at commit 22354c3, after ``make build``
+     - drc, lvs, pex and lef of both macros, tile_bias_settle and tile_spike_rate at the three corners, the
+       rebuilt tables, LEFs and symbols, the fault nref_open
+   * - T14
+     - hand-edited copies (not committed) of the decks tile_4x4/ff_hot/tile_pulse.sp and tile_trip.sp that
+       ``make build`` wrote under build/characterise at commit 7b6c6ca, whose tiles are drawn as in T12, and
+       of T10's tile_8x8/ff_hot/tile_trip.sp, each run once with ngspice on its own extraction: the holds
+       opened together, 300 ns apart or one alone, a 0.1 ns step, the ramps 300 ns apart with the sources
+       left on or cut off, and a ``wrdata`` line of the source current and the VSS nodes at the sources of
+       MNR
+     - the pulse widths, trip points, MNR current and VSS rise of section 4, and the 8x8's trip points of
+       section 8
+   * - T15
+     - ``make build`` on the tree that became commit 39988c9, with the trip and pulse benches of section 4
+     - the committed corner tables, rebuilt equal in T16
+   * - T16
+     - ``signoff run signoff/tile.toml`` on the tree that became commit 39988c9, after T15
      - drc, lvs, pex and lef of both macros, tile_bias_settle and tile_spike_rate at the three corners, the
        rebuilt tables, LEFs and symbols, the fault nref_open
    * - S1

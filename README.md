@@ -81,7 +81,7 @@ The built parts and where they are signed off are listed below.
 | tile_8x8 and the scaled drive | altaxon/cells/tile.py (drive), bias.py, bias_control.py, psyn.py | `make tile-8x8`, signoff/tile.toml as the variant tile-8x8, counts held by tests/test_tile.py (doc/tiles.rst) |
 | tile summary | altaxon/handover/tile_report.py | `make tile-8x8`, refusals and the wiring share held by tests/test_tile_report.py |
 | tile benches | altaxon/measure/tile_bench.py | signoff/tile.toml, slowest column and worst neuron held by tests/test_tile_bench.py |
-| tile corner tables | altaxon/measure/characterise.py --tile, benches/tile_trip.sp, tile_ramp.sp, tile_ilsb.sp, tile_pulse.sp | signoff/tile.toml, [[rebuilt]] of datasheet/tile_2x2_corners.csv and tile_4x4_corners.csv, I_LSB and C_int held by tests/test_tile_characterise.py |
+| tile corner tables | altaxon/measure/characterise.py --tile, benches/tile_trip.sp, tile_ramp.sp, tile_ilsb.sp, tile_pulse.sp | signoff/tile.toml, [[rebuilt]] of datasheet/tile_2x2_corners.csv and tile_4x4_corners.csv, I_LSB and C_int held by tests/test_tile_characterise.py, as is the refusal of pulses of two columns within 100 ns |
 | fault patches | tests/faults/*.patch | signoff's faults check, marks and patching held by tests/test_faults.py |
 
 Every device, the pnp_05v5 included, is drawn by the library in Python on klayout.db. No kit cell is
@@ -278,9 +278,10 @@ the dnl bench's start transient in each of its 43 runs.
 At commit 29eb24e CI on two cores took 2123 s and ended with exit 0, with about 570 s for `make build`, 139 s
 for the tests and 169 s for the column's faults. The run on six cores at the same commit failed the [[rebuilt]]
 check of datasheet/tile_4x4_corners.csv. Its extraction gave t_reset of column 1 at ff_hot as 66.338 ns,
-against 66.333 ns in the committed table, and the two round to 66.34 and 66.33. That pulse is 2 ns shorter
-than those of the other columns, and the table's four digits do not hold it from one extraction to the
-next. The fault is still open (doc/tiles.rst, section 4), and neither run at commit 680b134 hit it. `make
+against 66.333 ns in the committed table, and the two round to 66.34 and 66.33. Two CI runs of commit
+7b6c6ca failed the same way. The pulse bench fired every column of the tile at once, and that pulse met the
+edges of the other columns. The tile's pulse and trip benches now start the columns 300 ns apart and
+refuse a table whose pulses come within 100 ns of one another (doc/tiles.rst, section 4). `make
 frame-full` and `make tile-8x8` are not part of CI.
 
 At commit d5fa568, before the pins moved to the outline, CI on two cores took 2198 s, with 947 s for the
