@@ -6,7 +6,9 @@
 * closer to the trip point, the operating point can land half-way
 * through the reset and the first pulse is cut short.
 * t_reset_ns is the width of the first SPIKE pulse at half of VDD, on a
-* 1 ns step. The parameter vtrip is given by altaxon.measure.characterise.
+* 1 ns step, taken by one trig/targ measure: the difference of two 'when'
+* measures came out in whole picoseconds, and two extractions then differed
+* by 1 to 2 ps. The parameter vtrip is given by altaxon.measure.characterise.
 
 .csparam vhalf = {vdd / 2}
 
@@ -30,9 +32,8 @@ Vclose close 0 pwl(0 1 1n 1 2n 0)
 
 .control
 tran 1n 6u 0 1n
-meas tran t_rise when v(spike)=$&vhalf rise=1
-meas tran t_fall when v(spike)=$&vhalf fall=1
-let t_reset_ns = 1e9 * (t_fall - t_rise)
+meas tran t_reset trig v(spike) val=$&vhalf rise=1 targ v(spike) val=$&vhalf fall=1
+let t_reset_ns = 1e9 * t_reset
 print t_reset_ns
 .endc
 

@@ -5,9 +5,10 @@
 * into the hold. The switch opens 1 ns into the transient, so VMEM rises
 * from the enabled operating point and no start-up moves the lines beside
 * it. cint_ff is the charge that iramp carries while VMEM rises from 20 %
-* to 80 % of vtrip, over that step. A current drawn out of VMEM never
-* crosses the levels, so the measures fail and nothing is printed. The
-* parameters vtrip and iramp are given by altaxon.measure.characterise.
+* to 80 % of vtrip, over that step, timed by one trig/targ measure as in
+* pulse.sp. A current drawn out of VMEM never crosses the levels, so the
+* measure fails and nothing is printed. The parameters vtrip and iramp are
+* given by altaxon.measure.characterise.
 
 .csparam iramp = {iramp}
 .csparam vlow  = {0.2 * vtrip}
@@ -33,9 +34,8 @@ Vclose close 0 pwl(0 1 1n 1 2n 0)
 
 .control
 tran 5n 6u 0 10n
-meas tran t_low when v(vmem)=$&vlow rise=1
-meas tran t_high when v(vmem)=$&vhigh rise=1
-let cint_ff = 1e15 * iramp * (t_high - t_low) / (vhigh - vlow)
+meas tran t_ramp trig v(vmem) val=$&vlow rise=1 targ v(vmem) val=$&vhigh rise=1
+let cint_ff = 1e15 * iramp * t_ramp / (vhigh - vlow)
 print cint_ff
 .endc
 

@@ -9,9 +9,10 @@
 * switch opened at 1 ns, the columns of tile_4x4 fired within 16 ns of one
 * another at ff_hot, and a pulse that met another column's edge came out
 * 2 ns short. t_reset_ns_K is the width of the first SPIKE_K pulse at half
-* of VDD, on a 1 ns step; t_rise_K and t_fall_K are its edges, which
-* altaxon.measure.characterise holds apart from every other column's. The
-* parameters vtripK are given by altaxon.measure.characterise.
+* of VDD, on a 1 ns step, taken by one trig/targ measure as in pulse.sp;
+* t_rise_K and t_fall_K are its edges, which altaxon.measure.characterise
+* holds apart from every other column's. The parameters vtripK are given by
+* altaxon.measure.characterise.
 
 .param stagger = 300n
 .csparam vhalf = {vdd / 2}
@@ -39,7 +40,8 @@ Vclose@k close@k 0 pwl(0 1 {1n + @k * stagger} 1 {2n + @k * stagger} 0)
 tran 1n $&tstop 0 1n
 meas tran t_rise_@k when v(spike@k)=$&vhalf rise=1
 meas tran t_fall_@k when v(spike@k)=$&vhalf fall=1
-let t_reset_ns_@k = 1e9 * (t_fall_@k - t_rise_@k)
+meas tran t_reset_@k trig v(spike@k) val=$&vhalf rise=1 targ v(spike@k) val=$&vhalf fall=1
+let t_reset_ns_@k = 1e9 * t_reset_@k
 print t_reset_ns_@k
 .endc
 

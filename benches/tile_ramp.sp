@@ -6,9 +6,10 @@
 * open 1 ns into the transient, so every VMEM rises from the enabled
 * operating point and no start-up moves the lines beside it. cint_ff_K is
 * the charge that iramp carries while VMEM_K rises from 20 % to 80 % of
-* vtripK, over that step. A current drawn out of VMEM never crosses the
-* levels, so the measures fail and nothing is printed. The parameters
-* vtripK and iramp are given by altaxon.measure.characterise.
+* vtripK, over that step, timed by one trig/targ measure as in pulse.sp.
+* A current drawn out of VMEM never crosses the levels, so the measure
+* fails and nothing is printed. The parameters vtripK and iramp are given
+* by altaxon.measure.characterise.
 
 .csparam iramp = {iramp}
 .csparam vlow_@k  = {0.2 * vtrip@k}
@@ -35,9 +36,8 @@ Vclose  close  0 pwl(0 1 1n 1 2n 0)
 
 .control
 tran 5n 6u 0 10n
-meas tran t_low_@k when v(vmem@k)=$&vlow_@k rise=1
-meas tran t_high_@k when v(vmem@k)=$&vhigh_@k rise=1
-let cint_ff_@k = 1e15 * iramp * (t_high_@k - t_low_@k) / (vhigh_@k - vlow_@k)
+meas tran t_ramp_@k trig v(vmem@k) val=$&vlow_@k rise=1 targ v(vmem@k) val=$&vhigh_@k rise=1
+let cint_ff_@k = 1e15 * iramp * t_ramp_@k / (vhigh_@k - vlow_@k)
 print cint_ff_@k
 .endc
 

@@ -119,7 +119,7 @@ def test_header_of_ss_cold():
     assert ".include /kit/corners/ss/specialized_cells.spice" in lines
     assert ".include /kit/rescap/res_high__cap_high__lin.spice" in lines
     assert lines[-2:] == [".temp -40", ".param vdd=1.8"]
-    assert ".options klu reltol=1e-05" in lines
+    assert ".options klu reltol=1e-06" in lines
 
 
 # ---------------------------------------------------------------- decks and logs
@@ -318,7 +318,7 @@ def test_scaled_mim_moves_the_ramp(table_row, netlist, header_path, tmp_path, fa
 
 def test_current_drawn_out_of_vmem_fails(table_row, netlist, header_path, tmp_path):
     vtrip = table_row["v_trip_mv"] * 1e-3
-    with pytest.raises(characterise.CharacteriseError, match="t_low.*out of interval"):
+    with pytest.raises(characterise.CharacteriseError, match="t_ramp  trig.*out of interval"):
         characterise.ramp(tmp_path, header_path, netlist, vtrip, -characterise.RAMP_CURRENT)
 
 

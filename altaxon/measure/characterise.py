@@ -33,11 +33,13 @@ PORTS = ("VDD", "VSS", "EN", "VMEM", "SPIKE")
 RAMP_CURRENT = 100e-9    # A into VMEM
 TIMEOUT = 1800           # s, one run on the extracted column
 
-# Magic names the pieces of an rc netlist differently from one extraction
-# to the next, and at the default reltol that order alone moved V_trip at
-# ff_hot by 0.3 mV and t_reset by 0.16 ns, enough to change the table's
-# fourth digit. At 1e-5 two such netlists agree within 2 uV and 1 ps.
-RELTOL = 1e-5
+# Magic names and orders the pieces of an rc netlist differently from one
+# extraction to the next, and at the default reltol that order alone moved
+# V_trip at ff_hot by 0.3 mV and t_reset by 0.16 ns, enough to change the
+# table's fourth digit. At 1e-5 two extractions of tile_2x2 still gave
+# V_trip 753.9514 and 753.9491 mV, on either side of the fourth digit's
+# step, and [[rebuilt]] failed in CI (doc/tiles.rst, section 4).
+RELTOL = 1e-6
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 RESCAP = ("low", "high")
