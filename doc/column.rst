@@ -73,8 +73,9 @@ The figures of this section, of doc/bias.rst and of doc/neuron.rst come from the
 runs of the column without its neuron (step 3), R8 to R13 of the column with it (step 4), and R14 to R16
 of the column with its hand-over views (step 5). R17 to R22 are runs of the column as a place-and-route
 macro, with its pins on the outline (step 7), and R23 to R26 of its settled dnl bench and split frame bench,
-built before steps 9 and 10. The figures of the rows at each corner, the corner table and
-the plots are kept in the generated datasheet, doc/datasheet.rst, which names its run (R26).
+built before steps 9 and 10. R27 and R28 are runs of the corner table made at reltol = 1e-6. The figures of
+the rows at each corner, the corner table and the plots are kept in the generated datasheet,
+doc/datasheet.rst, which names its run (R28).
 
 .. list-table::
    :header-rows: 1
@@ -168,6 +169,14 @@ the plots are kept in the generated datasheet, doc/datasheet.rst, which names it
      - ``signoff run signoff/column.toml`` at commit ea35618, with its commit file as ``make signoff``
        writes it, then ``make datasheet``
      - the generated datasheet, every row and fault, with the settled dnl bench and the split frame bench
+   * - R27
+     - ``python3 -m altaxon.measure.characterise`` on the tree that became commit 4cd45c5, on the extracted
+       column of ``make build`` at commit 39988c9 and on that of the first clean CI run of commit 6763452
+     - the committed corner table, equal from both extractions, in section 3
+   * - R28
+     - ``signoff run signoff/column.toml`` at commit 4cd45c5, with its commit file as ``make signoff``
+       writes it, then ``make datasheet``
+     - the generated datasheet, every row and fault, on the corner table of R27
 
 The corners are those of the specification: tt at 27 °C, ss_cold at −40 °C with resistors and capacitors
 high, and ff_hot at 85 °C with resistors and capacitors low, all at 1.8 V. Mismatch samples run at tt with
@@ -197,13 +206,20 @@ design departs from it (the fault mim_halved, section 10).
 
 The table at each corner is given in the datasheet (doc/datasheet.rst, section 3).
 
-The committed table is that of R15, and R14 and R16 rebuilt it equal. Magic names the pieces of an rc netlist differently from
+The committed table is that of R27, and R28 rebuilt it equal. Magic names the pieces of an rc netlist differently from
 one extraction of a layout to the next, and with ngspice's default reltol that order alone moved V_trip at
 ff_hot by 0.3 mV and t_reset by 0.16 ns, so a clean CI run rebuilt a table that differed from the committed
-one in its fourth digit. ``make characterise`` therefore runs its decks at reltol = 1e-5, where two
-differently named extractions of one layout gave figures within 2 µV and 1 ps of each other and one table.
-The tighter tolerance also moved C_int at tt from 611.8 fF (R12) to 603.4 fF, which now agrees with the
-small-signal figure below, and V_trip by 0.3 to 0.4 mV. A first form of the pulse bench held VMEM at
+one in its fourth digit. ``make characterise`` therefore ran its decks at reltol = 1e-5, where two
+differently named extractions of one layout gave figures within 2 µV and 1 ps of each other. That was not
+enough: at 1e-5 two extractions of tile_2x2 gave V_trip 753.9514 and 753.9491 mV at tt, on either side of
+the fourth digit's step, and t_reset, the difference of two 'when' measures, came out in whole picoseconds
+and differed by 1 to 2 ps (doc/tiles.rst, section 4). The decks now run at reltol = 1e-6, and the ramp and
+pulse benches take their time by one trig/targ measure. Two extractions of the column then give every
+figure equal in the seven digits that ngspice prints, and two of tile_4x4 give figures within 0.4 µV,
+0.4 aF and 0.09 ps (T17 of doc/tiles.rst). The change moved the column's t_reset at ss_cold from 81.47 to
+81.48 ns and left its other figures as they were. The step from the default reltol to 1e-5 also moved C_int
+at tt from 611.8 fF (R12) to 603.4 fF, which then agreed with the small-signal figure below, and V_trip by
+0.3 to 0.4 mV. A first form of the pulse bench held VMEM at
 0.9 V_trip. There the operating point of the column came out half-way through a reset, SPIKE started high
 and the measure found no rising edge at tt and ff_hot, so the bench starts from 0.6 V_trip.
 

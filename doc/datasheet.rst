@@ -1,11 +1,11 @@
-.. datasheet.rst -- written by make datasheet from signoff run signoff/column.toml at commit ea35618; do not edit
+.. datasheet.rst -- written by make datasheet from signoff run signoff/column.toml at commit 4cd45c5; do not edit
 
 1x4 readout column datasheet
 ============================
 
 The column_1x4 cell holds a ΔVBE/R bias, four 3-bit current synapses that sum on VMEM and a MiM
 integrate-and-fire neuron that fires once VMEM reaches V_trip. It runs from 1.8 V and is enabled by EN for
-the awake window of each frame. Every figure and plot of this datasheet comes from ``signoff run signoff/column.toml at commit ea35618`` on the
+the awake window of each frame. Every figure and plot of this datasheet comes from ``signoff run signoff/column.toml at commit 4cd45c5`` on the
 extracted column (parasitics rc), from its spec/values.csv, spec/table.md and the logs and waveforms of its
 bench folders, and from the committed corner table datasheet/column_corners.csv. The text around the figures
 is in doc/column.rst.
@@ -174,16 +174,16 @@ figure of each corner. A stretch row gates nothing. The status is that of the ru
    * - spike_rate
      - —
      - −30 to +30 %
-     - -2.3406
-     - -0.6321
-     - -3.6469
+     - -2.3122
+     - -0.5881
+     - -3.6272
      - met
    * - frame_current
      - —
      - ≤ 0.5 uA
-     - 0.061572
-     - 0.035507
-     - 0.097351
+     - 0.061717
+     - 0.035472
+     - 0.097198
      - met
    * - area
      - the bounding box of column_1x4
@@ -195,21 +195,21 @@ figure of each corner. A stretch row gates nothing. The status is that of the ru
    * - model_rate
      - —
      - −30 to +30 %
-     - 1.0306
-     - -0.1851
-     - 1.8223
+     - 1.0012
+     - -0.2231
+     - 1.8015
      - met
    * - energy_per_spike (stretch)
      - —
      - ≤ 2 pJ
-     - 8.3854
-     - 8.4697
-     - 8.306
+     - 8.3497
+     - 8.4586
+     - 8.2998
      - missed (stretch)
    * - trip_spread (stretch)
      - sigma of 40 samples
      - ≤ 5 mV
-     - 2.0569
+     - 2.1089
      - —
      - —
      - met (stretch)
@@ -240,7 +240,7 @@ edge of SPIKE and t_reset the width of the SPIKE pulse.
      - 6.284
      - 678.4
      - 730.3
-     - 81.47
+     - 81.48
    * - ff_hot
      - 14.95
      - 546.3
@@ -269,7 +269,7 @@ rises, and the current at the end of the 100 µs window is listed below.
 
 .. figure:: figures/startup.png
 
-   Bias current after EN rises at the three corners (signoff run signoff/column.toml at commit ea35618, the startup bench).
+   Bias current after EN rises at the three corners (signoff run signoff/column.toml at commit 4cd45c5, the startup bench).
 
 5. Synapse currents
 ===================
@@ -279,7 +279,7 @@ plot gives the current into VMEM of every synapse against its code at the three 
 
 .. figure:: figures/synapse_codes.png
 
-   Current into VMEM against the code of each synapse (signoff run signoff/column.toml at commit ea35618, the dnl bench).
+   Current into VMEM against the code of each synapse (signoff run signoff/column.toml at commit 4cd45c5, the dnl bench).
 
 6. Spike rate
 =============
@@ -301,26 +301,26 @@ hand_khz is that bench's own I/(C_int·V_trip) from the current into VMEM held a
      - Periods
    * - tt
      - 81.878
-     - 173.88
+     - 173.93
      - 178.05
      - 178.1
      - 6
    * - ss_cold
      - 50.276
-     - 100.84
+     - 100.88
      - 101.48
      - 101.49
      - 5
    * - ff_hot
      - 119.56
-     - 269.87
+     - 269.93
      - 280.09
      - 280.17
      - 6
 
 .. figure:: figures/rate_code.png
 
-   Spike rate against the total code (signoff run signoff/column.toml at commit ea35618, the dnl and rate benches).
+   Spike rate against the total code (signoff run signoff/column.toml at commit 4cd45c5, the dnl and rate benches).
 
 7. Supply current over the frame
 ================================
@@ -333,7 +333,7 @@ rest of the 5 ms frame.
 .. figure:: figures/frame_current.png
 
    Supply current of the column from the start of the frame through the simulated periods at the three
-   corners (signoff run signoff/column.toml at commit ea35618, the frame bench).
+   corners (signoff run signoff/column.toml at commit 4cd45c5, the frame bench).
 
 8. Mismatch
 ===========
@@ -341,12 +341,12 @@ rest of the 5 ms frame.
 The mismatch samples run at tt with fixed seeds. Over the 40 samples of the dnl bench the
 largest \|DNL\| of the column had a mean of 0.13295 LSB, a sigma of 0.046441 LSB and a range of
 0.053854 to 0.24729 LSB. Over the 40 samples of the trip bench V_trip had a
-mean of 753.58 mV, a sigma of 2.0569 mV and a range of 746.63 to
-757.68 mV.
+mean of 753.6 mV, a sigma of 2.1089 mV and a range of 747.33 to
+758.4 mV.
 No sample was void.
 Every synapse's full scale lay within 25 % of 7 LSB in every sample.
 
 .. figure:: figures/mismatch.png
 
-   Largest \|DNL\| of the column and V_trip over the mismatch samples (signoff run signoff/column.toml at commit ea35618, the dnl and trip
+   Largest \|DNL\| of the column and V_trip over the mismatch samples (signoff run signoff/column.toml at commit 4cd45c5, the dnl and trip
    benches).

@@ -229,7 +229,7 @@ requirement was eased. Findings 11, 13 and 14 bear on the primitives of step 2.
        of the hand value (499.3 fF), and test_halved_and_doubled_caught shows half and twice the units fail.
        test_ramp_against_small_signal in tests/test_characterise.py holds the corner table's C_int at tt,
        from the ramp, within 5 % of the AC capacitance of VMEM at V_trip/2 on the same extracted netlist
-       (611.8 against 603.0 fF in R13, 603.4 against 603.0 fF since the table is made at reltol = 1e-5,
+       (611.8 against 603.0 fF in R13, 603.4 against 603.0 fF with the table made at reltol = 1e-5 in
        R15), and test_scaled_mim_moves_the_ramp shows a halved and a doubled MiM
        move both.
      - 2 (mim_array), 4

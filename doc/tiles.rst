@@ -111,20 +111,20 @@ tables rebuilt from the current layout, and the tile benches read V_trip, C_int 
 from them. ``make tile-8x8`` writes the 8x8's table into build/datasheet/tile_8x8_corners.csv, which is
 not committed, and its run of the tile benches reads it from there (section 8).
 
-The table of tile_2x2 is given below (T15).
+The table of tile_2x2 is given below (T17).
 
 =======  ======  =========  =========  ==========  ===========
 Corner   Column  I_LSB, nA  C_int, fF  V_trip, mV  t_reset, ns
 =======  ======  =========  =========  ==========  ===========
-tt       0       10.23      590.9      754         76.03
+tt       0       10.23      591        754         76.03
 tt       1       10.23      587.4      754         76.03
-ss_cold  0       6.28       659.4      730.2       81.43
-ss_cold  1       6.281      655.8      730.2       81.42
+ss_cold  0       6.28       659.4      730.3       81.44
+ss_cold  1       6.281      655.8      730.2       81.43
 ff_hot   0       14.94      527.4      781.4       68.25
-ff_hot   1       14.94      523.8      781.3       68.24
+ff_hot   1       14.94      523.8      781.4       68.24
 =======  ======  =========  =========  ==========  ===========
 
-The table of tile_4x4 is given below (T15).
+The table of tile_4x4 is given below (T17).
 
 =======  ======  =========  =========  ==========  ===========
 Corner   Column  I_LSB, nA  C_int, fF  V_trip, mV  t_reset, ns
@@ -134,12 +134,12 @@ tt       1       10.24      600.4      754         76.09
 tt       2       10.24      599.4      753.9       76.1
 tt       3       10.25      600.2      753.9       76.11
 ss_cold  0       6.284      675        730.3       81.49
-ss_cold  1       6.286      668.9      730.3       81.48
-ss_cold  2       6.289      667.9      730.2       81.49
-ss_cold  3       6.293      668.7      730.1       81.5
+ss_cold  1       6.286      668.9      730.3       81.49
+ss_cold  2       6.289      667.9      730.2       81.5
+ss_cold  3       6.293      668.7      730.1       81.51
 ff_hot   0       14.94      542.8      781.5       68.28
 ff_hot   1       14.95      536.8      781.4       68.26
-ff_hot   2       14.96      535.8      781.3       68.25
+ff_hot   2       14.96      535.8      781.3       68.26
 ff_hot   3       14.98      536.6      781.2       68.25
 =======  ======  =========  =========  ==========  ===========
 
@@ -179,10 +179,29 @@ bench gave column 0 874.1 mV (section 8).
 altaxon.measure.characterise reads the edges of every column's first SPIKE pulse in both benches. It
 writes no table if a pulse begins less than 100 ns after another column's pulse ends, or if a column may
 fire a second time, one hand period after its first rise, within 100 ns of the end of the last first
-pulse. The tables of T15 come from the new benches. Their t_reset lies at 76.03 to 76.11 ns at tt, 81.42
-to 81.50 ns at ss_cold and 68.24 to 68.28 ns at ff_hot over the six columns of both tiles. The 1x4 column
-gives 76.09, 81.47 and 68.33 ns. The tables of T12 gave 75.91 to 76.48, 81.45 to 81.86 and 66.33 to 68.43 ns.
-V_trip moved by at most 0.3 mV.
+pulse. The tables of T15 came from the new benches. Their t_reset lay at 76.03 to 76.11 ns at tt, 81.42
+to 81.50 ns at ss_cold and 68.24 to 68.28 ns at ff_hot over the six columns of both tiles, where the tables
+of T12 gave 75.91 to 76.48, 81.45 to 81.86 and 66.33 to 68.43 ns. V_trip moved by at most 0.3 mV.
+
+The first of two CI runs of commit 6763452 then failed [[rebuilt]] of datasheet/tile_2x2_corners.csv on
+another figure: its extraction gave V_trip of column 1 at tt as 753.9491 mV against 753.9514 mV in T15, on
+either side of the fourth digit's step. Compared figure by figure, the extractions of T15 and of the two CI
+runs differed by up to 6.5 µV in V_trip, 2 aF in C_int and 2 ps in t_reset. The width of a pulse was the
+difference of two 'when' measures, which ngspice gives to seven digits, so t_reset came out in whole
+picoseconds. On tile_2x2 at tt, one trig/targ measure gave t_reset of 76.02826 and 76.02445 ns for columns
+0 and 1 from both extractions of the CI runs, and reltol = 1e-6 gave the same V_trip from both, where 1e-5
+gave them 2.3 µV apart. The trip deck took 67 to 75 s there against 52 to 55 s at 1e-5, and 91 to 100 s at
+1e-7, with twelve decks run side by side (T18). ``make characterise`` now runs
+at reltol = 1e-6, and the ramp and pulse benches take their time by one trig/targ measure. On two
+extractions each, the column's figures and those of tile_2x2 then agree in the seven digits that ngspice
+prints, but for 0.01 ps of one t_reset, and those of tile_4x4 within 0.4 µV, 0.4 aF and 0.09 ps, and each
+pair of tables is equal (T17). Four figures lie within three times the largest of those differences of a
+step of their fourth digit, where [[rebuilt]] may still fail: C_int of tile_2x2 column 0 at tt (590.9503 fF)
+and column 1 at ss_cold (655.8491 fF), C_int of tile_4x4 column 2 at ff_hot (535.7509 fF), and I_LSB of
+the column at ss_cold (6.284493 nA, though no run has moved an I_LSB).
+
+The tables given above are those of T17. Their t_reset lies at 76.03 to 76.11 ns at tt, 81.43 to 81.51 ns
+at ss_cold and 68.24 to 68.28 ns at ff_hot. The 1x4 column gives 76.09, 81.48 and 68.33 ns.
 
 Every column of a tile sees the same wiring, so the columns of one tile differ by at most 7.1 fF in C_int
 at any corner. Column 0 of tile_4x4 is the highest at every corner: the extraction gives its VMEM 6 fF more
@@ -207,7 +226,7 @@ figure unless the final current lies within 25 % of the fixed 100, 70 and 145 nA
 ff_hot. It prints settle_us, the slowest column's settle time over both tiles, and for each tile its
 slowest time and column.
 
-The slowest column's settle time at each corner is given in the table below (T16; T13 and T7 gave the same).
+The slowest column's settle time at each corner is given in the table below (T19; T16, T13 and T7 gave the same).
 The row tile_bias_settle allows 20 µs.
 
 =======  =================  ============  =================  ============
@@ -244,23 +263,24 @@ reads the failing 99 % when i_k is not within 25 % of the fixed current. tile_be
 largest magnitude over both tiles with its sign as worst_error_pct, and for each tile its worst error and
 neuron.
 
-The worst error at each corner is given in the table below (T16). The row tile_spike_rate allows ±30 %.
+The worst error at each corner is given in the table below (T19). The row tile_spike_rate allows ±30 %.
 
 =======  =================  ============  =================  ============
 Corner   tile_2x2 worst     Worst         tile_4x4 worst     Worst
          error, %           neuron        error, %           neuron
 =======  =================  ============  =================  ============
 tt       −2.56              1             −2.48              2
-ss_cold  −0.87              0             −0.75              2
-ff_hot   −3.93              1             −3.77              2
+ss_cold  −0.86              1             −0.73              2
+ff_hot   −3.89              1             −3.77              2
 =======  =================  ============  =================  ============
 
-The errors of the neurons of one tile lie within 0.11 percentage points of each other at every corner. The
-rates are 174.8 to 180.1 kHz at tt, 101.3 to 104.0 kHz at ss_cold and 271.4 to 280.6 kHz at ff_hot, over
+The errors of the neurons of one tile lie within 0.1 percentage points of each other at every corner. The
+rates are 174.7 to 180.1 kHz at tt, 101.3 to 104.0 kHz at ss_cold and 271.3 to 280.7 kHz at ff_hot, over
 four or five whole periods, and every i_k lies within 11 % of its corner's fixed current (50.2 nA against
-56 nA at ss_cold). With the tables of T12, T13 gave −2.56 and −2.47 % at tt, −0.86 and −0.71 % at
-ss_cold and −3.93 and −3.78 % at ff_hot for the 2x2 and the 4x4. The rates are those of T7, whose errors differ only by the C_int of the first ramp
-bench (−3.39, −0.53 and −4.04 % at worst). On the tiles before the pins moved the worst errors were −2.69
+56 nA at ss_cold). With the tables of T15, T16 gave −2.56 and −2.48 % at tt, −0.87 and −0.75 % at
+ss_cold and −3.93 and −3.77 % at ff_hot, and with those of T12, T13 gave −2.56 and −2.47 % at tt, −0.86
+and −0.71 % at ss_cold and −3.93 and −3.78 % at ff_hot for the 2x2 and the 4x4. T7, with the C_int of the
+first ramp bench, gave −3.39, −0.53 and −4.04 % at worst. On the tiles before the pins moved the worst errors were −2.69
 to +0.37 % (T1). The reset pulse, which the hand formula leaves out, is 1.9 % of the period at ff_hot.
 
 The rate benches took 160 to 193 s per corner for both tiles together, and the start-up benches about 90 s,
@@ -499,6 +519,20 @@ The figures of this document come from the runs below.
      - the committed corner tables, rebuilt equal in T16
    * - T16
      - ``signoff run signoff/tile.toml`` on the tree that became commit 39988c9, after T15
+     - drc, lvs, pex and lef of both macros, tile_bias_settle and tile_spike_rate at the three corners, the
+       rebuilt tables, LEFs and symbols, the fault nref_open
+   * - T17
+     - ``python3 -m altaxon.measure.characterise`` with ``--tile 2x2`` and ``--tile 4x4`` on the tree that
+       became commit 4cd45c5, on the extractions of T15 and on those of the first CI run of commit 6763452
+     - the committed corner tables, equal from both extractions, and the figures' differences, rebuilt equal
+       in T19
+   * - T18
+     - copies (not committed) of T15's decks tile_2x2/tt/tile_trip.sp and tile_pulse.sp with the reltol
+       of the header set to 1e-5, 1e-6 or 1e-7 and the width taken by one trig/targ measure, each run once
+       on the extractions of the two CI runs of commit 6763452
+     - the differences between two extractions and the run times of section 4
+   * - T19
+     - ``signoff run signoff/tile.toml`` at commit 4cd45c5, after T17
      - drc, lvs, pex and lef of both macros, tile_bias_settle and tile_spike_rate at the three corners, the
        rebuilt tables, LEFs and symbols, the fault nref_open
    * - S1

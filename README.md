@@ -16,14 +16,14 @@ test of tests/test_route.py places, routes and powers column_1x4 and tile_2x2 fr
 with OpenROAD in CI (section 4).
 `signoff run signoff/primitives.toml` ends in SIGNOFF PASS: the seven primitives pass DRC, LVS and
 extraction, the rows bank_dnl and pnp_delta_vbe are met at tt, ss_cold and ff_hot, and the three faults of
-the primitives are caught. `signoff run signoff/column.toml` ends in SIGNOFF PASS (R26, doc/column.rst):
+the primitives are caught. `signoff run signoff/column.toml` ends in SIGNOFF PASS (R28, doc/column.rst):
 synapse, bias_control, psyn, neuron, bias and column_1x4 pass DRC, LVS and extraction with parasitics = "rc",
 the lef item of column_1x4 passes, the eight binding rows bias_settle, disabled_current, dnl, dnl_yield,
 spike_rate, frame_current, area and model_rate are met on the extracted column at the three corners and over
 the mismatch samples, the corner table, the model cards, the LEF and the xschem symbol are rebuilt equal, and the faults
 pnp_ratio_1to1, msb_as_lsb, mim_halved, integration_short and the project's switches_inverted (for dnl and
-for spike_rate) and model_doubled are caught. The stretch row energy_per_spike is missed (8.47 pJ at ss_cold
-against 2 pJ, doc/datasheet.rst). `signoff run signoff/tile.toml` ends in SIGNOFF PASS (doc/tiles.rst):
+for spike_rate) and model_doubled are caught. The stretch row energy_per_spike is missed (8.46 pJ at ss_cold
+against 2 pJ, doc/datasheet.rst). `signoff run signoff/tile.toml` ends in SIGNOFF PASS (T19, doc/tiles.rst):
 tile_2x2 and tile_4x4 pass DRC, LVS, extraction with parasitics = "rc" and the lef item, the rows
 tile_bias_settle and tile_spike_rate are met on every column of both extracted tiles at the three corners,
 their corner tables, LEFs and symbols are rebuilt equal, and the project's fault nref_open is caught. The
@@ -281,7 +281,10 @@ check of datasheet/tile_4x4_corners.csv. Its extraction gave t_reset of column 1
 against 66.333 ns in the committed table, and the two round to 66.34 and 66.33. Two CI runs of commit
 7b6c6ca failed the same way. The pulse bench fired every column of the tile at once, and that pulse met the
 edges of the other columns. The tile's pulse and trip benches now start the columns 300 ns apart and
-refuse a table whose pulses come within 100 ns of one another (doc/tiles.rst, section 4). `make
+refuse a table whose pulses come within 100 ns of one another (doc/tiles.rst, section 4). One of two CI
+runs of commit 6763452 then failed the same check on V_trip of tile_2x2 (753.9491 against 753.9514 mV), so
+`make characterise` now runs at reltol = 1e-6 and times its ramps and pulses by one trig/targ measure; two
+extractions of each block then gave equal tables (R27 of doc/column.rst, T17 of doc/tiles.rst). `make
 frame-full` and `make tile-8x8` are not part of CI.
 
 At commit d5fa568, before the pins moved to the outline, CI on two cores took 2198 s, with 947 s for the
