@@ -349,6 +349,20 @@ def test_unit_current_against_the_column(tile_rows):
     assert [values["i_lsb_na"] for values in tile_rows] == pytest.approx([column] * SIZE[0], rel=0.05)
 
 
+@pytest.mark.parametrize("corner", corners.CORNERS)
+def test_trip_and_reset_against_the_column(corner):
+    """Each column's V_trip and t_reset against the 1x4 column's, measured on its own netlist.
+
+    The neurons are one cell, so a swapped edge, a lost factor or a pulse cut short by a neighbour shows:
+    the tables of T12 gave column 1 of tile_4x4 66.33 ns at ff_hot, 2.9 % below the column's 68.33 ns.
+    """
+    column = corners.row(corner)
+    for size in ((2, 2), (4, 4)):
+        for values in corners.tile_rows(corner, corners.tile_table(tile.name(*size)), size[0]):
+            assert values["v_trip_mv"] == pytest.approx(column["v_trip_mv"], rel=0.01)
+            assert values["t_reset_ns"] == pytest.approx(column["t_reset_ns"], rel=0.01)
+
+
 def test_ramp_against_small_signal(tile_rows, netlist, folder):
     vmems = [values["v_trip_mv"] * 1e-3 / 2 for values in tile_rows]
     ac = [value * 1e15 for value in small_signal(netlist, folder, vmems)]
