@@ -27,7 +27,7 @@ The ports are listed in the table below.
      - 1.8 V and ground
    * - EN
      - in
-     - enable, high while the node is awake
+     - enable, high while the node is awake and low while VDD comes up
    * - NREF
      - out
      - gate line of the NMOS diode MR, shared with every column's sink
@@ -86,12 +86,12 @@ on the rail of its kind.
      - start-up path: the weak MSU in series with the EN switch
 
 While EN is low, PBIAS sits at VDD and NBIAS and NREF at VSS, so M1 to M4, MC and MR carry no current, MSE
-cuts the start-up path and MPY charges Y. When EN rises, MSU and MSE pull PBIAS down, M4 and M3 turn on and
-M3 charges NBIAS. Once NBIAS turns MDT on, Y empties and the start-up path lets go. At the operating point Y
-sits at VSS and the path carries no current. While EN is high Y has no pull-up, so the start-up acts once
-per enable. A zero-current state with EN high is still no DC solution, because with NBIAS at VSS only MPY's
-leakage acts on Y, which then turns MSU on. The node wakes every 5 ms, so the start-up is re-armed in every
-frame.
+cuts the start-up path and MPY charges Y. When EN rises, MSU and MSE pull PBIAS down, M4 and M3 turn on and M3
+charges NBIAS. Once NBIAS turns MDT on, Y empties and the start-up path lets go. At the operating point Y sits
+at VSS and the path carries no current. While EN is high Y has no pull-up, so the start-up acts only when EN
+rises with VDD already up. EN must be low while VDD comes up and must be taken low after a supply dip. With EN
+already high at power-up only leakage charges Y, and the bias stays at zero current and fails bias_settle at
+tt and ss_cold. The node wakes every 5 ms, so the start-up is re-armed in every frame.
 
 Every PMOS that is off while the column is disabled has L of 0.25 µm or more (design review, finding 3): M3,
 M4 and MC are lvt devices of L = 8 µm, and the pfets of the EN inverter, MPB and MPY, which are on while EN

@@ -49,7 +49,7 @@ The ports are listed in the table below.
      - 1.8 V and ground
    * - EN
      - in
-     - enable, high while the node is awake
+     - enable, high while the node is awake and low while VDD comes up
    * - VMEM
      - labelled net
      - summed synapse current and integration node, held at VSS while EN is low

@@ -246,7 +246,7 @@ requirement was eased. Findings 11, 13 and 14 bear on the primitives of step 2.
 3. Cases raised after the reviews
 =================================
 
-Six cases have been raised since the design review. They are listed in the table below with the answer of the
+Seven cases have been raised since the design review. They are listed in the table below with the answer of the
 project.
 
 .. list-table::
@@ -319,6 +319,11 @@ project.
        ground, which moved the full scale at tt by 0.05 %. No run of R10 reported an error.
      - R10, with dnl_yield met over 40 samples.
      - 4
+   * - Issue 35, case 7
+     - With EN high while VDD comes up, only leakage charges Y; the bias stays off.
+     - Documents: EN must rise after VDD (doc/bias.rst, section 1).
+     - None; the startup bench raises EN with VDD at 1.8 V.
+     - 3
 
 4. Findings of the review of steps 5 to 7
 =========================================

@@ -46,7 +46,7 @@ The ports are listed in the table below, in the order of the subcircuit.
    * - EN
      - in
      - met2, top edge
-     - enable of the bias and every neuron, high while the node is awake
+     - enable of the bias and every neuron, high while the node is awake and low while VDD comes up
    * - VMEM_k
      - inout
      - met2, bottom edge

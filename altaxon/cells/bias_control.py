@@ -11,8 +11,7 @@ PBIAS at VDD, MNB and MNR hold NBIAS and NREF at VSS, MSE cuts the
 start-up path and MPY charges Y. Once EN rises, MSU pulls PBIAS down
 until NBIAS turns MDT on, which empties Y; at the operating point Y
 sits at VSS and the path carries no current. Y has no pull-up while EN
-is high, but with the core off only MPY's leakage acts on it, so the
-zero-current state is no DC solution.
+is high, so the start-up acts only when EN rises with VDD already up.
 """
 
 from ..circuit import Circuit, units as whole

@@ -45,7 +45,7 @@ AREA = ".area_um2"
 FUNCTIONS = {
     "VDD":   "supply, 1.8 V",
     "VSS":   "ground",
-    "EN":    "enable, high while the node is awake",
+    "EN":    "enable, high while the node is awake and low while VDD comes up",
     "VMEM":  "summed synapse current and integration node, held at VSS while EN is low",
     "SPIKE": "one pulse per firing of the neuron",
 }

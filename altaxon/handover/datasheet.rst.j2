@@ -99,7 +99,8 @@ edge of SPIKE and t_reset the width of the SPIKE pulse.
 
 EN rises at 10 µs with every code at 7 and VMEM held at V_trip/2. The 28 units then carry 2.8 times the
 current of the PSYN diode, so the bias current is the current into VMEM over 2.8. The plot gives it after EN
-rises, and the current at the end of the 100 µs window is listed below.
+rises, and the current at the end of the 100 µs window is listed below. EN must rise after VDD has reached
+1.8 V. With EN already high at power-up the bias does not start.
 
 .. list-table::
    :header-rows: 1
