@@ -73,9 +73,9 @@ The figures of this section, of doc/bias.rst and of doc/neuron.rst come from the
 runs of the column without its neuron (step 3), R8 to R13 of the column with it (step 4), and R14 to R16
 of the column with its hand-over views (step 5). R17 to R22 are runs of the column as a place-and-route
 macro, with its pins on the outline (step 7), and R23 to R26 of its settled dnl bench and split frame bench,
-built before steps 9 and 10. R27 and R28 are runs of the corner table made at reltol = 1e-6. The figures of
-the rows at each corner, the corner table and the plots are kept in the generated datasheet,
-doc/datasheet.rst, which names its run (R28).
+built before steps 9 and 10. R27 and R28 are runs of the corner table made at reltol = 1e-6, and R29 is the
+sign-off run of a clean-clone CI. The figures of the rows at each corner, the corner table and the plots are
+kept in the generated datasheet, doc/datasheet.rst, which names its run (R29).
 
 .. list-table::
    :header-rows: 1
@@ -177,6 +177,10 @@ doc/datasheet.rst, which names its run (R28).
      - ``signoff run signoff/column.toml`` at commit 4cd45c5, with its commit file as ``make signoff``
        writes it, then ``make datasheet``
      - the generated datasheet, every row and fault, on the corner table of R27
+   * - R29
+     - ``signoff run signoff/column.toml`` at commit 8f19956, made by ``bash .ci/run`` on a clean clone with
+       an empty HOME, with its commit file then written as ``make signoff`` writes it, then ``make datasheet``
+     - the generated datasheet, every row and fault, with the start-up sequence of EN in its section 4
 
 The corners are those of the specification: tt at 27 °C, ss_cold at −40 °C with resistors and capacitors
 high, and ff_hot at 85 °C with resistors and capacitors low, all at 1.8 V. Mismatch samples run at tt with

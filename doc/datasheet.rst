@@ -1,11 +1,11 @@
-.. datasheet.rst -- written by make datasheet from signoff run signoff/column.toml at commit 4cd45c5; do not edit
+.. datasheet.rst -- written by make datasheet from signoff run signoff/column.toml at commit 8f19956; do not edit
 
 1x4 readout column datasheet
 ============================
 
 The column_1x4 cell holds a ΔVBE/R bias, four 3-bit current synapses that sum on VMEM and a MiM
 integrate-and-fire neuron that fires once VMEM reaches V_trip. It runs from 1.8 V and is enabled by EN for
-the awake window of each frame. Every figure and plot of this datasheet comes from ``signoff run signoff/column.toml at commit 4cd45c5`` on the
+the awake window of each frame. Every figure and plot of this datasheet comes from ``signoff run signoff/column.toml at commit 8f19956`` on the
 extracted column (parasitics rc), from its spec/values.csv, spec/table.md and the logs and waveforms of its
 bench folders, and from the committed corner table datasheet/column_corners.csv. The text around the figures
 is in doc/column.rst.
@@ -40,7 +40,7 @@ as in lef/column_1x4.lef.
      - input
      - met2
      - (124.370, 46.860)
-     - enable, high while the node is awake
+     - enable, high while the node is awake and low while VDD comes up
    * - VMEM
      - inout
      - met2
@@ -174,16 +174,16 @@ figure of each corner. A stretch row gates nothing. The status is that of the ru
    * - spike_rate
      - —
      - −30 to +30 %
-     - -2.3122
-     - -0.5881
-     - -3.6272
+     - -2.3406
+     - -0.6321
+     - -3.6469
      - met
    * - frame_current
      - —
      - ≤ 0.5 uA
-     - 0.061717
-     - 0.035472
-     - 0.097198
+     - 0.061572
+     - 0.035507
+     - 0.097351
      - met
    * - area
      - the bounding box of column_1x4
@@ -195,21 +195,21 @@ figure of each corner. A stretch row gates nothing. The status is that of the ru
    * - model_rate
      - —
      - −30 to +30 %
-     - 1.0012
-     - -0.2231
-     - 1.8015
+     - 1.0306
+     - -0.1869
+     - 1.8223
      - met
    * - energy_per_spike (stretch)
      - —
      - ≤ 2 pJ
-     - 8.3497
-     - 8.4586
-     - 8.2998
+     - 8.3854
+     - 8.4697
+     - 8.306
      - missed (stretch)
    * - trip_spread (stretch)
      - sigma of 40 samples
      - ≤ 5 mV
-     - 2.1089
+     - 2.0569
      - —
      - —
      - met (stretch)
@@ -252,7 +252,8 @@ edge of SPIKE and t_reset the width of the SPIKE pulse.
 
 EN rises at 10 µs with every code at 7 and VMEM held at V_trip/2. The 28 units then carry 2.8 times the
 current of the PSYN diode, so the bias current is the current into VMEM over 2.8. The plot gives it after EN
-rises, and the current at the end of the 100 µs window is listed below.
+rises, and the current at the end of the 100 µs window is listed below. EN must rise after VDD has reached
+1.8 V. With EN already high at power-up the bias does not start.
 
 .. list-table::
    :header-rows: 1
@@ -269,7 +270,7 @@ rises, and the current at the end of the 100 µs window is listed below.
 
 .. figure:: figures/startup.png
 
-   Bias current after EN rises at the three corners (signoff run signoff/column.toml at commit 4cd45c5, the startup bench).
+   Bias current after EN rises at the three corners (signoff run signoff/column.toml at commit 8f19956, the startup bench).
 
 5. Synapse currents
 ===================
@@ -279,7 +280,7 @@ plot gives the current into VMEM of every synapse against its code at the three 
 
 .. figure:: figures/synapse_codes.png
 
-   Current into VMEM against the code of each synapse (signoff run signoff/column.toml at commit 4cd45c5, the dnl bench).
+   Current into VMEM against the code of each synapse (signoff run signoff/column.toml at commit 8f19956, the dnl bench).
 
 6. Spike rate
 =============
@@ -301,26 +302,26 @@ hand_khz is that bench's own I/(C_int·V_trip) from the current into VMEM held a
      - Periods
    * - tt
      - 81.878
-     - 173.93
+     - 173.88
      - 178.05
      - 178.1
      - 6
    * - ss_cold
      - 50.276
-     - 100.88
+     - 100.84
      - 101.48
      - 101.49
      - 5
    * - ff_hot
      - 119.56
-     - 269.93
+     - 269.87
      - 280.09
      - 280.17
      - 6
 
 .. figure:: figures/rate_code.png
 
-   Spike rate against the total code (signoff run signoff/column.toml at commit 4cd45c5, the dnl and rate benches).
+   Spike rate against the total code (signoff run signoff/column.toml at commit 8f19956, the dnl and rate benches).
 
 7. Supply current over the frame
 ================================
@@ -333,7 +334,7 @@ rest of the 5 ms frame.
 .. figure:: figures/frame_current.png
 
    Supply current of the column from the start of the frame through the simulated periods at the three
-   corners (signoff run signoff/column.toml at commit 4cd45c5, the frame bench).
+   corners (signoff run signoff/column.toml at commit 8f19956, the frame bench).
 
 8. Mismatch
 ===========
@@ -341,12 +342,12 @@ rest of the 5 ms frame.
 The mismatch samples run at tt with fixed seeds. Over the 40 samples of the dnl bench the
 largest \|DNL\| of the column had a mean of 0.13295 LSB, a sigma of 0.046441 LSB and a range of
 0.053854 to 0.24729 LSB. Over the 40 samples of the trip bench V_trip had a
-mean of 753.6 mV, a sigma of 2.1089 mV and a range of 747.33 to
-758.4 mV.
+mean of 753.58 mV, a sigma of 2.0569 mV and a range of 746.63 to
+757.68 mV.
 No sample was void.
 Every synapse's full scale lay within 25 % of 7 LSB in every sample.
 
 .. figure:: figures/mismatch.png
 
-   Largest \|DNL\| of the column and V_trip over the mismatch samples (signoff run signoff/column.toml at commit 4cd45c5, the dnl and trip
+   Largest \|DNL\| of the column and V_trip over the mismatch samples (signoff run signoff/column.toml at commit 8f19956, the dnl and trip
    benches).

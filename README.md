@@ -16,13 +16,13 @@ test of tests/test_route.py places, routes and powers column_1x4 and tile_2x2 fr
 with OpenROAD in CI (section 4).
 `signoff run signoff/primitives.toml` ends in SIGNOFF PASS: the seven primitives pass DRC, LVS and
 extraction, the rows bank_dnl and pnp_delta_vbe are met at tt, ss_cold and ff_hot, and the three faults of
-the primitives are caught. `signoff run signoff/column.toml` ends in SIGNOFF PASS (R28, doc/column.rst):
+the primitives are caught. `signoff run signoff/column.toml` ends in SIGNOFF PASS (R29, doc/column.rst):
 synapse, bias_control, psyn, neuron, bias and column_1x4 pass DRC, LVS and extraction with parasitics = "rc",
 the lef item of column_1x4 passes, the eight binding rows bias_settle, disabled_current, dnl, dnl_yield,
 spike_rate, frame_current, area and model_rate are met on the extracted column at the three corners and over
 the mismatch samples, the corner table, the model cards, the LEF and the xschem symbol are rebuilt equal, and the faults
 pnp_ratio_1to1, msb_as_lsb, mim_halved, integration_short and the project's switches_inverted (for dnl and
-for spike_rate) and model_doubled are caught. The stretch row energy_per_spike is missed (8.46 pJ at ss_cold
+for spike_rate) and model_doubled are caught. The stretch row energy_per_spike is missed (8.47 pJ at ss_cold
 against 2 pJ, doc/datasheet.rst). `signoff run signoff/tile.toml` ends in SIGNOFF PASS (T19, doc/tiles.rst):
 tile_2x2 and tile_4x4 pass DRC, LVS, extraction with parasitics = "rc" and the lef item, the rows
 tile_bias_settle and tile_spike_rate are met on every column of both extracted tiles at the three corners,
