@@ -320,9 +320,9 @@ project.
      - R10, with dnl_yield met over 40 samples.
      - 4
    * - Issue 35, case 7
-     - With EN high while VDD comes up, only leakage charges Y; the bias stays off.
-     - Documents: EN must rise after VDD (doc/bias.rst, section 1).
-     - None; the startup bench raises EN with VDD at 1.8 V.
+     - With EN high while VDD comes up, only leakage charges Y and the bias stays off.
+     - EN must rise after VDD (doc/bias.rst, section 1).
+     - None. The startup bench raises EN with VDD at 1.8 V.
      - 3
 
 4. Findings of the review of steps 5 to 7
